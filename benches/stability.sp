@@ -1,0 +1,30 @@
+pa two-port stability from 0.1 to 10 GHz in both ranges
+
+.include spice/pa_top.sp
+
+* SUPPLY AND BOND WIRES
+vsup sup 0 {vdd}
+rsrc_bat sup sup_bat 0.1
+lbond_bat sup_bat vbat 1n
+rsrc_pa sup sup_pa 0.1
+lbond_pa sup_pa vbat_pa 1n
+lbond_vss vss 0 0.1n
+
+* RANGE PIN
+vrange range_src 0 {vrange}
+rrange range_src range 1k
+
+* PORTS
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+xpa rfin rfout vbat vbat_pa range vss pa_top
+
+.control
+sp dec 40 0.1g 10g
+write sp_high.raw s_1_1 s_1_2 s_2_1 s_2_2
+alter vrange dc=0
+sp dec 40 0.1g 10g
+write sp_low.raw s_1_1 s_1_2 s_2_1 s_2_2
+.endc
+.end

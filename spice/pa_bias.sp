@@ -1,0 +1,88 @@
+* Bias: constant-gm reference, replicas of the driver unit and of M1, range switch, cascode divider
+
+.subckt pa_bias vbat range vb_drv vb_drv_sw vcas vg1 vss
+
+* CONSTANT-GM CORE
+* Long channels hold the core current within 4% from 2.7 to 3.6 V, where 0.45 um channels let it move 20%.
+xmn1 nbias nbias vss vss sg13_hv_nmos w=4u l=2u ng=1        ; 17 uA, strong inversion so gm follows 1/R
+xmn2a pbias nbias src vss sg13_hv_nmos w=4u l=2u ng=1       ; four copies of xmn1, K = 4
+xmn2b pbias nbias src vss sg13_hv_nmos w=4u l=2u ng=1
+xmn2c pbias nbias src vss sg13_hv_nmos w=4u l=2u ng=1
+xmn2d pbias nbias src vss sg13_hv_nmos w=4u l=2u ng=1
+xrs src vss vss rppd w=1u l=40u                            ; 10.4 kohm, sets 25 uA/um in the driver units at tt
+xmp1 nbias pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1    ; mirror unit, VSG 1.14 V leaves headroom at 2.7 V
+xmp2 pbias pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+
+* START-UP
+xrst vbat st vss rhigh w=0.5u l=170u                       ; 550 kohm, 6 uA at tt once running
+xms2 st nbias vss vss sg13_hv_nmos w=1u l=0.45u ng=1        ; outsinks xrst, holds st under 0.1 V when live
+xms1 pbias st nbias vss sg13_hv_nmos w=1u l=1u ng=1        ; feeds xmn1 from the pMOS diode while nbias is low
+
+* DRIVER REPLICA
+* One 5 um finger stands in for the units' wider fingers. A 2 um replica ran up to 60% denser than the
+* units at ss_cold (narrow-width effect), and a full-width finger would cost 130 uA more.
+xmpa1 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1  ; eight mirror units, 134 uA at tt
+xmpa2 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpa3 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpa4 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpa5 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpa6 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpa7 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpa8 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xrepa vb_drv vb_drv vss vss sg13_hv_nmos w=5u l=0.45u ng=1  ; the units' L, 27 uA/um
+xca vb_drv vss cap_cmim w=26u l=26u                        ; 1 pF, RC 1.7 ns with the replica's 1/gm
+
+* RANGE PIN
+xrpd range vss vss rhigh w=0.5u l=170u                     ; 550 kohm pull-down, low range when the pin floats
+xinv1 rangeb range vss vss sg13_hv_nmos w=4u l=0.6u ng=1    ; l 0.6 um rated for 3.3 V on the pin, trips at 0.58 to 0.74 V
+xmpu1 pu1 pbias vbat vbat sg13_hv_pmos w=1u l=2u ng=1      ; 2 uA pull-up
+xrpu1 pu1 rangeb vss rhigh w=0.5u l=130u                   ; 420 kohm drop holds xmpu1 under 3 V when rangeb is low
+xcl1 rangeb rangeb cl1 vss sg13_hv_nmos w=1u l=1u ng=1      ; clamp rangeb at two VGS, 1.7 V
+xcl2 cl1 cl1 vss vss sg13_hv_nmos w=1u l=1u ng=1
+
+xinv2 rangeh rangeb vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmpu2 pu2 pbias vbat vbat sg13_hv_pmos w=1u l=2u ng=1
+xrpu2 pu2 rangeh vss rhigh w=0.5u l=130u
+xcl3 rangeh rangeh cl3 vss sg13_hv_nmos w=1u l=1u ng=1      ; clamp rangeh at three VGS, 2.7 V, for xinv2's VDS
+xcl4 cl3 cl3 cl4 vss sg13_hv_nmos w=1u l=1u ng=1
+xcl5 cl4 cl4 vss vss sg13_hv_nmos w=1u l=1u ng=1
+
+* RANGE SWITCH
+* One replica serves both unit groups through a pass device that carries no DC, so vb_drv_sw equals
+* vb_drv in the high range and the range ratio is the unit count alone. The pass device's source and
+* drain sit near 1 V, so a gate at rangeh keeps it on at 2.7 V and under 3.3 V VGS at 3.6 V.
+xpass vb_drv rangeh vb_drv_sw vss sg13_hv_nmos w=4u l=0.45u ng=1   ; under 1 kohm on, RC 2.6 ns with xcb
+xsw vb_drv_sw rangeb vss vss sg13_hv_nmos w=2u l=0.45u ng=1        ; grounds the switched units' bias in the low range
+xcb vb_drv_sw vss cap_cmim w=26u l=26u
+
+* M1 REPLICA
+xmpc1 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1     ; four mirror units, 67 uA at tt
+xmpc2 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpc3 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xmpc4 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
+xrepc vg1 vg1 vss vss sg13_hv_nmos w=5u l=0.45u ng=1        ; half of one of M1's 10 um fingers, 5 mA in M1 at tt
+xcc vg1 vss cap_cmim w=26u l=26u                           ; 1 pF, RC 2.3 ns
+
+* CASCODE GATE DIVIDER
+* The tap sits high so the units keep their VDS at 2.7 V and the cascode's VDS stays under 3.3 V at 3.6 V.
+xrt1 vbat t1 vss rppd w=1u l=24u                           ; 6.2 kohm units, 8 of 11 gives 0.727 VBAT at 14 kohm
+xrt2 t1 t2 vss rppd w=1u l=24u
+xrt3 t2 vcas vss rppd w=1u l=24u
+xrt4 vcas t3 vss rppd w=1u l=24u
+xrb1 t3 b1 vss rppd w=1u l=24u
+xrb2 b1 b2 vss rppd w=1u l=24u
+xrb3 b2 b3 vss rppd w=1u l=24u
+xrb4 b3 b4 vss rppd w=1u l=24u
+xrb5 b4 b5 vss rppd w=1u l=24u
+xrb6 b5 b6 vss rppd w=1u l=24u
+xrb7 b6 vss vss rppd w=1u l=24u
+
+* WIRE LOAD
+xwp pbias vss cparasitic c=20f                             ; gate bus across 16 pMOS
+xwn nbias vss cparasitic c=5f
+xwa vb_drv vss cparasitic c=10f
+xwb vb_drv_sw vss cparasitic c=10f
+xwc vg1 vss cparasitic c=10f
+xwr rangeb vss cparasitic c=5f
+xwh rangeh vss cparasitic c=5f
+.ends

@@ -1,0 +1,11 @@
+* Interstage: driver's feed coil resonating the stack's input, series MIM into M1's gate
+
+.subckt pa_interstage drv_out g1 vbat vss
+xlfeed drv_out vbat coil l=9n                  ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
+xcser drv_out g1 cap_cmim w=40u l=40u          ; 2.4 pF, DC block, passes about 80% of the driver's swing to g1
+xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for the coil's return and C3
+xcdec2 vbat vss cap_cmim w=60u l=60u
+xrdmp vbat dmp vss rppd w=20u l=0.6u           ; 8 ohm, damps the bond wire against the decoupling near 1.5 GHz
+xcdmp dmp vss cap_cmim w=80u l=80u             ; 9.6 pF
+xwg1 g1 vss cparasitic c=20f                   ; gate bus of M1
+.ends

@@ -1,0 +1,19 @@
+* Output match: choke to VBAT_PA that is also the shunt inductor, series MIM to 50 ohm
+
+.subckt pa_output_match d3 rfout vbat_pa vss
+xchoke d3 vbat_pa coil l=6.5n                  ; tunes out the stack's output capacitance and the match's susceptance
+xcser d3 rfout cap_cmim w=24u l=24u            ; 0.87 pF, lifts 50 ohm to about 125 ohm at d3
+xcdec1 vbat_pa vss cap_cmim w=60u l=60u        ; 5.4 pF each, the choke's AC return
+xcdec2 vbat_pa vss cap_cmim w=60u l=60u
+xcdec3 vbat_pa vss cap_cmim w=60u l=60u
+xcdec4 vbat_pa vss cap_cmim w=60u l=60u
+* SUPPLY DAMPER
+* The bond wire and the decoupling resonate near 1.1 GHz. This series RC of about the resonance's
+* characteristic impedance damps it, without which the output reflection exceeds 0 dB there.
+xrdmp vbat_pa dmp vss rppd w=20u l=0.35u        ; 5.5 ohm, near sqrt(1 nH / 22 pF)
+xcdmp1 dmp vss cap_cmim w=80u l=80u            ; 9.6 pF each, about the decoupling in all
+xcdmp2 dmp vss cap_cmim w=80u l=80u
+
+* WIRE LOAD
+xwout rfout vss cparasitic c=30f               ; pad route
+.ends

@@ -1,0 +1,211 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
+
+from measure.raw import write_raw  # noqa: E402
+from measure.signal import PERIOD  # noqa: E402
+from test_measure import CASES, DBM_HALF_VOLT, W, grid  # noqa: E402
+
+
+def run(folder, *args, env=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder)) if env is None else env
+    done = subprocess.run([sys.executable, "-m", "measure", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, check=False)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if not line.startswith("#"):
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+    return done, figures
+
+
+def check(done, figures, expected, tolerance):
+    assert done.returncode == 0, done.stderr
+    assert set(expected) <= set(figures)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=tolerance), name
+
+
+def failed(done, figures):
+    return done.returncode != 0 and not figures and done.stderr.strip()
+
+
+def write(path, **vectors):
+    write_raw(path, list(vectors), list(vectors.values()))
+
+
+def wave(time, dc, value):
+    return dc + np.real(value * np.exp(1j * W * time))
+
+
+# HIGH
+
+def high_folder(folder, periods=22, **override):
+    shutil.copy(CASES / "listing.txt", folder / "listing.txt")
+    time = grid(periods)
+    flat = np.ones_like(time)
+    drive = -0.3  # phasor of -vgs of M1
+    vds = [drive * 8 / 3 * np.exp(-1j * math.radians(4))]  # stage rotations -4, -7 and +3 degrees
+    vds.append(vds[0] * 9 / 8 * np.exp(-1j * math.radians(7)))
+    vds.append(vds[1] * 10 / 9 * np.exp(1j * math.radians(3)))
+    d1 = wave(time, 1.0, vds[0])
+    d2 = d1 + wave(time, 1.0, vds[1])
+    d3 = d2 + wave(time, 1.0, vds[2])
+    vectors = {
+        "time": time, "v(rfout)": wave(time, 0.0, 0.5j), "v(sup_pa)": 3.3 * flat, "v(sup_bat)": 3.3 * flat,
+        "i(vmeas_pa)": 5e-3 + 1e-3 * np.sin(2 * W * time), "i(vmeas_bat)": 1e-3 * flat,
+        "v(xpa.g1)": wave(time, 0.6, -drive), "v(xpa.g2)": 1.8 * flat, "v(xpa.g3)": 2.6 * flat,
+        "v(xpa.d1)": d1, "v(xpa.d2)": d2, "v(xpa.d3)": d3, "v(hv)": 6.0 * flat, "v(sub)": -7.0 * flat}
+    vectors.update(override)
+    write(folder / "high.raw", **{name: values for name, values in vectors.items() if values is not None})
+    return folder
+
+
+STACK = ["high", "--stack", "xpa.xcore.xm1,xpa.xcore.xm2,xpa.xcore.xm3"]
+
+
+def test_high(tmp_path):
+    done, figures = run(high_folder(tmp_path), *STACK)
+    check(done, figures, {
+        "pout_dbm": DBM_HALF_VOLT, "pout_change_db": 0.0, "eff_pct": 2.5 / 16.5 * 100, "idd_ma": 6.0,
+        "vpeak_v": 6.0, "vdb_peak_v": 7.0, "vds_spread_pct": 0.1 / 0.9 * 100,
+        "phase_stage_deg": 7.0, "phase_stack_deg": 8.0}, 0.05)
+    assert "xpa.xbias.xm9" in done.stdout and "-4.00 -7.00 3.00" in done.stdout
+
+
+@pytest.mark.parametrize("damage", ["no_listing", "empty_listing", "two_stack", "unknown_device", "missing_node",
+                                    "missing_vector", "nan", "short", "no_dir", "no_env"])
+def test_high_refuses(tmp_path, damage):
+    folder = high_folder(tmp_path)
+    args, env = list(STACK), None
+    if damage == "no_listing":
+        (folder / "listing.txt").unlink()
+    elif damage == "empty_listing":
+        (folder / "listing.txt").write_text("     1 : pa high bench\n")
+    elif damage == "two_stack":
+        args[-1] = "xpa.xcore.xm1,xpa.xcore.xm2"
+    elif damage == "unknown_device":
+        args[-1] = "xpa.xcore.xm1,xpa.xcore.xm2,xpa.xcore.xm7"
+    elif damage == "missing_node":
+        (folder / "listing.txt").write_text((CASES / "listing.txt").read_text().replace("0 0 hv", "0 0 nowhere"))
+    elif damage == "missing_vector":
+        high_folder(folder, **{"i(vmeas_bat)": None})
+    elif damage == "nan":
+        time = grid(22)
+        high_folder(folder, **{"v(xpa.d2)": np.where(np.arange(len(time)) == len(time) - 9, np.nan, 1.0)})
+    elif damage == "short":
+        high_folder(folder, periods=19)
+    elif damage == "no_dir":
+        env = dict(os.environ, SIGNOFF_DIR=str(folder / "absent"))
+    else:
+        env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    assert failed(*run(folder, *args, env=env))
+
+
+# LOW AND GAIN
+
+def amplitude_record(path, late, early, periods=20, **extra):
+    time = grid(periods + 1)
+    end = time[-1]
+    amplitude = np.where(time >= end - 10 * PERIOD, late, early)
+    write(path, time=time, **{"v(rfout)": amplitude * np.sin(W * (time - end))},
+          **{name: np.full_like(time, value) for name, value in extra.items()})
+
+
+def test_low(tmp_path):
+    amplitude_record(tmp_path / "low.raw", 0.5, 0.45)
+    check(*run(tmp_path, "low"), {"pout_dbm": DBM_HALF_VOLT, "pout_change_db": 20 * math.log10(0.5 / 0.45)}, 0.01)
+    assert failed(*run(tmp_path, "low", "--periods", "11"))
+    (tmp_path / "low.raw").write_bytes((tmp_path / "low.raw").read_bytes()[:-100])
+    assert failed(*run(tmp_path, "low"))
+
+
+@pytest.mark.parametrize("high_level, low_level", [(0.5, 0.125), (0.125, 0.5)])
+def test_low_range_drop(tmp_path, high_level, low_level):
+    amplitude_record(tmp_path / "low.raw", low_level, low_level)
+    assert failed(*run(tmp_path, "low", "--drop"))
+    amplitude_record(tmp_path / "low_high.raw", high_level, high_level)
+    check(*run(tmp_path, "low", "--drop"), {
+        "pout_dbm": DBM_HALF_VOLT + 20 * math.log10(low_level / 0.5),
+        "range_drop_db": 20 * math.log10(high_level / low_level), "pout_change_db_high": 0.0}, 0.01)
+
+
+def test_gain(tmp_path):
+    amplitude_record(tmp_path / "gain_high.raw", 0.5, 0.5, idrv=3e-3)
+    amplitude_record(tmp_path / "gain_low.raw", 0.05, 0.04, idrv=1e-3)
+    check(*run(tmp_path, "gain", "--pin-dbm", "-20"), {
+        "gain_high_db": DBM_HALF_VOLT + 20, "gain_low_db": DBM_HALF_VOLT, "step_db": 20.0,
+        "idrv_high_ma": 3.0, "idrv_low_ma": 1.0, "pout_change_db_high": 0.0,
+        "pout_change_db_low": 20 * math.log10(0.05 / 0.04)}, 0.01)
+    amplitude_record(tmp_path / "gain_low.raw", 0.05, 0.04)
+    assert failed(*run(tmp_path, "gain", "--pin-dbm", "-20"))
+
+
+# STABILITY
+
+def sparameters(path, dip_ghz, s12_dip, frequency=np.logspace(7.5, 10.5, 61)):
+    # the dip at 15.8 GHz is out of band (K 0.51875, |delta| 0.35)
+    s12 = np.where(np.isclose(frequency, dip_ghz * 1e9, rtol=1e-3), s12_dip, 0.1) + 0j
+    s12[np.isclose(frequency, 10**10.2)] = 0.3
+    half = np.full_like(s12, 0.5)
+    write(path, frequency=frequency + 0j, s_1_1=half, s_1_2=s12, s_2_1=np.full_like(s12, 2.0), s_2_2=half)
+
+
+@pytest.mark.parametrize("high_worse", [True, False])
+def test_stability(tmp_path, high_worse):
+    # K is 0.653125 for S12 = 0.2, 0.8375 for 0.15 and 1.25625 elsewhere
+    sparameters(tmp_path / "sp_high.raw", 1.0, 0.2 if high_worse else 0.15)
+    sparameters(tmp_path / "sp_low.raw", 3.981071705534973, 0.15 if high_worse else 0.2)
+    check(*run(tmp_path, "stability"), {
+        "k_min": 0.653125, "delta_max": 0.15, "k_min_high": 0.653125 if high_worse else 0.8375,
+        "k_min_low": 0.8375 if high_worse else 0.653125, "k_min_ghz": 1.0 if high_worse else 3.981}, 1e-3)
+
+
+def test_stability_refuses(tmp_path):
+    sparameters(tmp_path / "sp_high.raw", 1.0, 0.2)
+    assert failed(*run(tmp_path, "stability"))
+    for frequency in (np.logspace(8, 9.9, 41), np.logspace(8.3, 10, 41), np.logspace(8, 10, 9)):
+        sparameters(tmp_path / "sp_low.raw", 1.0, 0.2, frequency=frequency)
+        assert failed(*run(tmp_path, "stability"))
+
+
+# STARTUP
+
+def ramp_record(path, rise, tau, end_scale=1.0, final=1e-3, stop=200e-6):
+    time = np.linspace(0, stop, 20001)
+    supply = 3.3 * np.clip(time / rise, 0, 1)
+    current = final * (1 - np.exp(-np.clip(time - rise, 0, None) / tau)) * np.where(time > 0.9 * stop, end_scale, 1.0)
+    write(path, time=time, **{"v(vbat)": supply, "i(vmeas_drv)": current})
+
+
+def startup_folder(folder, fast_tau, slow_tau, slow_end=1.0):
+    write(folder / "startup_op.raw", **{"v(vbat)": np.array([3.3]), "i(vmeas_drv)": np.array([1e-3])})
+    ramp_record(folder / "startup_fast.raw", 1e-6, fast_tau)
+    ramp_record(folder / "startup_slow.raw", 100e-6, slow_tau, end_scale=slow_end)
+    return folder
+
+
+# The 5% band is entered ln(20) tau after a ramp ends, and t95 is 5% of the rise before that end.
+@pytest.mark.parametrize("fast_tau, slow_tau, slow_end, settle, error", [
+    (3e-6, 1e-6, 1.0, 0.05 + math.log(20) * 3, 0.0), (1e-6, 3e-6, 1.0, 5 + math.log(20) * 3, 0.0),
+    (1e-6, 1e-6, 1.1, 200 - 95, 10.0)])
+def test_startup(tmp_path, fast_tau, slow_tau, slow_end, settle, error):
+    done, figures = run(startup_folder(tmp_path, fast_tau, slow_tau, slow_end), "startup", "--design-ma", "1.25")
+    check(done, figures, {"settle_us": settle, "end_error_pct": error, "live_ratio": 0.8}, 0.02)
+
+
+def test_startup_refuses(tmp_path):
+    startup_folder(tmp_path, 1e-6, 1e-6)
+    write(tmp_path / "startup_op.raw", **{"i(vmeas_drv)": np.array([1e-3, 1e-3])})
+    assert failed(*run(tmp_path, "startup", "--design-ma", "1"))
+    (tmp_path / "startup_op.raw").unlink()
+    assert failed(*run(tmp_path, "startup", "--design-ma", "1"))
