@@ -1,20 +1,7 @@
 pa core operating point without drive
 
 .include spice/pa_top.sp
-
-* SUPPLY AND BOND WIRES
-vsup sup 0 {vdd}
-rsrc_bat sup sup_bat 0.1
-vmeas_bat sup_bat bat_pad 0
-lbond_bat bat_pad vbat 1n
-rsrc_pa sup sup_pa 0.1
-vmeas_pa sup_pa pa_pad 0
-lbond_pa pa_pad vbat_pa 1n
-lbond_vss vss 0 0.1n
-
-* RANGE PIN
-vrange range_src 0 {vrange}
-rrange range_src range 1k
+.include benches/package.inc
 
 * TERMINATIONS
 rsrc rfin 0 50

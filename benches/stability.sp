@@ -1,18 +1,7 @@
 pa two-port stability from 0.1 to 10 GHz in both ranges
 
 .include spice/pa_top.sp
-
-* SUPPLY AND BOND WIRES
-vsup sup 0 {vdd}
-rsrc_bat sup sup_bat 0.1
-lbond_bat sup_bat vbat 1n
-rsrc_pa sup sup_pa 0.1
-lbond_pa sup_pa vbat_pa 1n
-lbond_vss vss 0 0.1n
-
-* RANGE PIN
-vrange range_src 0 {vrange}
-rrange range_src range 1k
+.include benches/package.inc
 
 * PORTS
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,18 +1,7 @@
 stack swing balance at 2.45 GHz for each rule's gate capacitors, small signal
 
 .include spice/pa_top.sp
-
-* SUPPLY AND BOND WIRES
-vsup sup 0 {vdd}
-rsrc_bat sup sup_bat 0.1
-lbond_bat sup_bat vbat 1n
-rsrc_pa sup sup_pa 0.1
-lbond_pa sup_pa vbat_pa 1n
-lbond_vss vss 0 0.1n
-
-* RANGE PIN
-vrange range_src 0 {vrange}
-rrange range_src range 1k
+.include benches/package.inc
 
 * DRIVE AND LOAD
 vin src 0 dc 0 ac 1
