@@ -56,7 +56,7 @@ First review
      - Every bias feed's R times C is at most 20 ns (the vcas divider at 14 kohm with 1 pF is the longest).
        Transients start from the operating point and stop at 45 ns.
      - Each power bench prints the change of its output between the last two windows (rows ``settled_*``).
-       CI's wall time on 8 cores is in the README; the 2-core time is not measured yet.
+       CI's wall time on 8 and on 2 cores is in the README.
    * - 6
      - At power-up C3 to ground holds M3's gate low while d3 follows VBAT, so M3's VGD and VDS reach 3.6 to
        4.1 V.

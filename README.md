@@ -55,7 +55,7 @@ One bench at one corner while working, and the gate-capacitor table:
     make sim BENCH=high CORNER=tt
     make caps
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs pytest and runs `make test`. The whole of `make test` took 1 min 10 s of wall time on 8 cores in the run of 2026-12-21; it has not been timed on 2 cores yet.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs pytest and runs `make test`. In the runs of 2026-12-21 on a clean clone, `make test` took 3 min 14 s of wall time with 8 cores and 10 min 26 s with 2 (the same run pinned with `taskset -c 0,1`).
 
 ## Layout of the repository
 
