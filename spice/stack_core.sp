@@ -3,19 +3,33 @@
 .subckt stack_core g1 d3 vbat vg1 vss
 
 * DEVICES
-* Bulks are tied to the substrate, so M2 and M3 carry body effect and their source-to-bulk junctions.
 xm1 d1 g1 vss vss sg13_hv_nmos w=400u l=0.45u ng=40   ; 0.25 V knee at 30 mA peak, ss_hot
-xm2 d2 g2 d1 vss sg13_hv_nmos w=400u l=0.45u ng=40   ; same as M1, same finger count for layout
-xm3 d3 g3 d2 vss sg13_hv_nmos w=400u l=0.45u ng=40
+xm2 d2 g2 d1 d1 sg13_hv_nmos w=400u l=0.45u ng=40     ; bulk at source in its own p-well
+xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
+
+* ISOLATION
+* Each p-well sits at its device's source and its n-region at its drain, so the p-well diode is
+* reverse-biased by VDS alone and its capacitance lies from drain to source.
+xiso2 d1 d2 vss isolbox w=40u l=17u
+xiso3 d2 d3 vss isolbox w=40u l=17u
 
 * GATE CAPACITORS
-xc2 g2 vss cap_cmim w=27u l=27u                ; 1.1 pF, frequency-dependent rule with body terms
-xc3 g3 vbat cap_cmim w=13u l=13u               ; 0.26 pF, over the rule so M3 uses its spare headroom; returned to VBAT
+xc2 g2 vss cap_cmim w=27u l=27u                ; 1.1 pF
+xc3 g3 vbat cap_cmim w=13u l=13u               ; 0.26 pF, returned to VBAT
+
+* DRAIN-SOURCE COMPENSATION
+xcds3 d3 d2 cap_cmim w=16u l=16u               ; 0.38 pF
+
+* LADDER
+* From VBAT to a VGS replica, so g2 tracks (VBAT + VGS)/2 at every cell voltage.
+xrl1 vbat l1 vss rppd w=1u l=20u               ; 5.2 kohm units
+xrl2 l1 g2 vss rppd w=1u l=20u
+xrl3 g2 l2 vss rppd w=1u l=20u
+xrl4 l2 rep vss rppd w=1u l=20u
+xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; M2's density at the ladder's 110 uA
 
 * GATE BIAS
 xrg1 vg1 g1 vss rppd w=0.5u l=9.5u             ; 5 kohm from the replica, RC 15 ns with 3 pF
-xrl1 vbat g2 vss rppd w=1u l=20u               ; ladder, 5.2 kohm upper
-xrl2 g2 vss vss rppd w=1u l=40u                ; 10.4 kohm lower, g2 at 2/3 of VBAT
 xrg3 vbat g3 vss rppd w=0.5u l=20u             ; 10 kohm, M3's gate DC at VBAT, RC 3 ns
 
 * WIRE LOAD
