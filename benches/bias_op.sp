@@ -9,7 +9,7 @@ pa_bias operating point in both ranges, driver and stack as loads
 vsup_h sup_h 0 dc {vdd} pwl(0 0 0.1u 0 1.1u {vdd})
 rsup_h sup_h wire_h 0.1
 lsup_h wire_h vbat_h 1n
-vrange_h range_src_h 0 {vrange}
+vrange_h range_src_h 0 dc {vrange} pwl(0 {vrange} 12u {vrange} 22u 0)
 rrange_h range_src_h range_h 1k
 vmeas_bias_h vbat_h bias_h 0
 xbias_h bias_h range_h vb_drv_h vb_drv_sw_h vcas_h vg1_h 0 pa_bias
@@ -88,13 +88,13 @@ print idrv_low_op_ma
 
 * IDLE STATE FROM A POWER-UP TRANSIENT
 * idrv_change_pct compares it with the operating point, which can settle in the dead state unnoticed.
-save v(vb_drv_h) v(vb_drv_sw_h) v(vcas_h) v(vg1_h) v(vbat_h) v(xdrv_h.cs)
+save v(vb_drv_h) v(vb_drv_sw_h) v(vcas_h) v(vg1_h) v(vbat_h) v(xdrv_h.cs) v(range_src_h)
 + v(xbias_h.rangeb) v(xbias_h.rangeh) i(vmeas_drv_h) i(vmeas_stack_h) i(vmeas_bias_h)
 + v(vb_drv_l) v(vb_drv_sw_l) v(vcas_l) v(vg1_l) v(xbias_l.rangeb) v(xbias_l.rangeh)
 + i(vmeas_drv_l) i(vmeas_stack_l) i(vmeas_bias_l)
 + @n.xbias_h.xmn1.nsg13_hv_nmos[ids] @n.xbias_h.xrepa.nsg13_hv_nmos[ids] @n.xbias_h.xrepc.nsg13_hv_nmos[ids]
 + @n.xdrv_h.xua1.nsg13_hv_nmos[gm] @n.xcore_h.xm1.nsg13_hv_nmos[gm]
-tran 10n 12u 0 20n
+tran 10n 22u 0 20n
 
 meas tran m_idrv_h avg i(vmeas_drv_h) from=11u to=12u
 meas tran m_idrv_l avg i(vmeas_drv_l) from=11u to=12u
@@ -157,7 +157,9 @@ print idrv_change_pct
 print idrv_low_change_pct
 
 * RANGE PIN THRESHOLD
-dc vrange_h 0 1.32 0.005
-meas dc range_threshold_v when v(vb_drv_sw_h)=0.5*v(vb_drv_h) cross=1
+* The pin falls slowly from 12 us on, in the same transient. A DC sweep needs a fresh operating
+* point, which the isolated p-wells of the stack make fail at ss_cold.
+let switched = v(vb_drv_sw_h) - 0.5*v(vb_drv_h)
+meas tran range_threshold_v find v(range_src_h) when switched=0 td=12u fall=1
 .endc
 .end

@@ -68,6 +68,17 @@ def high(args):
     return figures, notes
 
 
+def powerup(args):
+    devices = read_listing(run_file("listing.txt"))
+    plot, time = transient("powerup.raw")
+    supply = plot.node("vbat")
+    if not supply[-1] > 0:
+        raise MeasureError(f"{plot.path}: v(vbat) ends at {supply[-1]:.4g} V, so the cell never connected")
+    peak, junction = stress(Terminals(plot, (time[0], time[-1])), devices)
+    notes = [f"vpeak_v from {peak[2]} of {peak[1]}", f"vdb_peak_v from {junction[2]} of {junction[1]}"]
+    return {"vpeak_v": peak[0], "vdb_peak_v": junction[0]}, notes
+
+
 def low(args):
     plot, time = transient("low.raw")
     pout, change = settling(time, plot.node("rfout"), args.periods)
@@ -143,6 +154,7 @@ def parser():
         return sub
 
     bench("high", high).add_argument("--stack", required=True, help="M1,M2,M3 as listed, e.g. xpa.xcore.xm1")
+    bench("powerup", powerup, windowed=False)
     bench("low", low).add_argument("--drop", action="store_true", help="also read low_high.raw, the high range")
     bench("gain", gain).add_argument("--pin-dbm", type=float, required=True)
     sub = bench("stability", stability_bench, windowed=False)

@@ -209,3 +209,41 @@ def test_startup_refuses(tmp_path):
     assert failed(*run(tmp_path, "startup", "--design-ma", "1"))
     (tmp_path / "startup_op.raw").unlink()
     assert failed(*run(tmp_path, "startup", "--design-ma", "1"))
+
+
+# POWER-UP
+
+def powerup_folder(folder, d3_spike, g1_spike, supply_end=3.6):
+    shutil.copy(CASES / "listing.txt", folder / "listing.txt")
+    time = np.linspace(0, 100e-9, 10001)
+    flat = np.ones_like(time)
+
+    def spike(base, top, at):
+        return base + (top - base) * np.clip(1 - np.abs(time - at) / 1e-9, 0, None)
+
+    write(folder / "powerup.raw", time=time, **{
+        "v(vbat)": supply_end * np.clip((time - 1e-9) / 1e-9, 0, 1),
+        "v(xpa.d1)": 0.5 * flat, "v(xpa.g1)": spike(0.6, g1_spike, 60e-9), "v(xpa.d2)": 1.5 * flat,
+        "v(xpa.g2)": 1.7 * flat, "v(xpa.d3)": spike(2.5, d3_spike, 10e-9), "v(xpa.g3)": 3.0 * flat,
+        "v(hv)": flat, "v(sub)": 0 * flat})
+    return folder
+
+
+# The spike on d3 sets M3's VDS (less d2's 1.5 V) and its drain-to-bulk, the one on g1 sets M1's VGS.
+@pytest.mark.parametrize("d3_spike, g1_spike, peak, device, junction", [
+    (5.0, 3.0, 3.5, "xpa.xcore.xm3", 5.0), (4.0, 3.4, 3.4, "xpa.xcore.xm1", 4.0)])
+def test_powerup(tmp_path, d3_spike, g1_spike, peak, device, junction):
+    done, figures = run(powerup_folder(tmp_path, d3_spike, g1_spike), "powerup")
+    check(done, figures, {"vpeak_v": peak, "vdb_peak_v": junction}, 1e-6)
+    assert f"vpeak_v from {'vds' if device.endswith('xm3') else 'vgs'} of {device}" in done.stdout
+
+
+def test_powerup_refuses(tmp_path):
+    powerup_folder(tmp_path, 4.0, 3.0, supply_end=0.0)
+    assert failed(*run(tmp_path, "powerup"))
+    powerup_folder(tmp_path, 4.0, 3.0)
+    (tmp_path / "listing.txt").unlink()
+    assert failed(*run(tmp_path, "powerup"))
+    powerup_folder(tmp_path, 4.0, 3.0)
+    (tmp_path / "powerup.raw").unlink()
+    assert failed(*run(tmp_path, "powerup"))
