@@ -38,3 +38,11 @@ With C2 and C3 near the published rule, M3's fundamental drain-source swing was 
 
 - `pytest.approx` adds an absolute tolerance of 1e-12, so every comparison of capacitances in farads passed. The sizing tests compare with zero absolute tolerance.
 - A vector made with `let` from a device current was written to the raw file as `i(idrv)`, which the gain measurement could not find. The deck sets its type to none before writing it.
+
+## Coil Q was 12.6, not 15
+
+The loss resistor was set at 15 times the coil's reactance, as if it were the only loss. The winding's 0.2 ohm/nH alone gives a Q of 77 at 2.45 GHz, and the two together gave 12.6. The loss resistor is now solved from the series branch's admittance so that the whole coil has Q = 15 (about 18.6 times the reactance). The `coil` bench measures Q from an AC run of three coils, and its rows (`coil_q_low`, `coil_q_high`) fail the old model at 12.55.
+
+## Range threshold sweep lost its operating point
+
+`bias_op` found the range pin's threshold with a DC sweep, which starts from an operating point of its own. With the first circuit that point was reached only through ngspice's transient fallback. With isolated p-wells in the stack the fallback failed too at ss_cold (timestep too small in the p-well diode), and the bench gave no figures. The pin now falls slowly from 12 us to 22 us at the end of the same transient that sets the idle state, and the threshold is read on the way down, so no second operating point is needed. The first `op` of the bench converges by dynamic gmin stepping at ss_cold, ff_cold and ff_hot, with no transient fallback at any corner.
