@@ -3,8 +3,11 @@
 PYTHON ?= python3
 BENCH ?= high
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: test unit signoff sim caps clean
+.PHONY: test unit signoff sim caps clean layout layout-png lvs-kit
 
 test: unit signoff
 
@@ -21,6 +24,27 @@ sim:
 
 caps:
 	$(PYTHON) design/stack_caps.py
+
+# STACK CORE LAYOUT
+# The configuration's schematic is spice/stack_core.sp less its estimated wire loads. Magic knows no
+# isolbox, so it matches a copy without them, and the drawn ones are added to its netlist afterwards.
+layout:
+	mkdir -p build/gds build/layout
+	klayout -zz -r layout/stack_core.py
+	grep -v -i cparasitic spice/stack_core.sp > build/layout/stack_core.sp
+	grep -v -i -e cparasitic -e isolbox spice/stack_core.sp > build/layout/stack_core_magic.sp
+	signoff extract signoff/stack_core.toml -j 1 -D schematic=build/layout/stack_core_magic.sp -D extracted=
+	$(PYTHON) layout/add_isolboxes.py build/gds/stack_core.gds build/extracted/stack_core.spice build/layout/stack_core.spice
+
+layout-png:
+	klayout -zz -r layout/picture.py -rd gds=build/gds/stack_core.gds -rd out=doc/layout.png
+
+# The kit's own LVS, which has an isolbox device. It reads CDL, so the schematic is rewritten first.
+lvs-kit:
+	mkdir -p build/lvs
+	$(PYTHON) layout/kit_cdl.py build/layout/stack_core.sp build/lvs/stack_core.cdl
+	$(PYTHON) $(KLAYOUT_PATH)/tech/lvs/run_lvs.py --layout=build/gds/stack_core.gds \
+		--netlist=build/lvs/stack_core.cdl --run_dir=build/lvs --topcell=stack_core --run_mode=flat
 
 clean:
 	rm -rf build .pytest_cache
