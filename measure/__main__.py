@@ -68,6 +68,25 @@ def high(args):
     return figures, notes
 
 
+def core(args):
+    nodes = args.nodes.split(",")
+    if len(nodes) != 4:
+        raise MeasureError(f"--nodes needs the source of M1 and the three drains, got {len(nodes)}")
+    plot, time = transient("core.raw")
+    span = window(time, args.periods)
+    terminals = Terminals(plot, span)
+    swings = [swing(terminals(upper) - terminals(lower)) for lower, upper in zip(nodes, nodes[1:])]
+    pout, change = settling(time, plot.node("rfout"), args.periods)
+    figures = {
+        "vds_spread_pct": spread_pct(swings),
+        "g1_amp_v": abs(terminals.phasor(terminals("g1") - terminals(nodes[0]))),
+        "pout_dbm": pout,
+        "pout_change_db": change,
+    }
+    notes = ["peak drain-source swings " + " ".join(f"{value:.3f}" for value in swings) + " V, M1 first"]
+    return figures, notes
+
+
 def low(args):
     plot, time = transient("low.raw")
     pout, change = settling(time, plot.node("rfout"), args.periods)
@@ -143,6 +162,7 @@ def parser():
         return sub
 
     bench("high", high).add_argument("--stack", required=True, help="M1,M2,M3 as listed, e.g. xpa.xcore.xm1")
+    bench("core", core).add_argument("--nodes", required=True, help="M1's source and the drains of M1, M2, M3")
     bench("low", low).add_argument("--drop", action="store_true", help="also read low_high.raw, the high range")
     bench("gain", gain).add_argument("--pin-dbm", type=float, required=True)
     sub = bench("stability", stability_bench, windowed=False)

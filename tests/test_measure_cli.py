@@ -209,3 +209,52 @@ def test_startup_refuses(tmp_path):
     assert failed(*run(tmp_path, "startup", "--design-ma", "1"))
     (tmp_path / "startup_op.raw").unlink()
     assert failed(*run(tmp_path, "startup", "--design-ma", "1"))
+
+
+# CORE
+
+CORE = ["core", "--nodes", "vss,xcore.d1,xcore.d2,d3"]
+
+
+def core_folder(folder, periods=22, **override):
+    time = grid(periods)
+    flat = np.ones_like(time)
+    # Swings 0.8, 0.9 and 1.0 V, spread 0.1 / 0.9. Taken from ground, M2's would read about 1.6 V.
+    vds = [0.8, 0.9 * np.exp(-1j * math.radians(40)), 1.0 * np.exp(-1j * math.radians(80))]
+    d1 = wave(time, 1.0, vds[0])
+    d2 = d1 + wave(time, 1.0, vds[1])
+    d3 = d2 + wave(time, 1.2, vds[2])
+    vectors = {"time": time, "v(vss)": 0.01 * flat, "v(g1)": wave(time, 0.9, 0.7j), "v(xcore.d1)": d1,
+               "v(xcore.d2)": d2, "v(d3)": d3, "v(rfout)": wave(time, 0.0, 0.5)}
+    vectors.update(override)
+    write(folder / "core.raw", **{name: values for name, values in vectors.items() if values is not None})
+    return folder
+
+
+def test_core(tmp_path):
+    done, figures = run(core_folder(tmp_path), *CORE)
+    check(done, figures, {"vds_spread_pct": 0.1 / 0.9 * 100, "g1_amp_v": 0.7, "pout_dbm": DBM_HALF_VOLT,
+                          "pout_change_db": 0.0}, 0.02)
+    assert "0.800 0.900 1.000" in done.stdout
+
+
+@pytest.mark.parametrize("damage", ["three_nodes", "missing_node", "no_raw", "short", "flat", "nan"])
+def test_core_refuses(tmp_path, damage):
+    folder = core_folder(tmp_path)
+    args = list(CORE)
+    if damage == "three_nodes":
+        args[-1] = "vss,xcore.d1,d3"
+    elif damage == "missing_node":
+        core_folder(folder, **{"v(xcore.d2)": None})
+    elif damage == "no_raw":
+        (folder / "core.raw").unlink()
+    elif damage == "short":
+        core_folder(folder, periods=19)
+    elif damage == "flat":
+        time = grid(22)
+        core_folder(folder, **{"v(xcore.d1)": np.zeros_like(time), "v(xcore.d2)": np.zeros_like(time),
+                               "v(d3)": np.zeros_like(time)})
+    else:
+        time = grid(22)
+        core_folder(folder, **{"v(d3)": np.where(np.arange(len(time)) == len(time) - 9, np.nan, 1.0)})
+    assert failed(*run(folder, *args))
