@@ -68,18 +68,18 @@ def nets(layout, cell):
 
 def net_name(extractor, diffusion, shapes, what):
     """The one label on the net that the shapes touch."""
-    names = set()
+    names, dbu = set(), extractor.internal_layout().dbu
     for polygon in shapes.each():
-        probe = polygon.bbox().center()
-        if not polygon.inside(probe):
-            probe = next(polygon.each_point_hull())
-        net = extractor.probe_net(diffusion, db.DPoint(probe.x * extractor.internal_layout().dbu, probe.y * extractor.internal_layout().dbu))
+        piece = polygon.decompose_convex()[0]
+        probe = piece.bbox().center()
+        net = extractor.probe_net(diffusion, db.DPoint(probe.x * dbu, probe.y * dbu))
         if net is None:
             raise LayoutError(f"{what} touches no net")
         names.add(net.name or "")
+    if not names:
+        raise LayoutError(f"{what} is not drawn")
     if "" in names:
-        names.discard("")
-        names.add(f"unlabelled_{what.replace(' ', '_')}")
+        raise LayoutError(f"{what} lies on a net with no label")
     if len(names) != 1:
         raise LayoutError(f"{what} lies on {len(names)} nets: {', '.join(sorted(names))}")
     return names.pop()
@@ -88,7 +88,10 @@ def net_name(extractor, diffusion, shapes, what):
 def drawn(gds, top):
     """[(p-well net, n-region net, substrate net, w um, l um)], bottom first."""
     layout = db.Layout()
-    layout.read(gds)
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise LayoutError(str(error)) from None
     cell = layout.cell(top)
     if cell is None:
         raise LayoutError(f"{gds} has no cell {top}")
@@ -100,11 +103,13 @@ def drawn(gds, top):
     every = db.Region()
     for box, _, _ in boxes:
         every.insert(box)
-    substrate = net_name(extractor, diffusion, taps - every, "substrate tie")
+    substrate = net_name(extractor, diffusion, taps - every, "the substrate ties")
     found = []
     for number, (box, inside, ring) in enumerate(boxes):
-        well = net_name(extractor, diffusion, taps & inside, f"p-well tie {number}")
-        region_net = net_name(extractor, diffusion, ring, f"n-region ring {number}")
+        well = net_name(extractor, diffusion, taps & inside, f"the p-well tie of isolbox {number + 1}")
+        region_net = net_name(extractor, diffusion, ring, f"the ring of isolbox {number + 1}")
+        if well == region_net:
+            raise LayoutError(f"isolbox {number + 1} (bottom first) has its p-well and n-region both on {well}")
         dbu = layout.dbu
         found.append((well, region_net, substrate, round(box.height() * dbu, 3), round(box.width() * dbu, 3)))
     return found

@@ -92,6 +92,15 @@ def boxes(cell, name):
     return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: (box.left, box.bottom))
 
 
+def tap(x1, y1, x2, y2):
+    """A p+ tap with a row of contacts under Metal1. Drawn rather than the kit's ptap1, which the kit's
+    LVS deck takes for a resistor that the schematic does not hold."""
+    rect("Activ", x1, y1, x2, y2)
+    rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rect("Metal1", x1 + 0.14, y1 + 0.14, x2 - 0.14, y2 - 0.14)
+    cuts("Cont", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+
+
 def label(name, text, x, y):
     number, _ = LAYERS[name]
     top.shapes(layout.layer(number, 25)).insert(pya.DText(text, snap(x), snap(y)))
@@ -136,9 +145,8 @@ def device(x0, y0, escape):
         rect("Metal3", x - 0.25, low, x + 0.25, high)
 
     # body tie under the source bus, Activ from source_low + 0.8
-    tie = place("ptap1", {"w": "0.78u", "l": f"{width:g}u"}, x0 + width, source_low + 0.8, 90)
-    tie_metal = boxes(tie, "Metal1")[0]
-    cuts("Via1", x0 + 0.3, source_low + 0.8 + tie_metal.left + 0.1, x0 + width - 0.3, source_low + 0.8 + tie_metal.right - 0.1)
+    tap(x0, source_low + 0.8, x0 + width, source_low + 1.58)
+    cuts("Via1", x0 + 0.3, source_low + 0.94, x0 + width - 0.3, source_low + 1.44)
 
     left, right = x0 - 0.2, x0 + width + 0.2
     for name in ("Metal2", "Metal3"):
@@ -159,11 +167,13 @@ def isolbox(stage):
     width = snap(inner_top - inner_bottom + 2.1)
     cell = place("isolbox", {"l": f"{length:g}u", "w": f"{width:g}u", "cont_ring": "O"}, inner_left, inner_bottom)
     pieces = [shape.dbbox() for shape in cell.each_shape(layer["Metal1"])]
-    ring_top = max((box for box in pieces if box.width() > box.height()), key=lambda box: box.top)
-    y1, y2 = inner_bottom + ring_top.bottom, inner_bottom + ring_top.top
-    cuts("Via1", stage["left"] + 0.3, y1 + 0.045, stage["right"] - 0.3, y2 - 0.045)
+    sides = sorted((box for box in pieces if box.width() > box.height()), key=lambda box: box.top)
+    lower, upper = sides[0], sides[-1]
+    tie = upper
+    cuts("Via1", stage["left"] + 0.3, inner_bottom + tie.bottom + 0.045,
+         stage["right"] - 0.3, inner_bottom + tie.top - 0.045)
     return {"length": length, "width": width, "outer_bottom": inner_bottom - 1.05, "outer_top": inner_top + 1.05,
-            "outer_left": inner_left - 1.05, "outer_right": inner_right + 1.05, "ring_top": y2}
+            "outer_left": inner_left - 1.05, "outer_right": inner_right + 1.05, "ring_top": inner_bottom + upper.top}
 
 
 def plate(stage, low, high):
@@ -250,7 +260,7 @@ rect("Metal1", rep_x + rep_strips[0].left, rep_y - 0.7, rep_x + rep_poly.center(
 rect("Metal1", rep_x + rep_strips[0].left, rep_y - 0.7, rep_x + rep_strips[0].right, rep_y + 1.0)
 rect("Metal1", pads[3][1].left, pads[3][1].bottom, pads[3][1].right, rep_y - 0.4)
 rect("ThickGateOx", rep_x - 0.27, rep_y - 1.0, rep_x + 1.4, rep_y + rep_height + 0.52)
-tie = place("ptap1", {"w": "0.78u", "l": REP_W}, rep_x + 2.0, rep_y)
+tap(rep_x + 2.0, rep_y, rep_x + 2.78, rep_y + rep_height)
 source = rep_strips[-1]
 for name in ("Metal2",):
     rect(name, rep_x + source.left - 0.05, rep_y + 0.5, vss_left + 1.5, rep_y + rep_height - 0.5)
