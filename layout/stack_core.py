@@ -184,9 +184,8 @@ def plate(stage, low, high):
 
 
 def mim(side, x, y):
-    """A cap_cmim with its MIM's lower left corner at (x, y)."""
-    cell = place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
-    return cell
+    """A square cap_cmim with its MIM's lower left corner at (x, y)."""
+    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
 
 
 # STACK
@@ -204,8 +203,10 @@ plate(m2, m2["drain_low"], m3["source"][0])                  # d2
 d3_top = iso3["ring_top"] + 2.2
 plate(m3, m3["drain_low"], d3_top)                           # d3
 
-# vss bus runs left under xc2
-vss_left = -35.0
+# vss bus runs left under xc2, which sits left of M2's gate
+c2_right = -7.2
+c2_left = c2_right - C2_SIDE
+vss_left = c2_left - 0.8
 for name in ("Metal2", "Metal3"):
     rect(name, vss_left, m1["source"][0], m1["left"], m1["source"][1])
 
@@ -224,8 +225,6 @@ label("Metal1", "vg1", rg1_x + rg1_pads[0].center().x, vg1_y)
 
 stack(m2["gate_left"], m2["gate_y"] - 0.5, m2["gate_left"] + 1.0, m2["gate_y"] + 0.5, "Metal1", "Metal4")
 
-c2_right = -7.2
-c2_left = c2_right - C2_SIDE
 c2_bottom = m1["source"][1] + 0.2
 mim(C2_SIDE, c2_left, c2_bottom)
 stack(c2_left + 0.2, m1["source"][0] + 0.3, c2_right - 0.2, m1["source"][1] - 0.1, "Metal3", "Metal5")
@@ -234,7 +233,7 @@ stack(island - 0.5, m2["gate_y"] - 0.5, island + 0.5, m2["gate_y"] + 0.5, "Metal
 cuts("TopVia1", island - 0.21, m2["gate_y"] - 0.21, island + 0.21, m2["gate_y"] + 0.21)
 rect("TopMetal1", c2_right - 1.0, m2["gate_y"] - 0.9, island + 0.9, m2["gate_y"] + 0.9)
 
-ladder_x = [-46.0, -44.0, -42.0, -40.0]
+ladder_x = [vss_left - 11.0 + 2.0 * number for number in range(4)]
 ladder_y = m2["gate_y"] - 0.2 - float(LADDER_L[:-1])
 pads = []
 for x in ladder_x:
@@ -262,8 +261,7 @@ rect("Metal1", pads[3][1].left, pads[3][1].bottom, pads[3][1].right, rep_y - 0.4
 rect("ThickGateOx", rep_x - 0.27, rep_y - 1.0, rep_x + 1.4, rep_y + rep_height + 0.52)
 tap(rep_x + 2.0, rep_y, rep_x + 2.78, rep_y + rep_height)
 source = rep_strips[-1]
-for name in ("Metal2",):
-    rect(name, rep_x + source.left - 0.05, rep_y + 0.5, vss_left + 1.5, rep_y + rep_height - 0.5)
+rect("Metal2", rep_x + source.left - 0.05, rep_y + 0.5, vss_left + 1.5, rep_y + rep_height - 0.5)
 middle = rep_x + source.center().x
 rect("Metal1", middle - 0.155, rep_y, middle + 0.155, rep_y + rep_height)
 cuts("Via1", middle - 0.095, rep_y + 0.6, middle + 0.095, rep_y + rep_height - 0.6)
