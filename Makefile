@@ -3,8 +3,11 @@
 PYTHON ?= python3
 BENCH ?= high
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: test unit signoff sim caps rugged crossings clean
+.PHONY: test unit signoff sim caps rugged crossings layout layout-png lvs-kit clean
 
 test: unit signoff
 
@@ -49,6 +52,30 @@ crossings:
 	  signoff sim study/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log; \
 	done; done
 	cat build/crossings.log
+
+# STACK CORE LAYOUT
+# The configuration's schematic is spice/stack_core.sp less its estimated wire loads. Magic knows no
+# isolbox, so it matches a copy without them, and the drawn ones are added to its netlist afterwards.
+layout:
+	mkdir -p build/gds build/layout
+	klayout -zz -r layout/stack_core.py
+	grep -v -i cparasitic spice/stack_core.sp > build/layout/stack_core.sp
+	grep -v -i -e cparasitic -e isolbox spice/stack_core.sp > build/layout/stack_core_magic.sp
+	signoff extract signoff/stack_core.toml -j 1 -D schematic=build/layout/stack_core_magic.sp -D extracted=
+	$(PYTHON) layout/add_isolboxes.py build/gds/stack_core.gds build/extracted/stack_core.spice build/layout/stack_core.spice
+
+layout-png:
+	klayout -zz -r layout/picture.py -rd gds=build/gds/stack_core.gds -rd out=doc/layout.png
+
+# The kit's own LVS, which has an isolbox device. It reads CDL, so the schematic is rewritten first.
+# Its deck joins an isolbox's n-region (nBuLay) to nothing else, so the ring's tie to the drain is not
+# seen there and the comparison fails on that net alone.
+lvs-kit:
+	rm -rf build/lvs && mkdir -p build/lvs
+	$(PYTHON) layout/kit_cdl.py build/layout/stack_core.sp build/lvs/stack_core.cdl
+	$(PYTHON) $(KLAYOUT_PATH)/tech/lvs/run_lvs.py --layout=build/gds/stack_core.gds \
+		--netlist=build/lvs/stack_core.cdl --run_dir=build/lvs --topcell=stack_core --run_mode=flat
+	@grep -q "Netlists match" build/lvs/stack_core.log || { echo "lvs-kit: no match, see build/lvs/stack_core.lvsdb"; exit 1; }
 
 clean:
 	rm -rf build .pytest_cache
