@@ -2,7 +2,7 @@
 
 .subckt pa_interstage drv_out g1 vbat vss
 xlfeed drv_out vbat coil l=9n                  ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
-xcser drv_out g1 cap_cmim w=40u l=40u          ; 2.4 pF, DC block, passes about 80% of the driver's swing to g1
+xcser drv_out g1 cap_cmim w=30u l=30u          ; 1.35 pF, divides with M1's input so the driver sees a higher load
 xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for the coil's return and C3
 xcdec2 vbat vss cap_cmim w=60u l=60u
 xrdmp vbat dmp vss rppd w=20u l=0.6u           ; 8 ohm, damps the bond wire against the decoupling near 1.5 GHz

@@ -1,8 +1,8 @@
 * Output match: choke to VBAT_PA that is also the shunt inductor, series MIM to 50 ohm
 
 .subckt pa_output_match d3 rfout vbat_pa vss
-xchoke d3 vbat_pa coil l=6.5n                  ; tunes out the stack's output capacitance and the match's susceptance
-xcser d3 rfout cap_cmim w=24u l=24u            ; 0.87 pF, lifts 50 ohm to about 125 ohm at d3
+xchoke d3 vbat_pa coil l=5.5n                  ; tunes out the stack's output capacitance and the match's susceptance
+xcser d3 rfout cap_cmim w=26u l=26u            ; 1.0 pF, lifts 50 ohm to about 118 ohm at d3
 xcdec1 vbat_pa vss cap_cmim w=60u l=60u        ; 5.4 pF each, the choke's AC return
 xcdec2 vbat_pa vss cap_cmim w=60u l=60u
 xcdec3 vbat_pa vss cap_cmim w=60u l=60u

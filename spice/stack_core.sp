@@ -8,29 +8,31 @@ xm2 d2 g2 d1 d1 sg13_hv_nmos w=400u l=0.45u ng=40     ; bulk at source in its ow
 xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
 
 * ISOLATION
-* Each p-well sits at its device's source and its n-region at its drain, so the p-well diode is
-* reverse-biased by VDS alone and its capacitance lies from drain to source.
-xiso2 d1 d2 vss isolbox w=40u l=17u
+* M2's n-region sits at VBAT, not at its drain. Across M2 the 0.42 pF p-well capacitance turned
+* VDS2 another 25 degrees behind VDS1 and cost 1 dB at ss_hot. d1 stays below VBAT at every corner.
+* M3's n-region stays at its own drain because d2 rises above VBAT at 3.6 V.
+xiso2 d1 vbat vss isolbox w=40u l=17u
 xiso3 d2 d3 vss isolbox w=40u l=17u
 
 * GATE CAPACITORS
-xc2 g2 vss cap_cmim w=27u l=27u                ; 1.1 pF
-xc3 g3 vbat cap_cmim w=13u l=13u               ; 0.26 pF, returned to VBAT
+xc2 g2 vss cap_cmim w=55u l=55u                ; 4.5 pF, M2 takes its share of the swing at ss_hot
+xc3 g3 vbat cap_cmim w=26u l=26u               ; 1.0 pF, returned to VBAT
 
 * DRAIN-SOURCE COMPENSATION
-xcds3 d3 d2 cap_cmim w=16u l=16u               ; 0.38 pF
+* None beyond xiso3's own p-well (0.45 pF from d3 to d2). Any added MIM there turned M3 further
+* behind M2 in the high bench at ss_hot.
 
 * LADDER
-* From VBAT to a VGS replica, so g2 tracks (VBAT + VGS)/2 at every cell voltage.
-xrl1 vbat l1 vss rppd w=1u l=20u               ; 5.2 kohm units
-xrl2 l1 g2 vss rppd w=1u l=20u
-xrl3 g2 l2 vss rppd w=1u l=20u
-xrl4 l2 rep vss rppd w=1u l=20u
-xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; M2's density at the ladder's 110 uA
+* From VBAT to a VGS replica. g2 sits two thirds of the way up, because under drive M1 swings
+* as much as M3 and needs the larger share of what M3's VGS leaves.
+xrl1 vbat g2 vss rppd w=1u l=15u               ; 3.9 kohm units, RC 13 ns with C2
+xrl2 g2 l1 vss rppd w=1u l=15u
+xrl3 l1 rep vss rppd w=1u l=15u
+xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; 15 to 23 uA/um from 2.7 to 3.6 V
 
 * GATE BIAS
 xrg1 vg1 g1 vss rppd w=0.5u l=9.5u             ; 5 kohm from the replica, RC 15 ns with 3 pF
-xrg3 vbat g3 vss rppd w=0.5u l=20u             ; 10 kohm, M3's gate DC at VBAT, RC 3 ns
+xrg3 vbat g3 vss rppd w=0.5u l=20u             ; 10 kohm, M3's gate DC at VBAT, RC 10 ns
 
 * WIRE LOAD
 xwd1 d1 vss cparasitic c=20f
