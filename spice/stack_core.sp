@@ -9,7 +9,7 @@ xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
 
 * ISOLATION
 * M2's n-region sits at VBAT, not at its drain. Across M2 the 0.42 pF p-well capacitance turned
-* VDS2 another 25 degrees behind VDS1 and cost 1 dB at ss_hot. d1 stays below VBAT at every corner.
+* VDS2 another 26 degrees behind VDS1 and cost 0.8 dB at ss_hot. d1 stays below VBAT at every corner.
 * M3's n-region stays at its own drain because d2 rises above VBAT at 3.6 V.
 xiso2 d1 vbat vss isolbox w=40u l=17u
 xiso3 d2 d3 vss isolbox w=40u l=17u
@@ -19,8 +19,9 @@ xc2 g2 vss cap_cmim w=55u l=55u                ; 4.5 pF, M2 takes its share of t
 xc3 g3 vbat cap_cmim w=26u l=26u               ; 1.0 pF, returned to VBAT
 
 * DRAIN-SOURCE COMPENSATION
-* None beyond xiso3's own p-well (0.45 pF from d3 to d2). Any added MIM there turned M3 further
-* behind M2 in the high bench at ss_hot.
+* None beyond xiso3's own p-well (0.44 pF from d3 to d2). Equation (19) of the frequency-dependent
+* design asks for about 0.3 pF across M2 and 0.6 pF across M3, but it has no transconductance delay,
+* and the HV device's y21 lags 25 degrees at 2.45 GHz. Every added MIM turned the stage further back.
 
 * LADDER
 * From VBAT to a VGS replica. g2 sits two thirds of the way up, because under drive M1 swings
