@@ -1,7 +1,12 @@
 * Interstage: driver's feed coil resonating the stack's input, series MIM into M1's gate
 
 .subckt pa_interstage drv_out g1 vbat vss
-xlfeed drv_out vbat coil l=9n                  ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
+xlfeed drv_out vfeed coil l=9n                 ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
+
+* FEED FILTER
+* C3 and the ladder hold M3's gate to VBAT, so the feed coil gets a supply of its own behind an RC.
+xrfeed vbat vfeed vss rppd w=10u l=0.6u        ; 16 ohm, 56 mV at the driver's 3.5 mA
+xcfeed vfeed vss cap_cmim w=60u l=60u          ; 5.4 pF, RC 0.09 ns
 xcser drv_out g1 cap_cmim w=30u l=30u          ; 1.35 pF, divides with M1's input so the driver sees a higher load
 xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for the coil's return and C3
 xcdec2 vbat vss cap_cmim w=60u l=60u

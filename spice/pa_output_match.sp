@@ -3,6 +3,11 @@
 .subckt pa_output_match d3 rfout vbat_pa vss
 xchoke d3 vbat_pa coil l=5.5n                  ; tunes out the stack's output capacitance and the match's susceptance
 xcser d3 rfout cap_cmim w=26u l=26u            ; 1.0 pF, lifts 50 ohm to about 118 ohm at d3
+* OUTPUT DAMPING
+* Ground bond inductance couples the load current back to the input (S12 near -34 dB), so the
+* idle output must not reflect more than about 0.85 near 2.5 GHz for K to stay above 1.
+xrsh d3 vbat_pa vss rppd w=0.5u l=2.9u         ; 1.5 kohm across the choke
+
 xcdec1 vbat_pa vss cap_cmim w=60u l=60u        ; 5.4 pF each, the choke's AC return
 xcdec2 vbat_pa vss cap_cmim w=60u l=60u
 xcdec3 vbat_pa vss cap_cmim w=60u l=60u

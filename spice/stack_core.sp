@@ -8,11 +8,13 @@ xm2 d2 g2 d1 d1 sg13_hv_nmos w=400u l=0.45u ng=40     ; bulk at source in its ow
 xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
 
 * ISOLATION
-* M2's n-region sits at VBAT, not at its drain. Across M2 the 0.42 pF p-well capacitance turned
-* VDS2 another 26 degrees behind VDS1 and cost 0.8 dB at ss_hot. d1 stays below VBAT at every corner.
-* M3's n-region stays at its own drain because d2 rises above VBAT at 3.6 V.
-xiso2 d1 vbat vss isolbox w=40u l=17u
-xiso3 d2 d3 vss isolbox w=40u l=17u
+* M2's n-region sits at VBAT, so its p-well capacitance is a shunt at d1 and not a path across M2.
+* d1 stays below VBAT at every corner. M3's n-region is fed from its own drain through xrnr3, so
+* at 2.45 GHz it follows d2 through the p-well capacitance and nothing couples d3 to d2. Tied
+* straight to d3, that capacitance gave the drain a negative conductance and K fell below zero.
+xiso2 d1 vbat vss isolbox w=41.6u l=17.4u      ; drawn size
+xiso3 d2 nr3 vss isolbox w=41.6u l=17.4u
+xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 70 times the p-well's reactance, RC 5 ns
 
 * GATE CAPACITORS
 xc2 g2 vss cap_cmim w=55u l=55u                ; 4.5 pF, M2 takes its share of the swing at ss_hot
