@@ -12,5 +12,4 @@ xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for the
 xcdec2 vbat vss cap_cmim w=60u l=60u
 xrdmp vbat dmp vss rppd w=20u l=0.6u           ; 8 ohm, damps the bond wire against the decoupling near 1.5 GHz
 xcdmp dmp vss cap_cmim w=80u l=80u             ; 9.6 pF
-xwg1 g1 vss cparasitic c=20f                   ; gate bus of M1
 .ends

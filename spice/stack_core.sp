@@ -37,10 +37,4 @@ xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; 15 to 23 uA/um from 2.7 
 xrg1 vg1 g1 vss rppd w=0.5u l=9.5u             ; 5 kohm from the replica, RC 15 ns with 3 pF
 xrg3 vbat g3 vss rppd w=0.5u l=20u             ; 10 kohm, M3's gate DC at VBAT, RC 10 ns
 
-* WIRE LOAD
-xwd1 d1 vss cparasitic c=20f
-xwd2 d2 vss cparasitic c=20f
-xwd3 d3 vss cparasitic c=30f
-xwg2 g2 vss cparasitic c=10f
-xwg3 g3 vss cparasitic c=10f
 .ends
