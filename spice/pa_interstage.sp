@@ -2,13 +2,15 @@
 
 .subckt pa_interstage drv_out g1 vbat vss
 xlfeed drv_out vfeed coil l=9n                 ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
+xcser drv_out g1 cap_cmim w=30u l=30u          ; 1.35 pF, divides with M1's input so the driver sees a higher load
 
 * FEED FILTER
 * C3 and the ladder hold M3's gate to VBAT, so the feed coil gets a supply of its own behind an RC.
 xrfeed vbat vfeed vss rppd w=10u l=0.6u        ; 16 ohm, 56 mV at the driver's 3.5 mA
 xcfeed vfeed vss cap_cmim w=60u l=60u          ; 5.4 pF, RC 0.09 ns
-xcser drv_out g1 cap_cmim w=30u l=30u          ; 1.35 pF, divides with M1's input so the driver sees a higher load
-xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for the coil's return and C3
+
+* VBAT DECOUPLING
+xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for C3 and the ladder
 xcdec2 vbat vss cap_cmim w=60u l=60u
 xrdmp vbat dmp vss rppd w=20u l=0.6u           ; 8 ohm, damps the bond wire against the decoupling near 1.5 GHz
 xcdmp dmp vss cap_cmim w=80u l=80u             ; 9.6 pF
