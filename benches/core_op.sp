@@ -19,6 +19,7 @@ let vbat_less_vg3 = 1e3 * (v(vbat)[last] - v(xpa.xcore.g3)[last])
 let vds1 = v(xpa.xcore.d1)[last]
 let vds2 = v(xpa.xcore.d2)[last] - v(xpa.xcore.d1)[last]
 let vds3 = v(xpa.d3)[last] - v(xpa.xcore.d2)[last]
+let ratio = vds1 / vds2
 let choke = v(vbat_pa)[last] - v(xpa.d3)[last]
 let istack = 1e3 * i(vmeas_pa)[last]
 let ibat = 1e3 * i(vmeas_bat)[last]
@@ -26,6 +27,7 @@ echo "vbat_less_vg3_mv = $&vbat_less_vg3"
 echo "vds1_v = $&vds1"
 echo "vds2_v = $&vds2"
 echo "vds3_v = $&vds3"
+echo "vds_ratio = $&ratio"
 echo "choke_drop_v = $&choke"
 echo "istack_idle_ma = $&istack"
 echo "ibat_idle_ma = $&ibat"
