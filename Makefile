@@ -1,5 +1,3 @@
-# Builds nothing ahead of sign-off: the circuits are hand-written SPICE and the benches are plain decks.
-
 PYTHON ?= python3
 BENCH ?= high
 CORNER ?= tt
@@ -9,13 +7,16 @@ export KLAYOUT_PATH
 
 .PHONY: test unit signoff sim caps rugged crossings layout layout-png lvs-kit clean
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails, and the make fails if either did.
 signoff:
-	signoff run signoff/pa.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/stack_core.toml || status=1; \
+	signoff run signoff/pa.toml || status=1; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
