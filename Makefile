@@ -54,13 +54,12 @@ crossings:
 	cat build/crossings.log
 
 # STACK CORE LAYOUT
-# The configuration's schematic is spice/stack_core.sp less its estimated wire loads. Magic knows no
-# isolbox, so it matches a copy without them, and the drawn ones are added to its netlist afterwards.
+# Magic knows no isolbox, so it matches a copy of the schematic without them, and the drawn ones are
+# added to its netlist afterwards.
 layout:
 	mkdir -p build/gds build/layout
 	klayout -zz -r layout/stack_core.py
-	grep -v -i cparasitic spice/stack_core.sp > build/layout/stack_core.sp
-	grep -v -i -e cparasitic -e isolbox spice/stack_core.sp > build/layout/stack_core_magic.sp
+	grep -v -i isolbox spice/stack_core.sp > build/layout/stack_core_magic.sp
 	signoff extract signoff/stack_core.toml -j 1 -D schematic=build/layout/stack_core_magic.sp -D extracted=
 	$(PYTHON) layout/add_isolboxes.py build/gds/stack_core.gds build/extracted/stack_core.spice build/layout/stack_core.spice
 

@@ -9,10 +9,11 @@ import pya
 # SIZES
 MOS_W, MOS_L, MOS_NG = "400u", "0.45u", "40"      # M1, M2, M3
 REP_W, REP_L, REP_NG = "10u", "0.45u", "1"        # xrep
-C2_SIDE, C3_SIDE, CDS3_SIDE = 27.0, 13.0, 16.0    # cap_cmim, square, um
-LADDER_W, LADDER_L = "1u", "20u"                  # xrl1..xrl4
+C2_SIDE, C3_SIDE = 55.0, 26.0                     # cap_cmim, square, um
+LADDER_W, LADDER_L = "1u", "15u"                  # xrl1..xrl3
 RG1_W, RG1_L = "0.5u", "9.5u"
 RG3_W, RG3_L = "0.5u", "20u"
+RNR3_W, RNR3_L = "0.5u", "20u"
 
 # PLACEMENT
 ISO_SIDE = 3.0        # gate escape beside a device, inside its isolbox
@@ -158,7 +159,7 @@ def device(x0, y0, escape):
 
 
 def isolbox(stage):
-    """The kit's isolbox around a device, contact ring tied to the drain bus above."""
+    """The kit's isolbox around a device. Returns its outline and the four sides of its contact ring."""
     inner_left = stage["x0"] - ISO_SIDE
     inner_right = stage["x0"] + stage["width"] + ISO_SIDE
     inner_bottom = stage["y0"] - ISO_BELOW
@@ -166,14 +167,12 @@ def isolbox(stage):
     length = snap(inner_right - inner_left + 2.1)
     width = snap(inner_top - inner_bottom + 2.1)
     cell = place("isolbox", {"l": f"{length:g}u", "w": f"{width:g}u", "cont_ring": "O"}, inner_left, inner_bottom)
-    pieces = [shape.dbbox() for shape in cell.each_shape(layer["Metal1"])]
-    sides = sorted((box for box in pieces if box.width() > box.height()), key=lambda box: box.top)
-    lower, upper = sides[0], sides[-1]
-    tie = upper
-    cuts("Via1", stage["left"] + 0.3, inner_bottom + tie.bottom + 0.045,
-         stage["right"] - 0.3, inner_bottom + tie.top - 0.045)
+    pieces = [shape.dbbox().moved(pya.DVector(inner_left, inner_bottom)) for shape in cell.each_shape(layer["Metal1"])]
+    across = sorted((box for box in pieces if box.width() > box.height()), key=lambda box: box.bottom)
+    along = sorted((box for box in pieces if box.height() > box.width()), key=lambda box: box.left)
     return {"length": length, "width": width, "outer_bottom": inner_bottom - 1.05, "outer_top": inner_top + 1.05,
-            "outer_left": inner_left - 1.05, "outer_right": inner_right + 1.05, "ring_top": inner_bottom + upper.top}
+            "outer_left": inner_left - 1.05, "outer_right": inner_right + 1.05,
+            "lower": across[0], "upper": across[-1], "left": along[0], "right": along[-1]}
 
 
 def plate(stage, low, high):
@@ -198,10 +197,32 @@ y3 = snap(iso2["outer_top"] + ISO_GAP + 1.05 + ISO_BELOW)
 m3 = device(0.0, y3, "right")
 iso3 = isolbox(m3)
 
+# M3'S RING RESISTOR, LEFT OF ITS ISOLBOX
+
+rnr3_x = iso3["outer_left"] - 1.5 - 0.7
+rnr3_y = iso3["lower"].center().y + 1.0 + 0.28
+rnr3 = place("rppd", {"w": RNR3_W, "l": RNR3_L}, rnr3_x, rnr3_y)
+rnr3_pads = [box.moved(pya.DVector(rnr3_x, rnr3_y)) for box in sorted(boxes(rnr3, "Metal1"), key=lambda box: box.bottom)]
+nr3_pad, d3_pad = rnr3_pads
+
 plate(m1, m1["drain_low"], m2["source"][0])                  # d1
 plate(m2, m2["drain_low"], m3["source"][0])                  # d2
-d3_top = iso3["ring_top"] + 2.2
+d3_top = d3_pad.top + 0.5
 plate(m3, m3["drain_low"], d3_top)                           # d3
+
+# d3 reaches the resistor on Metal2
+rect("Metal2", d3_pad.left, d3_pad.bottom, m3["left"] + 1.0, d3_pad.top)
+cuts("Via1", d3_pad.left + 0.05, d3_pad.bottom + 0.05, d3_pad.right - 0.05, d3_pad.top - 0.05)
+
+# nr3 strap from the resistor's lower pad to the ring's left side
+rect("Metal1", nr3_pad.left, nr3_pad.bottom, iso3["left"].right, nr3_pad.top)
+
+# M2'S RING TO VBAT, UP THE RIGHT SIDE
+
+riser_left = iso2["right"].left
+riser_right = iso2["outer_right"] + 1.5
+tie_y = m2["y0"] + m2["height"] / 2
+stack(riser_left, tie_y - 2.0, riser_right, tie_y + 2.0, "Metal1", "Metal5")
 
 # vss bus runs left under xc2, which sits left of M2's gate
 c2_right = -7.2
@@ -233,22 +254,24 @@ stack(island - 0.5, m2["gate_y"] - 0.5, island + 0.5, m2["gate_y"] + 0.5, "Metal
 cuts("TopVia1", island - 0.21, m2["gate_y"] - 0.21, island + 0.21, m2["gate_y"] + 0.21)
 rect("TopMetal1", c2_right - 1.0, m2["gate_y"] - 0.9, island + 0.9, m2["gate_y"] + 0.9)
 
-ladder_x = [vss_left - 11.0 + 2.0 * number for number in range(4)]
+# xrl1, xrl2, xrl3 from left to right: vbat at the foot of xrl1, g2 across the heads of xrl1 and xrl2,
+# l1 across the feet of xrl2 and xrl3, and the replica on the head of xrl3
+ladder_x = [vss_left - 9.0 + 2.0 * number for number in range(3)]
 ladder_y = m2["gate_y"] - 0.2 - float(LADDER_L[:-1])
 pads = []
 for x in ladder_x:
     cell = place("rppd", {"w": LADDER_W, "l": LADDER_L}, x, ladder_y)
     ends = sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
-    pads.append([pya.DBox(x + box.left, ladder_y + box.bottom, x + box.right, ladder_y + box.top) for box in ends])
-for one, other, end in ((0, 1, 0), (1, 2, 1), (2, 3, 0)):        # l1, g2, l2
+    pads.append([box.moved(pya.DVector(x, ladder_y)) for box in ends])
+for one, other, end in ((0, 1, 1), (1, 2, 0)):                  # g2, l1
     a, b = pads[one][end], pads[other][end]
     rect("Metal1", a.left, a.bottom, b.right, a.top)
-g2_x = (pads[1][1].right + pads[2][1].left) / 2
-stack(g2_x - 0.5, pads[1][1].bottom, g2_x + 0.5, pads[1][1].top, "Metal1", "Metal4")
-rect("Metal4", g2_x - 0.5, m2["gate_y"] - 0.25, m2["gate_left"] + 0.5, m2["gate_y"] + 0.25)
+g2_pad = pads[1][1]
+stack(g2_pad.left, g2_pad.bottom, g2_pad.right, g2_pad.top, "Metal1", "Metal4")
+rect("Metal4", g2_pad.left, m2["gate_y"] - 0.25, m2["gate_left"] + 0.5, m2["gate_y"] + 0.25)
 
 # replica above the ladder's last unit, gate tied to drain at its foot
-rep_x, rep_y = ladder_x[3], pads[3][1].top + 1.8
+rep_x, rep_y = ladder_x[2], pads[2][1].top + 1.8
 rep = place("nmosHV", {"w": REP_W, "l": REP_L, "ng": REP_NG}, rep_x, rep_y)
 rep_poly = boxes(rep, "GatPoly")[0]
 rep_strips = boxes(rep, "Metal1")
@@ -257,7 +280,7 @@ rect("GatPoly", rep_x + rep_poly.left, rep_y - 0.75, rep_x + rep_poly.right, rep
 rect("Cont", rep_x + rep_poly.center().x - 0.08, rep_y - 0.63, rep_x + rep_poly.center().x + 0.08, rep_y - 0.47)
 rect("Metal1", rep_x + rep_strips[0].left, rep_y - 0.7, rep_x + rep_poly.center().x + 0.13, rep_y - 0.4)
 rect("Metal1", rep_x + rep_strips[0].left, rep_y - 0.7, rep_x + rep_strips[0].right, rep_y + 1.0)
-rect("Metal1", pads[3][1].left, pads[3][1].bottom, pads[3][1].right, rep_y - 0.4)
+rect("Metal1", pads[2][1].left, pads[2][1].bottom, pads[2][1].right, rep_y - 0.4)
 rect("ThickGateOx", rep_x - 0.27, rep_y - 1.0, rep_x + 1.4, rep_y + rep_height + 0.52)
 tap(rep_x + 2.0, rep_y, rep_x + 2.78, rep_y + rep_height)
 source = rep_strips[-1]
@@ -270,52 +293,34 @@ stack(vss_left + 0.3, rep_y + 0.5, vss_left + 1.5, rep_y + rep_height - 0.5, "Me
 
 # GATE 3: ESCAPE, C3, RESISTOR
 
-stack(m3["gate_right"] - 1.0, m3["gate_y"] - 0.5, m3["gate_right"], m3["gate_y"] + 0.5, "Metal1", "Metal4")
-c3_left = iso3["outer_right"] + 3.0
+gate3_x = m3["gate_right"] - 0.5
+stack(gate3_x - 0.5, m3["gate_y"] - 0.5, gate3_x + 0.5, m3["gate_y"] + 0.5, "Metal1", "Metal5")
+rect("Metal5", gate3_x - 0.7, m3["gate_y"] - 0.7, gate3_x + 0.7, m3["gate_y"] + 0.7)
+cuts("TopVia1", gate3_x - 0.21, m3["gate_y"] - 0.21, gate3_x + 0.21, m3["gate_y"] + 0.21)
+
+# xc3's lower plate overlaps the vbat riser
+c3_left = riser_right + 0.3
 c3_bottom = m3["gate_y"] - C3_SIDE / 2
 mim(C3_SIDE, c3_left, c3_bottom)
-island3 = iso3["outer_right"] + 1.0
-stack(island3 - 0.5, m3["gate_y"] - 0.5, island3 + 0.5, m3["gate_y"] + 0.5, "Metal4", "Metal5")
-cuts("TopVia1", island3 - 0.21, m3["gate_y"] - 0.21, island3 + 0.21, m3["gate_y"] + 0.21)
-rect("TopMetal1", island3 - 0.9, m3["gate_y"] - 0.9, c3_left + 1.0, m3["gate_y"] + 0.9)
+rect("TopMetal1", gate3_x - 0.9, m3["gate_y"] - 0.9, c3_left + 1.0, m3["gate_y"] + 0.9)
 
 rg3_x = c3_left + C3_SIDE + 2.5
 rg3_y = m3["gate_y"] + 0.2
 rg3 = place("rppd", {"w": RG3_W, "l": RG3_L}, rg3_x, rg3_y)
-rg3_pads = [pya.DBox(rg3_x + box.left, rg3_y + box.bottom, rg3_x + box.right, rg3_y + box.top)
-            for box in sorted(boxes(rg3, "Metal1"), key=lambda box: box.bottom)]
-rect("Metal4", m3["gate_right"] - 1.0, m3["gate_y"] - 0.25, rg3_pads[0].right, m3["gate_y"] + 0.25)
+rg3_pads = [box.moved(pya.DVector(rg3_x, rg3_y)) for box in sorted(boxes(rg3, "Metal1"), key=lambda box: box.bottom)]
+rect("Metal4", gate3_x, m3["gate_y"] - 0.25, rg3_pads[0].right, m3["gate_y"] + 0.25)
 stack(rg3_pads[0].left, m3["gate_y"] - 0.5, rg3_pads[0].right, rg3_pads[0].top, "Metal1", "Metal4")
-
-# DRAIN-SOURCE CAPACITOR ABOVE THE STACK
-
-cds3_left = 9.0
-cds3_bottom = d3_top + 2.4
-mim(CDS3_SIDE, cds3_left, cds3_bottom)
-tab_x = cds3_left + CDS3_SIDE / 2
-tab_y = d3_top - 1.0
-stack(tab_x - 0.5, tab_y - 0.5, tab_x + 0.5, tab_y + 0.5, "Metal3", "Metal5")
-cuts("TopVia1", tab_x - 0.21, tab_y - 0.21, tab_x + 0.21, tab_y + 0.21)
-rect("TopMetal1", tab_x - 2.0, tab_y - 0.9, tab_x + 2.0, cds3_bottom + 1.0)
-
-# d2 rises on the left to the capacitor's lower plate
-riser_x = iso3["outer_left"] - 2.0
-d2_band = (iso2["outer_top"] + 0.2, iso2["outer_top"] + ISO_GAP - 0.2)
-rect("Metal3", riser_x, d2_band[0], m2["left"], d2_band[1])
-rect("Metal4", riser_x, d2_band[0], riser_x + 1.5, cds3_bottom + 3.0)
-cuts("Via3", riser_x + 0.1, d2_band[0] + 0.1, riser_x + 1.4, d2_band[1] - 0.1)
-rect("Metal5", riser_x, cds3_bottom + 1.0, cds3_left, cds3_bottom + 3.0)
-cuts("Via4", riser_x + 0.1, cds3_bottom + 1.1, riser_x + 1.4, cds3_bottom + 2.9)
 
 # VBAT ALONG THE TOP
 
-vbat_y = cds3_bottom + CDS3_SIDE + 2.5
+vbat_y = max(c2_bottom + C2_SIDE + 0.6, c3_bottom + C3_SIDE + 0.6, rg3_pads[1].top, d3_top) + 1.5
 vbat_left, vbat_right = ladder_x[0] - 0.5, rg3_x + 1.5
 rect("Metal5", vbat_left, vbat_y, vbat_right, vbat_y + 2.0)
-top_pad = pads[0][1]
-rect("Metal2", top_pad.left + 0.2, top_pad.bottom, top_pad.right - 0.2, vbat_y + 1.0)
-cuts("Via1", top_pad.left + 0.25, top_pad.bottom + 0.05, top_pad.right - 0.25, top_pad.top - 0.05)
-stack(top_pad.left + 0.2, vbat_y, top_pad.right - 0.2, vbat_y + 2.0, "Metal2", "Metal5")
+rect("Metal5", riser_left, tie_y, riser_right, vbat_y + 2.0)
+foot = pads[0][0]
+rect("Metal2", foot.left + 0.2, foot.bottom, foot.right - 0.2, vbat_y + 1.0)
+cuts("Via1", foot.left + 0.25, foot.bottom + 0.05, foot.right - 0.25, foot.top - 0.05)
+stack(foot.left + 0.2, vbat_y, foot.right - 0.2, vbat_y + 2.0, "Metal2", "Metal5")
 pad = rg3_pads[1]
 rect("Metal2", pad.left, pad.bottom, pad.right, vbat_y + 1.0)
 cuts("Via1", pad.left + 0.05, pad.bottom + 0.05, pad.right - 0.05, pad.top - 0.05)
@@ -331,6 +336,7 @@ label("Metal5", "vbat", 0.0, vbat_y + 1.0)
 # Inner nets are named too, so that the isolboxes' ties can be read back from the GDS.
 label("Metal3", "d1", 16.0, (m1["drain_low"] + m2["source"][0]) / 2)
 label("Metal3", "d2", 16.0, (m2["drain_low"] + m3["source"][0]) / 2)
+label("Metal1", "nr3", nr3_pad.center().x, nr3_pad.center().y)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
