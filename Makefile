@@ -67,11 +67,12 @@ layout-png:
 	klayout -zz -r layout/picture.py -rd gds=build/gds/stack_core.gds -rd out=doc/layout.png
 
 # The kit's own LVS, which has an isolbox device. It reads CDL, so the schematic is rewritten first.
-# Its deck joins an isolbox's n-region (nBuLay) to nothing else, so the ring's tie to the drain is not
-# seen there and the comparison fails on that net alone.
+# Its deck leaves each isolbox's n-region terminal on a net of its own, as it joins nBuLay to nothing,
+# so the rings' ties to vbat and nr3 are not seen. Every device and net matches but those two
+# terminals and the nets they touch (vbat, nr3 and, through the isolboxes, vss).
 lvs-kit:
 	rm -rf build/lvs && mkdir -p build/lvs
-	$(PYTHON) layout/kit_cdl.py build/layout/stack_core.sp build/lvs/stack_core.cdl
+	$(PYTHON) layout/kit_cdl.py spice/stack_core.sp build/lvs/stack_core.cdl
 	$(PYTHON) $(KLAYOUT_PATH)/tech/lvs/run_lvs.py --layout=build/gds/stack_core.gds \
 		--netlist=build/lvs/stack_core.cdl --run_dir=build/lvs --topcell=stack_core --run_mode=flat
 	@grep -q "Netlists match" build/lvs/stack_core.log || { echo "lvs-kit: no match, see build/lvs/stack_core.lvsdb"; exit 1; }
