@@ -24,6 +24,15 @@ DRAIN_GAP = 0.6         # drain bus starts this far above the active area
 STAGE_GAP = 2.5         # substrate N+ to the next isolbox's NWell
 ISO_GAP = 3.0           # NWell to NWell between the isolboxes (NBL.c)
 
+# STRIPS
+# The strips are Metal1 over the device, and each takes Metal2 only near the bus it leaves by. Capacitance
+# from drain to source across M3, a common-gate stage, gives its drain a negative conductance that grows
+# with frequency. Full-length strips on three metals put 130 fF there and made the amplifier unstable.
+# An inner strip carries 1 mA DC at its bus. The kit rates Metal1 at 0.36 mA up to 0.36 um wide and Metal2
+# at 0.6 mA up to 0.3 um and 2 mA/um above, so Metal1 runs alone only where less than 0.36 mA is left.
+EXIT = (0.75, 3.0)      # Metal2 width, and length into the active area from the bus
+SPINE = (0.2, 6.5)      # Metal2 width, and reach from the bus edge of the active area
+
 OUT = globals().get("out") or "build/gds/stack_core.gds"
 
 layout = pya.Layout()
@@ -132,18 +141,21 @@ def device(x0, y0, escape):
     rect("Metal1", gate_left, y0 - 0.95, gate_right, y0 - 0.65)
     rect("ThickGateOx", x0 - 0.27, y0 - 1.3, x0 + width + 0.27, y0 + height + 0.52)
 
-    # source and drain strips on Metal1 to Metal3
+    # strips, sources down and drains up
     for number, middle in enumerate(strips):
         x = x0 + middle
-        rect("Metal1", x - 0.155, y0, x + 0.155, y0 + height)
-        cuts("Via1", x - 0.095, y0 + 0.25, x + 0.095, y0 + height - 0.25)
-        cuts("Via2", x - 0.095, y0 + 0.25, x + 0.095, y0 + height - 0.25)
         if number % 2 == 0:
-            low, high = source_high - 0.2, y0 + height - 0.2
+            edge, outer, inward = y0, source_high - 0.2, 1.0
         else:
-            low, high = y0 + 0.2, drain_low + 0.2
-        rect("Metal2", x - 0.25, low, x + 0.25, high)
-        rect("Metal3", x - 0.25, low, x + 0.25, high)
+            edge, outer, inward = y0 + height, drain_low + 0.2, -1.0
+        exit_end = edge + inward * EXIT[1]
+        spine_end = edge + inward * SPINE[1]
+        rect("Metal2", x - EXIT[0] / 2, outer, x + EXIT[0] / 2, exit_end)
+        rect("Metal1", x - 0.145, edge, x + 0.145, exit_end)
+        rect("Metal2", x - SPINE[0] / 2, exit_end - inward * 0.3, x + SPINE[0] / 2, spine_end)
+        rect("Metal1", x - 0.105, exit_end, x + 0.105, spine_end)
+        low, high = sorted((edge, spine_end))
+        cuts("Via1", x - 0.095, low + 0.05, x + 0.095, high - 0.05)
 
     # body tie under the source bus, Activ from source_low + 0.8
     tap(x0, source_low + 0.8, x0 + width, source_low + 1.58)
