@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import MeasureError
-from .devices import Terminals, find, read_listing, spread_pct, stack_phases, stress, swing
+from .devices import Terminals, read_listing, spread_pct, stack_phases, stress, swing
 from .raw import read_raw
 from .signal import check_time, crossing, mean, settle_time, settling, window
 from .twoport import stability
@@ -30,9 +30,9 @@ def transient(name):
 
 def high(args):
     devices = read_listing(run_file("listing.txt"))
-    stack = [find(devices, name) for name in args.stack.split(",")]
-    if len(stack) != 3:
-        raise MeasureError(f"--stack needs three devices, got {len(stack)}")
+    nodes = args.nodes.split(",")
+    if len(nodes) != 5:
+        raise MeasureError(f"--nodes needs M1's gate and source and the three drains, got {len(nodes)}")
     plot, time = transient("high.raw")
     span = window(time, args.periods)
 
@@ -44,9 +44,9 @@ def high(args):
 
     terminals = Terminals(plot, span)
     peak, junction = stress(terminals, devices)
-    vds = [terminals.vds(device) for device in stack]
-    m1 = stack[0]
-    drive = -terminals.phasor(terminals(m1.gate) - terminals(m1.source))
+    gate, source, *drains = (terminals(node) for node in nodes)
+    vds = [upper - lower for lower, upper in zip([source] + drains, drains)]
+    drive = -terminals.phasor(gate - source)
     stages, total = stack_phases(drive, [terminals.phasor(values) for values in vds])
 
     notes = [
@@ -172,7 +172,8 @@ def parser():
             sub.add_argument("--periods", type=int, default=10, help="periods of 2.45 GHz in each window")
         return sub
 
-    bench("high", high).add_argument("--stack", required=True, help="M1,M2,M3 as listed, e.g. xpa.xcore.xm1")
+    bench("high", high).add_argument("--nodes", required=True,
+                                     help="M1's gate and source, then the drains of M1, M2 and M3")
     bench("powerup", powerup, windowed=False)
 
 

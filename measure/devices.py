@@ -36,13 +36,6 @@ def read_listing(path):
         raise MeasureError(f"{path}: missing file") from None
 
 
-def find(devices, name):
-    found = [device for device in devices if device.name == name.lower()]
-    if not found:
-        raise MeasureError(f"device '{name}' is not in the listing")
-    return found[0]
-
-
 class Terminals:
     """Node voltages of a record, clipped to one window and looked up once each."""
 
@@ -57,9 +50,6 @@ class Terminals:
         if node not in self.cache:
             self.cache[node] = clip(self.record, self.plot.node(node), self.span)[1]
         return self.cache[node]
-
-    def vds(self, device):
-        return self(device.drain) - self(device.source)
 
     def phasor(self, values):
         return phasor(self.time, values, self.span)

@@ -70,7 +70,7 @@ def high_folder(folder, periods=22, **override):
     return folder
 
 
-STACK = ["high", "--stack", "xpa.xcore.xm1,xpa.xcore.xm2,xpa.xcore.xm3"]
+STACK = ["high", "--nodes", "xpa.g1,0,xpa.d1,xpa.d2,xpa.d3"]
 
 
 def test_high(tmp_path):
@@ -82,7 +82,7 @@ def test_high(tmp_path):
     assert "xpa.xbias.xm9" in done.stdout and "-4.00 -7.00 3.00" in done.stdout
 
 
-@pytest.mark.parametrize("damage", ["no_listing", "empty_listing", "two_stack", "unknown_device", "missing_node",
+@pytest.mark.parametrize("damage", ["no_listing", "empty_listing", "four_nodes", "unknown_node", "missing_node",
                                     "missing_vector", "nan", "short", "no_dir", "no_env"])
 def test_high_refuses(tmp_path, damage):
     folder = high_folder(tmp_path)
@@ -91,10 +91,10 @@ def test_high_refuses(tmp_path, damage):
         (folder / "listing.txt").unlink()
     elif damage == "empty_listing":
         (folder / "listing.txt").write_text("     1 : pa high bench\n")
-    elif damage == "two_stack":
-        args[-1] = "xpa.xcore.xm1,xpa.xcore.xm2"
-    elif damage == "unknown_device":
-        args[-1] = "xpa.xcore.xm1,xpa.xcore.xm2,xpa.xcore.xm7"
+    elif damage == "four_nodes":
+        args[-1] = "xpa.g1,0,xpa.d1,xpa.d2"
+    elif damage == "unknown_node":
+        args[-1] = "xpa.g1,0,xpa.d1,xpa.d2,xpa.d7"
     elif damage == "missing_node":
         (folder / "listing.txt").write_text((CASES / "listing.txt").read_text().replace("0 0 hv", "0 0 nowhere"))
     elif damage == "missing_vector":
