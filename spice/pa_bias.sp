@@ -76,6 +76,9 @@ xrb4 b3 b4 vss rppd w=1u l=24u
 xrb5 b4 b5 vss rppd w=1u l=24u
 xrb6 b5 b6 vss rppd w=1u l=24u
 xrb7 b6 vss vss rppd w=1u l=24u
+* The cascode gate's capacitance is split between VBAT and ground in the divider's own ratio, so
+* vcas follows a supply step at once and the cascode sees no full-supply VDS at power-up.
+xcvtop vbat vcas cap_cmim w=22u l=22u                      ; 0.73 pF, with the driver's 0.27 pF
 
 * WIRE LOAD
 xwp pbias vss cparasitic c=20f                             ; gate bus across 16 pMOS
