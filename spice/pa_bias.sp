@@ -60,14 +60,14 @@ xmpc1 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1     ; four mirror units, 
 xmpc2 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc3 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc4 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
-xrepc vg1 vg1 vss vss sg13_hv_nmos w=5u l=0.45u ng=1        ; half of one of M1's 10 um fingers, 5 mA in M1 at tt
+xrepc vg1 vg1 vss vss sg13_hv_nmos w=5.5u l=0.45u ng=1      ; 1/73 of M1, 4.9 mA idle at tt, for the 25 mA budget under drive
 xcc vg1 vss cap_cmim w=26u l=26u                           ; 1 pF, RC 2.3 ns
 
 * CASCODE GATE DIVIDER
-* The tap sits high so the units keep their VDS at 2.7 V and the cascode's VDS stays under 3.3 V at 3.6 V.
-xrt1 vbat t1 vss rppd w=1u l=24u                           ; 6.2 kohm units, 8 of 11 gives 0.727 VBAT at 14 kohm
-xrt2 t1 t2 vss rppd w=1u l=24u
-xrt3 t2 vcas vss rppd w=1u l=24u
+* The tap sits high so the cascode's peak VDS stays under 3.3 V at 3.6 V, where the interstage lifts drv_out's swing.
+xrt1 vbat t1 vss rppd w=1u l=18u                           ; 4.7 kohm, the lower eight 6.2 kohm, 0.78 VBAT at 11 kohm
+xrt2 t1 t2 vss rppd w=1u l=18u
+xrt3 t2 vcas vss rppd w=1u l=18u
 xrt4 vcas t3 vss rppd w=1u l=24u
 xrb1 t3 b1 vss rppd w=1u l=24u
 xrb2 b1 b2 vss rppd w=1u l=24u
@@ -78,7 +78,7 @@ xrb6 b5 b6 vss rppd w=1u l=24u
 xrb7 b6 vss vss rppd w=1u l=24u
 * The cascode gate's capacitance is split between VBAT and ground in the divider's own ratio, so
 * vcas follows a supply step at once and the cascode sees no full-supply VDS at power-up.
-xcvtop vbat vcas cap_cmim w=22u l=22u                      ; 0.73 pF, with the driver's 0.27 pF
+xcvtop vbat vcas cap_cmim w=22.8u l=22.8u                  ; 0.78 pF, with the driver's 0.22 pF
 
 * WIRE LOAD
 xwp pbias vss cparasitic c=20f                             ; gate bus across 16 pMOS
