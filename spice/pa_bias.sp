@@ -64,10 +64,11 @@ xrepc vg1 vg1 vss vss sg13_hv_nmos w=5.5u l=0.45u ng=1      ; 1/73 of M1, 4.9 mA
 xcc vg1 vss cap_cmim w=26u l=26u                           ; 1 pF, RC 2.3 ns
 
 * CASCODE GATE DIVIDER
-* The tap sits high so the cascode's peak VDS stays under 3.3 V at 3.6 V, where the interstage lifts drv_out's swing.
-xrt1 vbat t1 vss rppd w=1u l=18u                           ; 4.7 kohm, the lower eight 6.2 kohm, 0.78 VBAT at 11 kohm
-xrt2 t1 t2 vss rppd w=1u l=18u
-xrt3 t2 vcas vss rppd w=1u l=18u
+* The tap sits high so the cascode's peak VDS stays under 3.3 V at 3.6 V, where the interstage lifts drv_out's
+* swing, and so the cascode keeps out of triode on drv_out's troughs at 2.7 V.
+xrt1 vbat t1 vss rppd w=1u l=12u                           ; 3.1 kohm, the lower eight 6.2 kohm, 0.84 VBAT at 7.8 kohm
+xrt2 t1 t2 vss rppd w=1u l=12u
+xrt3 t2 vcas vss rppd w=1u l=12u
 xrt4 vcas t3 vss rppd w=1u l=24u
 xrb1 t3 b1 vss rppd w=1u l=24u
 xrb2 b1 b2 vss rppd w=1u l=24u
@@ -78,7 +79,7 @@ xrb6 b5 b6 vss rppd w=1u l=24u
 xrb7 b6 vss vss rppd w=1u l=24u
 * The cascode gate's capacitance is split between VBAT and ground in the divider's own ratio, so
 * vcas follows a supply step at once and the cascode sees no full-supply VDS at power-up.
-xcvtop vbat vcas cap_cmim w=22.8u l=22.8u                  ; 0.78 pF, with the driver's 0.22 pF
+xcvtop vbat vcas cap_cmim w=23.7u l=23.7u                  ; 0.84 pF, with the driver's 0.16 pF
 
 * WIRE LOAD
 xwp pbias vss cparasitic c=20f                             ; gate bus across 16 pMOS

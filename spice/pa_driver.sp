@@ -24,7 +24,7 @@ xub5 cs gb vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * CASCODE
 xcas drv_out vcas cs vss sg13_hv_nmos w=120u l=0.45u ng=12 ; 29 uA/um, low VGS keeps the units out of triode at 2.7 V
-xcvcas vcas vss cap_cmim w=12.1u l=12.1u      ; 0.22 pF, with xcvtop in the bias block 1 pF of AC ground
+xcvcas vcas vss cap_cmim w=10.4u l=10.4u      ; 0.16 pF, with xcvtop in the bias block 1 pF of AC ground
 
 * WIRE LOAD
 xwcs cs vss cparasitic c=15f                   ; seven units' drain bus
