@@ -18,7 +18,7 @@ xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 70 times the p-well's 
 
 * GATE CAPACITORS
 xc2 g2 vss cap_cmim w=64u l=64u                ; 6.1 pF, holds d1 down so M2 gets its share at 3.6 V
-xc3 g3 vbat cap_cmim w=18.5u l=18.5u           ; 0.51 pF, returned to VBAT, lets d2 follow so M3 does not take the excess
+xc3 g3 vbat cap_cmim w=18u l=18u               ; 0.49 pF, returned to VBAT, lets d2 follow so M3 does not take the excess
 
 * DRAIN-SOURCE COMPENSATION
 * None beyond xiso3's own p-well (0.44 pF from d3 to d2). Equation (19) of the frequency-dependent
