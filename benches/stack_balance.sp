@@ -15,7 +15,7 @@ xpa rfin rfout vbat vbat_pa range vss pa_top
 * frequency-dependent rule, the rule with body terms, and the values in stack_core.
 .control
 save v(xpa.xcore.d1) v(xpa.xcore.d2) v(xpa.d3)
-compose c2set values 1.175e-12 1.179e-12 0.759e-12 6.11e-12
+compose c2set values 1.175e-12 1.179e-12 0.759e-12 6.15e-12
 compose c3set values 0.247e-12 0.248e-12 0.149e-12 0.49e-12
 let k = 0
 foreach name lf published body chosen
