@@ -2,7 +2,7 @@
 
 .subckt pa_output_match d3 rfout vbat_pa vss
 xchoke d3 vbat_pa coil l=6.2n                  ; tunes out the stack's output capacitance and the match's susceptance
-xcser d3 rfout cap_cmim w=22u l=22u            ; 0.73 pF, lifts 50 ohm to about 150 ohm at d3, for the 25 mA budget at 3.3 V
+xcser d3 rfout cap_cmim w=22u l=22u            ; 0.73 pF, 177 ohm at d3 with the choke and xrsh, for the 25 mA budget at 3.3 V
 * OUTPUT DAMPING
 * Ground bond inductance couples the load current back to the input (S12 near -34 dB), so the
 * idle output must not reflect more than about 0.85 near 2.5 GHz for K to stay above 1.
