@@ -60,7 +60,7 @@ xmpc1 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1     ; four mirror units, 
 xmpc2 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc3 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc4 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
-xrepc vg1 vg1 vss vss sg13_hv_nmos w=5.5u l=0.45u ng=1      ; 1/73 of M1, 4.9 mA idle at tt, for the 25 mA budget under drive
+xrepc vg1 vg1 vss vss sg13_hv_nmos w=5.5u l=0.45u ng=1      ; 1/73 of M1, 5.0 mA idle at tt, for the 25 mA budget under drive
 xcc vg1 vss cap_cmim w=26u l=26u                           ; 1 pF, RC 2.3 ns
 
 * CASCODE GATE DIVIDER

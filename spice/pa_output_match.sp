@@ -6,7 +6,7 @@ xcser d3 rfout cap_cmim w=22u l=22u            ; 0.73 pF, 177 ohm at d3 with the
 * OUTPUT DAMPING
 * Ground bond inductance couples the load current back to the input (S12 near -34 dB), so the
 * idle output must not reflect more than about 0.85 near 2.5 GHz for K to stay above 1.
-xrsh d3 vbat_pa vss rppd w=0.5u l=7.9u         ; 4 kohm across the choke, K 1.28 at ff_cold, less would cost power at ss_hot
+xrsh d3 vbat_pa vss rppd w=0.5u l=7.9u         ; 4 kohm across the choke, K 1.26 at ff_cold, less would cost power at ss_hot
 
 xcdec1 vbat_pa vss cap_cmim w=60u l=60u        ; 5.4 pF each, the choke's AC return
 xcdec2 vbat_pa vss cap_cmim w=60u l=60u
