@@ -9,7 +9,7 @@ import pya
 # SIZES
 MOS_W, MOS_L, MOS_NG = "400u", "0.45u", "40"      # M1, M2, M3
 REP_W, REP_L, REP_NG = "10u", "0.45u", "1"        # xrep
-C2_SIDE, C3_SIDE = 55.0, 26.0                     # cap_cmim, square, um
+C2_SIDE, C3_SIDE = 55.0, 16.0                     # cap_cmim, square, um
 LADDER_W, LADDER_L = "1u", "15u"                  # xrl1..xrl3
 RG1_W, RG1_L = "0.5u", "9.5u"
 RG3_W, RG3_L = "0.5u", "20u"

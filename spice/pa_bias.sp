@@ -21,14 +21,11 @@ xms1 pbias st nbias vss sg13_hv_nmos w=1u l=1u ng=1        ; feeds xmn1 from the
 * DRIVER REPLICA
 * One 5 um finger stands in for the units' wider fingers. A 2 um replica ran up to 60% denser than the
 * units at ss_cold (narrow-width effect), and a full-width finger would cost 130 uA more.
-xmpa1 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1  ; eight mirror units, 134 uA at tt
+xmpa1 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1  ; five mirror units, 84 uA at tt, 2.3 mA in the driver
 xmpa2 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpa3 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpa4 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpa5 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
-xmpa6 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
-xmpa7 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
-xmpa8 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xrepa vb_drv vb_drv vss vss sg13_hv_nmos w=5u l=0.45u ng=1  ; the units' L, 27 uA/um
 xca vb_drv vss cap_cmim w=26u l=26u                        ; 1 pF, RC 1.7 ns with the replica's 1/gm
 
@@ -60,7 +57,7 @@ xmpc1 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1     ; four mirror units, 
 xmpc2 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc3 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc4 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
-xrepc vg1 vg1 vss vss sg13_hv_nmos w=5.5u l=0.45u ng=1      ; 1/73 of M1, 5.0 mA idle at tt, for the 25 mA budget under drive
+xrepc vg1 vg1 vss vss sg13_hv_nmos w=10u l=0.45u ng=1       ; 1/40 of M1, 2.7 mA idle at tt, so the idle gain keeps K above 1
 xcc vg1 vss cap_cmim w=26u l=26u                           ; 1 pF, RC 2.3 ns
 
 * CASCODE GATE DIVIDER

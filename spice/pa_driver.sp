@@ -8,7 +8,7 @@ xrterm rfin vss vss rppd w=4u l=0.62u          ; about 50 ohm with heads, sets t
 * ALWAYS-ON UNITS
 xcin_a rfin ga cap_cmim w=14u l=14u            ; 0.29 pF, about 3x the two units' gate load
 xrb_a vb_drv ga vss rppd w=0.5u l=9u           ; 4.7 kohm bias feed, RC 2 ns
-xua1 cs ga vss vss sg13_hv_nmos w=20u l=0.45u ng=2   ; unit: 500 uA at the replica's density
+xua1 cs ga vss vss sg13_hv_nmos w=20u l=0.45u ng=2   ; unit: 340 uA at the replica's density
 xua2 cs ga vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * RANGE-SWITCHED UNITS

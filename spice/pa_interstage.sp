@@ -2,7 +2,7 @@
 
 .subckt pa_interstage drv_out g1 vbat vss
 xlfeed drv_out vfeed coil l=9n                 ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
-xcser drv_out g1 cap_cmim w=30u l=30u          ; 1.35 pF, divides with M1's input so the driver sees a higher load
+xcser drv_out g1 cap_cmim w=36u l=36u          ; 1.9 pF, divides with M1's input; smaller raises drv_out past the cascode's 3.3 V
 
 * FEED FILTER
 * C3 and the ladder hold M3's gate to VBAT, so the feed coil gets a supply of its own behind an RC.

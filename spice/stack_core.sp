@@ -17,8 +17,8 @@ xiso3 d2 nr3 vss isolbox w=41.6u l=17.4u
 xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 70 times the p-well's reactance, RC 5 ns
 
 * GATE CAPACITORS
-xc2 g2 vss cap_cmim w=64u l=64u                ; 6.1 pF, holds d1 down so M2 gets its share at 3.6 V
-xc3 g3 vbat cap_cmim w=18u l=18u               ; 0.49 pF, returned to VBAT, lets d2 follow so M3 does not take the excess
+xc2 g2 vss cap_cmim w=55u l=55u                ; 4.5 pF, holds d1 down so M2 gets its share at 3.6 V
+xc3 g3 vbat cap_cmim w=16u l=16u               ; 0.41 pF, returned to VBAT, lets d2 follow so M3 does not take the excess
 
 * DRAIN-SOURCE COMPENSATION
 * None beyond xiso3's own p-well (0.44 pF from d3 to d2). Equation (19) of the frequency-dependent
@@ -28,7 +28,7 @@ xc3 g3 vbat cap_cmim w=18u l=18u               ; 0.49 pF, returned to VBAT, lets
 * LADDER
 * From VBAT to a VGS replica. g2 sits two thirds of the way up, because under drive M1 swings
 * as much as M3 and needs the larger share of what M3's VGS leaves.
-xrl1 vbat g2 vss rppd w=1u l=15u               ; 3.9 kohm units, RC 16 ns with C2
+xrl1 vbat g2 vss rppd w=1u l=15u               ; 3.9 kohm units, RC 13 ns with C2
 xrl2 g2 l1 vss rppd w=1u l=15u
 xrl3 l1 rep vss rppd w=1u l=15u
 xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; 15 to 23 uA/um from 2.7 to 3.6 V
