@@ -61,7 +61,7 @@ foreach range h l
       set stress_at = "vgd of {$dev}, {$range}"
     end
   end
-  foreach dev xmp1 xmp2 xmpa1 xmpa2 xmpa3 xmpa4 xmpa5 xmpa6 xmpa7 xmpa8 xmpu1 xmpu2 xmpc1 xmpc2 xmpc3 xmpc4
+  foreach dev xmp1 xmp2 xmpa1 xmpa2 xmpa3 xmpa4 xmpa5 xmpu1 xmpu2 xmpc1 xmpc2 xmpc3 xmpc4
     let vds = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vds])
     let vgs = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vgs])
     let vgd = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vgs] - @n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vds])
@@ -93,7 +93,7 @@ save v(vb_drv_h) v(vb_drv_sw_h) v(vcas_h) v(vg1_h) v(vbat_h) v(xdrv_h.cs) v(rang
 + v(vb_drv_l) v(vb_drv_sw_l) v(vcas_l) v(vg1_l) v(xbias_l.rangeb) v(xbias_l.rangeh)
 + i(vmeas_drv_l) i(vmeas_stack_l) i(vmeas_bias_l)
 + @n.xbias_h.xmn1.nsg13_hv_nmos[ids] @n.xbias_h.xrepa.nsg13_hv_nmos[ids] @n.xbias_h.xrepc.nsg13_hv_nmos[ids]
-+ @n.xdrv_h.xua1.nsg13_hv_nmos[gm] @n.xcore_h.xm1.nsg13_hv_nmos[gm]
++ @n.xdrv_h.xua1.nsg13_hv_nmos[gm]
 tran 10n 22u 0 20n
 
 meas tran m_idrv_h avg i(vmeas_drv_h) from=11u to=12u
@@ -106,7 +106,6 @@ meas tran m_iref avg @n.xbias_h.xmn1.nsg13_hv_nmos[ids] from=11u to=12u
 meas tran m_irep_drv avg @n.xbias_h.xrepa.nsg13_hv_nmos[ids] from=11u to=12u
 meas tran m_irep_m1 avg @n.xbias_h.xrepc.nsg13_hv_nmos[ids] from=11u to=12u
 meas tran m_gm_unit avg @n.xdrv_h.xua1.nsg13_hv_nmos[gm] from=11u to=12u
-meas tran m_gm_m1 avg @n.xcore_h.xm1.nsg13_hv_nmos[gm] from=11u to=12u
 meas tran vb_drv_high_v avg v(vb_drv_h) from=11u to=12u
 meas tran vb_drv_low_v avg v(vb_drv_l) from=11u to=12u
 meas tran vb_drv_sw_high_v avg v(vb_drv_sw_h) from=11u to=12u
@@ -132,7 +131,6 @@ let iref_ua = m_iref*1e6
 let irep_drv_ua = m_irep_drv*1e6
 let irep_m1_ua = m_irep_m1*1e6
 let gm_unit_ms = m_gm_unit*1e3
-let gm_m1_ms = m_gm_m1*1e3
 let vb_drv_change_pct = (vb_drv_low_v/vb_drv_high_v - 1)*100
 let vb_drv_sw_offset_mv = (vb_drv_sw_high_v - vb_drv_high_v)*1e3
 let vcas_ratio = vcas_v/vbat_v
@@ -149,7 +147,6 @@ print iref_ua
 print irep_drv_ua
 print irep_m1_ua
 print gm_unit_ms
-print gm_m1_ms
 print vb_drv_change_pct
 print vb_drv_sw_offset_mv
 print vcas_ratio

@@ -46,3 +46,32 @@ The loss resistor was set at 15 times the coil's reactance, as if it were the on
 ## Range threshold sweep lost its operating point
 
 `bias_op` found the range pin's threshold with a DC sweep, which starts from an operating point of its own. With the first circuit that point was reached only through ngspice's transient fallback. With isolated p-wells in the stack the fallback failed too at ss_cold (timestep too small in the p-well diode), and the bench gave no figures. The pin now falls slowly from 12 us to 22 us at the end of the same transient that sets the idle state, and the threshold is read on the way down, so no second operating point is needed. The first `op` of the bench converges by dynamic gmin stepping at ss_cold, ff_cold and ff_hot, with no transient fallback at any corner.
+
+## Power-up overstressed the driver's cascode
+
+The power-up bench (cell connected with a 1 ns edge at 3.6 V, drive present) put 4.15 V across the driver's cascode at ff_cold. VBAT overshoots to about 3.9 V on its bond wire, drv_out follows it through the feed coil, and vcas still sat near ground behind its divider's RC. The cascode gate's 1 pF AC ground is now split between VBAT and ground in the divider's own ratio, so vcas steps with the cell. The worst device at power-up is then a bias pMOS current source, whose drain is held low for up to 90 ns while the reference starts. That case is open (see the pending list).
+
+## Isolbox across M3 made the output reflect gain
+
+With each isolbox's n-region tied to its own drain, M3's 0.43 pF p-well capacitance sat from d3 to d2. A capacitance across a common-gate device whose gate is held at AC ground gives its drain a conductance of about -w^2 Cds Cd2 / gm, so d3 became a negative resistance and K fell to -229 at tt. M3's n-region is now fed from d3 through 10 kohm, so at 2.45 GHz it follows d2 and the p-well capacitance no longer spans the device. M2's n-region went to VBAT instead, which also cut M2's lag behind M1 by about 25 degrees.
+
+## Ground bond coupled the output back to the input
+
+Even with the isolboxes mended, K stayed near 0.2. The load's return current flows through the 0.1 nH ground bond, and the bounce reaches the input termination and the driver's sources, so S12 is about -34 dB. With 0.01 nH K rose to 7.5, which located the path. The bench's bond wire is a package assumption and was kept. K is held above 1 by a damping resistor across the choke, by putting the feed coil behind its own RC, and by less idle current in M1 and the driver.
+
+## Extracted core had 4 dB more gain than the schematic
+
+The first whole-amplifier runs on the extracted core gave K of -186 at tt. Two causes were found:
+
+- Magic found 132 fF from drain to source across M2 and M3 from the interleaved strips, which carried Metal1 to Metal3. That is the same negative-conductance case as the isolbox above. The strips are now Metal1 over the device, with Metal2 only near each bus, and the coupling is 36 fF.
+- The extracted core is simulated one finger at a time, with less gate resistance than the schematic's ng=40 device, so the small-signal gain was about 20 dB against 16 dB on the schematic. The values were re-tuned on the extracted core, where the same change in gain also lowered the stage rotation and gave more output at ss_hot.
+
+## Efficiency at ss_hot
+
+Efficiency at ss_hot (2.7 V, 85 C) stays under the 25% row. Three attempts are recorded:
+
+1. Schematic, load near 180 ohm with the choke at 6.6 nH and C3 at 0.49 pF: 24.7%, but the swing spread at ss_cold and 3.6 V rose to 20.4%. With C3 at 0.41 pF to restore the balance, 23.4%.
+2. Schematic, ten driver mirror units at the same load: 23.9% at ss_hot, while ff_hot fell to 24.8%. One more unit with the damping at 4 kohm gave 24.6%, with 25.4 mA at 3.3 V against the 25 mA row.
+3. Extracted core, choke at 6.2 nH with 1.2 kohm across it: 25.9% at ss_hot, but K fell to 0.95 at ff_cold. The chosen values (5.5 nH, 1 kohm) keep K at 1.09 there and give 24.0%.
+
+The damping resistor across the choke and the output's stage rotation (about 40 degrees a stage at ss_hot) are what remain between the design and the row.
