@@ -6,9 +6,9 @@ stack core alone at 2.45 GHz, driven at g1 to its 0 dBm level, output match into
 * The driver is a current source with its cascode's output resistance, into the interstage's own feed
 * coil and series MIM. The cascode's output resistance at 2.45 GHz is a few kohm, and 2 kohm is taken
 * as a round value at its low end. The amplitude gives g1 the fundamental it has in the whole amplifier
-* at 0 dBm, 1.070 V from vss at tt and 3.3 V (signoff sim signoff/pa.toml high --corner tt --samples 0,
-* schematic). With the extracted core, 2.87 mA gives 1.070 V there.
-.param drive = 2.87m
+* at 0 dBm, 1.28 V from vss at tt and 3.3 V (signoff run signoff/pa.toml of 2026-12-21, extracted core),
+* which 3.11 mA gives here.
+.param drive = 3.11m
 idrv vbat drv_out dc 0 sin(0 {drive} 2.45g)
 rdrv drv_out vbat 2k
 xist drv_out g1 vbat vss pa_interstage
