@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was
-reviewed again later from the plan and the specification alone. Each finding below is a failing case worked by
-hand. The table gives the fix taken into the design and the bench or run that covers it. Findings 1 to 5 and 7
-and the second review's cases are covered by runs that exist now. Where a test belongs to a part that is not
-built yet, the row says so, and the part is listed in ``signoff/pending``.
+reviewed again later from the plan and the specification alone. The stack was then revised after the first
+circuit (isolated M2 and M3, a ladder to a VGS replica, a lower load line), and that revision was reviewed
+before it was built. The circuit that was built departs from the revision in its wells, its compensation and its
+damping, and those changes were reviewed once more, by simulation, from the specification, the plan and the
+netlists. The last table holds the failing cases met while the circuit was built (14 and 15) and those of that
+review (16 to 19). Each finding below is a failing case. The table gives the fix taken into the design and the bench or
+run that covers it. Where a finding is still open, the row says so, and the row or part is listed in
+``signoff/pending``.
 
 First review
 ------------
@@ -31,11 +35,14 @@ First review
      - The published frequency-dependent rule assumes each bulk at its source. With substrate-tied bulks, gmb and
        Csb leave M3 with far more swing than the mean.
      - serious
-     - ``design/stack_caps.py`` solves the real-part condition again with gmb, gds, Csb and Cdb from the
-       operating point. C2 is set at the rule's value and C3 somewhat above it (M3 has spare DC headroom).
-     - ``stack_balance`` prints each device's small-signal swing against the mean for the low-frequency rule,
-       the published rule, the rule with body terms and the chosen values at all corners; ``high`` prints
-       ``vds_spread_pct`` at 3.6 V (row ``vds_balance``).
+     - M2 and M3 were later isolated with their bulks at their sources (finding 10 onward), so gmb is gone.
+       ``design/stack_caps.py`` solves the real-part condition for the isolated devices. At the typed-in
+       operating point the rule has no root for C2 and gives 0.85 pF for C3. The drawn values (4.5 pF and
+       0.41 pF) were set by the swing balance in the high bench on the extracted core, not by the rule.
+     - ``tests/test_stack_caps.py`` checks the rules on known answers. ``high`` prints ``vds_spread_pct`` at
+       3.6 V (row ``vds_balance``), and ``stack_balance`` prints each device's small-signal swing with the
+       drawn capacitors. The extracted core keeps no capacitor by name, so the other rules' values are no
+       longer swapped into a bench.
    * - 3
      - A reference current of (VBAT less VGS)/R moves the driver's and M1's currents by 0.52 to 1.79 times, and
        the gain by -8 to +7 dB over the corners.
@@ -62,7 +69,9 @@ First review
        4.1 V.
      - moderate
      - C3 returns to VBAT.
-     - Not built yet: the power-up bench (1 ns VBAT step at ff_cold) is listed in ``signoff/pending``.
+     - ``powerup`` connects the cell with a 1 ns edge at 3.6 V with drive present, at every corner (row
+       ``powerup_stress``). M3 stays under 3.3 V there. The row is still missed by the bias block's pMOS
+       sources and is listed in ``signoff/pending``.
    * - 7
      - A 1.2 V range pin cannot switch a PMOS leg from VBAT or an nMOS whose source is off ground, so the step
        would be 0 dB.
@@ -81,7 +90,7 @@ First review
        departs from the value the capacitors were sized at.
      - moderate
      - Capacitors sized at the large-signal gm, which the constant-gm bias holds.
-     - ``stack_balance`` at every corner. The run at plus and minus 25% gm is not built yet.
+     - ``vds_balance`` and its mismatch row at every corner. The run at plus and minus 25% gm is not built.
 
 Second review
 -------------
@@ -123,4 +132,109 @@ Second review
      - serious
      - Every whole-amplifier bench must use the extracted core once it is drawn, and fail if that netlist is
        missing or stale.
-     - Not built yet: the drawn core is listed in ``signoff/pending``.
+     - ``signoff/pa.toml`` gives the core its layout and extracted netlist, so every whole-amplifier bench
+       simulates the extracted core at every corner, and a missing or unmatched netlist fails the run.
+
+Review of the revised stack
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 10
+     - A load of 85 to 110 ohm at d3 delivers 14.5 to 15.2 dBm at 3.3 V, and at 35% stack efficiency the total
+       current is then 29 to 33 mA, over the 25 mA row.
+     - serious
+     - The load was raised (about 150 ohm at d3 as built) and the idle currents of M1 and the driver lowered.
+     - ``high`` runs each process at 3.3 V and 27 C (row ``supply_current``), and at ss_hot and ss_cold.
+   * - 11
+     - With each n-region at its own drain, the isolbox's p-well capacitance lies from drain to source, so the
+       compensation of equation (20) of the frequency-dependent paper over-compensates M2 and M3 and leaves
+       net negative capacitance at d2, a stability risk at ff_cold.
+     - serious
+     - The external compensation is solved from equation (18) less the p-well and drain junction. The circuit
+       went further (findings 14 and 15): no external drain-source capacitor, M2's n-region at VBAT, and M3's
+       fed from its drain through 10 kohm.
+     - ``tests/test_stack_caps.py``; stage rotations printed by ``high`` (rows ``phase_stage``,
+       ``phase_stack``); ``stability`` at ff_cold.
+   * - 12
+     - Magic and netgen know no isolbox, so the extracted core would lose the p-well capacitance and a floating
+       n-region would pass.
+     - serious
+     - The core is signed off with Magic's netlist plus the isolboxes read back from the GDS by
+       ``layout/add_isolboxes.py``, which must match the schematic. The layout draws each contact ring and ties
+       it to its net.
+     - ``signoff/stack_core.toml`` (drc, pex, the core row) and its layout fault, in which M3's ring lands on d2.
+       Signoff's LVS cannot read an isolbox, which is listed with a ``tool:`` reason, and ``make lvs-kit`` runs
+       the kit's own LVS.
+   * - 13
+     - VDS3 equals VGS3 at every supply, so a fixed ladder cannot balance both ends of the cell's range.
+     - moderate
+     - The ladder runs from VBAT to a VGS replica, with g2 two thirds of the way up, so M1's idle VDS is twice
+       M2's at every supply. C3 was sized for the balance at 3.6 V.
+     - ``core_op`` at every corner (row ``ladder_ratio``); ``vds_balance`` and ``core_vds_balance`` at 3.6 V.
+
+Review of the circuit as built
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 14
+     - With M3's n-region at d3, the p-well capacitance across the common-gate device gives d3 a negative
+       conductance, and K is -229 at tt.
+     - serious
+     - M3's n-region is fed from d3 through 10 kohm, so it follows d2 at 2.45 GHz. M2's n-region is at VBAT.
+     - ``stability`` at every corner, both ranges.
+   * - 15
+     - The load's return current through the 0.1 nH ground bond couples the output to the input (S12 near
+       -34 dB), so an idle output that reflects more than about 0.85 takes K below 1.
+     - serious
+     - 1 kohm across the choke, the feed coil behind its own RC, and lower idle currents. The package's ground
+       inductance is kept as it is.
+     - ``stability`` at ff_cold (K 1.09 on the extracted core).
+   * - 16
+     - Magic finds about 130 fF from drain to source across M2 and M3 in the interleaved strips, which returns
+       the negative conductance of finding 14; with it K is 0.73 at ff_cold.
+     - serious
+     - The strips carry Metal1 over the device and Metal2 only near each bus (36 fF), and the values were set on
+       the extracted core.
+     - ``stability`` on the extracted core; the Cw lines of ``build/layout/stack_core.spice``.
+   * - 17
+     - 9 dBm at 2.7 V and 85 C and 25 mA at 3.3 V conflict with the damping that K needs: without it ss_hot
+       gains 0.44 dB and 2.4 points of efficiency.
+     - serious
+     - None complete. The damping is held for K, output at ss_hot is met with 0.45 dB to spare, and efficiency
+       at ss_hot stays short.
+     - ``high`` at ss_hot (rows ``pout_high``, ``efficiency``), listed in ``signoff/pending``.
+   * - 18
+     - At power-up C2 holds g2 low while g3 follows VBAT through C3, and M2's VDS reaches 3.34 to 3.41 V for
+       under 0.5 ns.
+     - moderate
+     - Not taken yet: splitting C2 between VBAT and ground in the ladder's ratio would make g2 follow the edge,
+       but the worst device at power-up is a bias pMOS source.
+     - ``powerup`` at every corner, listed in ``signoff/pending``.
+   * - 19
+     - Nothing compared a ring's net with the schematic, so a ring redrawn onto the wrong bus would extract as a
+       different circuit with nothing to refuse it.
+     - moderate
+     - The isolbox lines read back from the GDS are part of the extracted netlist, which pex matches against
+       the schematic. nr3 is labelled so its tie can be read.
+     - ``signoff/stack_core.toml`` (pex and the layout fault).
+
+Checked with no fault shown: isolbox junctions at 3.6 V under full drive (M2's p-well diode at least 1.23 V
+reverse-biased, M3's between 1.05 and 1.44 V, n-region to substrate at most 5.01 V against 10.8 V), nr3 during
+power-up (at most 0.22 V forward for about 1 ns, under 1 pA), rectification at nr3 (2 mV), and the bias RC
+constants (all within 20 ns).
