@@ -1,10 +1,41 @@
 # Stack design
 
-The output stack is three sg13_hv_nmos devices (w = 400 um, l = 0.45 um, ng = 40) in series between d3 and ground. M1 is driven at its gate. M2 and M3 each sit in the kit's isolbox with the bulk tied to their own source and the n-region tied to their own drain, so they have no body effect. M3's gate is held at VBAT through a resistor, and C3 returns to VBAT. M2's gate is set by a ladder from VBAT to a VGS replica, and C2 returns to ground. The drain at d3 sees 110 to 125 ohm through the output match.
+The output stack is three sg13_hv_nmos devices (w = 400 um, l = 0.45 um, ng = 40) in series between d3 and ground. M1 is driven at its gate. M2 and M3 each sit in the kit's isolbox with the bulk tied to their own source. M3's gate is held at VBAT through a resistor, and C3 returns to VBAT. M2's gate is set by a ladder from VBAT to a VGS replica, and C2 returns to ground.
 
-This note gives the hand calculation behind the stack, the capacitor table and the voltage rating. Unless stated otherwise, device figures come from runs of `design/device_point.sp` (one device, bulk at source, kit corner libraries, schematic) made on 2026-12-21. Figures of the first cut come from `signoff sim signoff/pa.toml high --corner tt --samples 0` and `signoff sim signoff/pa.toml core_op --corner tt --samples 0` on the schematic of the first cut of the revised core, also on 2026-12-21. The circuit is still changing, so every figure here will be refreshed from the finished circuit.
+## As built
 
-## DC operating point
+The circuit that was built departs from the first cut below in four ways. Each was forced by a failing run, and each is in the design failures and the design review.
+
+- M2's n-region sits at VBAT, so its p-well capacitance is a shunt at d1. With the n-region at d2, M2 lagged M1 by a further 25 degrees.
+- M3's n-region is fed from d3 through 10 kohm, so at 2.45 GHz it follows d2. Tied to d3, the p-well capacitance across the common-gate device made d3 a negative resistance (K of -229 at tt).
+- No external drain-source capacitor is fitted. Every one tried rotated its stage further back, because the HV device's transconductance lags about 25 degrees at 2.45 GHz and equation (19) has no such delay.
+- g2 sits two thirds of the way from the replica to VBAT, because under drive M1 swings as much as M3.
+
+| Part | Value | Set by |
+|---|---|---|
+| C2 | 4.5 pF (55 x 55 um) | M2's share of the swing at 3.6 V |
+| C3 | 0.41 pF (16 x 16 um), to VBAT | balance at 3.6 V against output at ss_hot |
+| Ladder | three 3.9 kohm units, replica 10 um | g2 at two thirds above VGS, RC 13 ns with C2 |
+| Load at d3 | about 150 ohm (0.73 pF series, 5.5 nH choke, 1 kohm across it) | 25 mA at 3.3 V, K at ff_cold |
+| M1 idle | 2.7 mA at tt | K at ff_cold |
+
+The figures below come from `signoff run signoff/pa.toml` at commit 5e787db (2026-12-21), which simulates the whole amplifier with the extracted core and the other blocks as schematics.
+
+| Corner | Output (dBm) | Efficiency (%) | Spread at 3.6 V (%) | Worst stage rotation (deg) |
+|---|---|---|---|---|
+| tt | 13.14 | 31.7 | 13.9 | 37.4 |
+| ss_cold | 11.49 | 32.2 | 20.6 | 36.1 |
+| ss_hot | 9.45 | 24.0 | 13.3 | 42.8 |
+| ff_cold | 14.36 | 32.9 | 12.5 | 34.3 |
+| ff_hot | 13.01 | 27.5 | 9.9 | 40.2 |
+
+The extracted core, simulated one finger at a time with less gate resistance than the schematic's device, has about 4 dB more small-signal gain and less rotation than the schematic of the same values. Those values were therefore set on the extracted core. The hand calculation that follows was made for the first cut of the revised core, before these changes, and it is kept as the reasoning behind the load line and the rules.
+
+## First cut
+
+This note gives the hand calculation behind the stack, the capacitor table and the voltage rating. Unless stated otherwise, device figures come from runs of `design/device_point.sp` (one device, bulk at source, kit corner libraries, schematic) made on 2026-12-21. Figures of the first cut come from `signoff sim signoff/pa.toml high --corner tt --samples 0` and `signoff sim signoff/pa.toml core_op --corner tt --samples 0` on the schematic of the first cut of the revised core, also on 2026-12-21. These figures were not refreshed for the circuit as built.
+
+### DC operating point
 
 M3's gate is at VBAT and its drain is at VBAT through the choke, so VDS3 equals VGS3 at every supply. M1 and M2 share what is left, VBAT less VGS3. The ladder puts g2 at (VBAT + VGS)/2, where VGS is the replica's, so with the replica at M2's density VDS1 and VDS2 are each (VBAT less VGS)/2.
 
@@ -18,7 +49,7 @@ At the first cut's idle current of 5.1 mA (core_op, tt, 3.3 V, 27 C), VGS3 is 0.
 
 The thirds are close to equal at 2.7 V only. At 3.6 V M3 holds 0.91 V against 1.35 V for M1 and M2, so C3 must be sized for M3 to take no more than the mean swing there. Note that under drive the mean VGS3 rises with the mean current (1.03 V in the high bench at tt, 3.3 V), which helps M3 a little.
 
-## Knees at ss_hot
+### Knees at ss_hot
 
 A DC sweep of one device (`design/knee.sp`, with `mos_tt` and 27 C for the first row) gives the gate voltage at which it carries 30 mA:
 
@@ -29,7 +60,7 @@ A DC sweep of one device (`design/knee.sp`, with `mos_tt` and 27 C for the first
 
 The 0.25 V knee at 30 mA peak therefore holds at ss_hot only if each gate reaches about 1.96 V above its source at the current peak. Every figure below takes 0.25 V per device.
 
-## Load line at d3
+### Load line at d3
 
 With aligned swings, each device swings from its DC VDS down to the knee, so the peak swing at d3 is VBAT less three knees. The power at d3 is that amplitude squared over twice the load, and we take 0.5 dB off for the match.
 
@@ -46,7 +77,7 @@ Two limits of this load line should be noted:
 - A half-sine drain current carries a fundamental of half its peak, so the 23 mA fundamental at 3.3 V needs about 46 mA peak in class B, well over the 30 mA at which the knee was set. In deep class AB the peak is lower, but the knee at that peak will be over 0.25 V at ss_hot.
 - At 3.6 V, M3 has 0.66 V from its DC VDS to the knee against 1.10 V for M1 and M2. If the 15% balance row holds, the swing at d3 is about three times M3's, so the 2.85 V of the table can't be reached with balanced swings.
 
-## Phase of the three swings
+### Phase of the three swings
 
 When each stage's drain-source swing rotates by the same angle against the one below, the swing at d3 is the phasor sum V·sin(3θ/2)/sin(θ/2) instead of 3V (first reference, section III.B, equation (9)).
 
@@ -58,31 +89,31 @@ When each stage's drain-source swing rotates by the same angle against the one b
 
 The first cut of the revised core rotates by 73.7 degrees a stage (high bench, tt, 3.3 V, schematic), which costs 5.7 dB by the same formula. The drain-source compensation below is meant to bring it under the 10 degree row.
 
-## Gate and drain-source capacitors
+### Gate and drain-source capacitors
 
 The gate capacitors follow the first reference, section III.A. The real part of the input admittance at M2's source must be 1/Ropt and at M3's source 1/(2 Ropt), with Ropt the load at d3 over three. For the isolated devices the rule is solved again on a nodal model of one device, with its source driven, no gmb, gds kept, the p-well diode and the drain junction from drain to source, and the n-region to substrate diode from drain to ground. The drain-source capacitance used includes the external compensation in the circuit.
 
 The drain-source compensation follows section IV of the same reference. Equation (18) gives what each device's drain-source capacitance must exceed that of the device below by. Taken from M1 up (M1 has no compensation and its drain junction goes to ground), it reduces to equation (19) for equal devices. Its stagewise form is kept because the devices differ and because a device whose junctions already exceed its share raises the share of the one above. The isolbox's p-well capacitance and the drain junction at the DC VDS already lie from drain to source, so the external capacitor is the required total less both, and it is clamped at zero where the junctions exceed it. Equation (20) adds the p-well capacitances as shunts to ground, which doesn't apply here because each p-well lies from drain to source.
 
-Table printed by `python3 design/stack_caps.py` from `design/operating_point.toml` (first cut, tt, 3.3 V, 27 C, high range at 0 dBm, load 118 ohm):
+Table printed by `python3 design/stack_caps.py` from `design/operating_point.toml` (operating point of the first cut, tt, 3.3 V, 27 C, high range at 0 dBm, load 118 ohm; chosen values as drawn):
 
 | Device | Gate | Low-frequency rule (fF) | Published rule at 2.45 GHz (fF) | Solved for this stack (fF) | Chosen (fF) | fT (GHz) | f/fT |
 |---|---|---|---|---|---|---|---|
 | M1 | driven | - | - | - | - | 7.90 | 0.310 |
-| M2 | C2 | 4510.4 | 4540.8 | no root | 1090.0 | 7.07 | 0.346 |
-| M3 | C3 | 391.4 | 394.0 | 848.6 | 254.0 | 9.38 | 0.261 |
+| M2 | C2 | 4510.4 | 4540.8 | no root | 4500.0 | 7.07 | 0.346 |
+| M3 | C3 | 391.4 | 394.0 | 557.5 | 410.0 | 9.38 | 0.261 |
 
 | Device | n | Equation (19) (fF) | Stagewise (18) (fF) | P-well (fF) | Drain junction (fF) | External needed (fF) | In circuit (fF) | Note |
 |---|---|---|---|---|---|---|---|---|
 | M2 | 1 | 688.0 | 672.7 | 438.0 | 57.0 | 177.7 | 0.0 |  |
-| M3 | 2 | 1095.1 | 1248.9 | 438.0 | 57.0 | 753.9 | 384.0 |  |
+| M3 | 2 | 1095.1 | 1248.9 | 438.0 | 57.0 | 753.9 | 0.0 |  |
 
 The columns are:
 
 - Low-frequency rule: equation (6) of the first reference.
 - Published rule: the root of equation (4) at 2.45 GHz, which is what equation (5) solves.
 - Solved for this stack: the nodal model above. "no root" means that no gate capacitor gives the wanted conductance, and the script then exits with an error.
-- Chosen: the capacitor in the circuit.
+- Chosen: the capacitor as drawn. It was set on the extracted core, whose wells are not connected as this model assumes (see As built above).
 - Equation (19): n((Cgs + Cgd)/(gm Ropt) + Cgd) with the device's own figures, n = 1 for M2 and 2 for M3.
 - Stagewise (18): the required total drain-source capacitance, from M1 up.
 - External needed: the stagewise total less the p-well and drain junction, never below zero.
