@@ -87,6 +87,8 @@ print idrv_high_op_ma
 print idrv_low_op_ma
 
 * IDLE STATE FROM A POWER-UP TRANSIENT
+* The ramp starts from a dead circuit (uic). Started from the operating point at full supply, the jump to
+* the ramp's 0 V failed on the isolbox diodes at ff_cold with worst-case passives.
 * idrv_change_pct compares it with the operating point, which can settle in the dead state unnoticed.
 save v(vb_drv_h) v(vb_drv_sw_h) v(vcas_h) v(vg1_h) v(vbat_h) v(xdrv_h.cs) v(range_src_h)
 + v(xbias_h.rangeb) v(xbias_h.rangeh) i(vmeas_drv_h) i(vmeas_stack_h) i(vmeas_bias_h)
@@ -94,7 +96,7 @@ save v(vb_drv_h) v(vb_drv_sw_h) v(vcas_h) v(vg1_h) v(vbat_h) v(xdrv_h.cs) v(rang
 + i(vmeas_drv_l) i(vmeas_stack_l) i(vmeas_bias_l)
 + @n.xbias_h.xmn1.nsg13_hv_nmos[ids] @n.xbias_h.xrepa.nsg13_hv_nmos[ids] @n.xbias_h.xrepc.nsg13_hv_nmos[ids]
 + @n.xdrv_h.xua1.nsg13_hv_nmos[gm]
-tran 10n 22u 0 20n
+tran 10n 22u 0 20n uic
 
 meas tran m_idrv_h avg i(vmeas_drv_h) from=11u to=12u
 meas tran m_idrv_l avg i(vmeas_drv_l) from=11u to=12u
