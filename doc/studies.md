@@ -48,6 +48,6 @@ Every block works at every crossing. What the crossings show:
 
 Drain to bulk stays under 6.5 V in every case, against the 12 V junction.
 
-M3 is the device that fails ruggedness. Its VDS exceeds 3.3 V at five of eight phases at tt and reaches 5.4 to 6.4 V at 180 degrees, which is above the isolated device's BVDSS of 5.2 V minimum. The cause is the swing division that the 15% balance row asks for at 50 ohm. C3 is small so that d2 follows d3, and when the antenna raises the impedance at d3, the extra swing lands on M3 alone. The stack's swing spread at those phases is 45 to 60%. This is not mended in this circuit and is listed here. The natural mends are a clamp or a peak detector at d3 that lowers the drive, or a larger C3 with a different way of meeting the balance row.
+M3 is the device that fails ruggedness. Its VDS exceeds 3.3 V at six of eight phases at tt and reaches 5.4 to 6.4 V at 180 degrees, which is above the isolated device's BVDSS of 5.2 V minimum. The cause is the swing division that the 15% balance row asks for at 50 ohm. C3 is small so that d2 follows d3, and when the antenna raises the impedance at d3, the extra swing lands on M3 alone. The stack's swing spread at those phases is 45 to 60%. This is not mended in this circuit and is listed here. The natural mends are a clamp or a peak detector at d3 that lowers the drive, or a larger C3 with a different way of meeting the balance row.
 
 Overdrive at 50 ohm raises the stress less, but at ff_cold 3 dB of overdrive already takes M3 to 4.04 V.
