@@ -75,3 +75,21 @@ Efficiency at ss_hot (2.7 V, 85 C) stays under the 25% row. Three attempts are r
 3. Extracted core, choke at 6.2 nH with 1.2 kohm across it: 25.9% at ss_hot, but K fell to 0.95 at ff_cold. The chosen values (5.5 nH, 1 kohm) keep K at 1.09 there and give 24.0%.
 
 The damping resistor across the choke and the output's stage rotation (about 40 degrees a stage at ss_hot) are what remain between the design and the row.
+
+## Swing balance at ss_cold and 3.6 V
+
+The spread of the three swings at ss_cold and 3.6 V stays over the 15% row, with M3 taking the excess. Three attempts are recorded, each on the same circuit but C3:
+
+1. C3 at 16 by 16 um (the drawn value): 20.6% at ss_cold, 13.9% at tt, and 9.45 dBm at ss_hot.
+2. C3 at 15 by 15 um with 900 ohm across the choke: 15.4% at ss_cold, 9.14 dBm at ss_hot, and the low range at -0.18 dBm there.
+3. C3 at 14 by 14 um: 10.0% at ss_cold, but 8.93 dBm at ss_hot and -0.33 dBm in the low range.
+
+A C3 that balances the stack at the cold slow corner takes the output under its rows at the hot one, so the balance stays open.
+
+## High less low range at ff_cold
+
+At ff_cold the high range saturates at 14.4 dBm from the 3.6 V cell while the low range (9.1 dBm) does not, so the step at 0 dBm shrinks to 5.3 dB against the project's 6 dB. The low range spreads 9 dB over the corners against 4.9 dB for the high range, and a weaker low range would fall under 0 dBm at ss_hot, where it gives 0.14 dBm. No attempt beyond that analysis was made, and the row is open.
+
+## M3 under a detuned antenna
+
+The ruggedness study puts 5.4 to 6.4 V across M3 at a VSWR of 3 and 180 degrees, at 3.6 V. The small C3 that the balance row needs lets d2 follow d3, so extra swing at d3 lands on M3. It is not mended, and it is recorded with its figures in the studies.
