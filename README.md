@@ -24,7 +24,7 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `signoff run signoff/pa.toml` at commit 5e787db, 2026-12-21 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". Rows marked open are listed with their reason in `signoff/pending`.
+Figures from `signoff run signoff/pa.toml` in the CI run (`.ci/run`) of commit 78d93d3 on a clean clone, 2026-12-21 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". Rows marked open are listed with their reason in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,15 @@ Figures from `signoff run signoff/pa.toml` at commit 5e787db, 2026-12-21 (kit co
 
 Ten mismatch samples at tt keep the gain step between 11.38 and 11.65 dB and, at 3.6 V, the swing spread between 13.83 and 13.97%. The power-up figure is the greatest peak over every device in the first 200 ns after the cell connects with a 1 ns edge, drive present. Its worst devices are the bias block's pMOS current sources, whose drains stay low while the reference starts.
 
-The drawn core alone (`signoff run signoff/stack_core.toml`, extracted) CORE
+The drawn core alone, from `signoff run signoff/stack_core.toml` in the same CI run, on its extracted netlist:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 13.5 | 20.3 | 12.8 | 12.1 | 9.4 | open at ss_cold |
+
+The core is 10,085 um2 with 350 fF of extracted wiring. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Both planted faults are caught: a range-pin inversion in the bias by the row `range_ratio`, and M3's contact ring tied to d2 in the layout by the isolbox read-back.
+
+The corner crossings and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reaches 5.4 to 6.4 V at the worst phase, which is not mended.
 
 The behavioural model and its agreement row are not built yet.
 
@@ -73,7 +81,7 @@ The studies outside CI, whose results are in `doc/studies.md`:
     make crossings
     make rugged
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make and pytest and runs `make test`. CITIME
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make and pytest and runs `make test`. In the run of commit 78d93d3 on a clean clone with an empty HOME, `.ci/run` took 9 min 10 s of wall time on 8 cores, of which `make test` took 547 s. It has not been timed on 2 cores since the core was drawn.
 
 ## Layout of the repository
 
