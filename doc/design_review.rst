@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was
-reviewed again later from the plan and the specification alone. The stack was then revised after the first
+The architecture was reviewed before design work by reviewers who had only the requirements and the architecture, and it was
+reviewed again later from the architecture and the specification alone. The stack was then revised after the first
 circuit (isolated M2 and M3, a ladder to a VGS replica, a lower load line), and that revision was reviewed
 before it was built. The circuit that was built departs from the revision in its wells, its compensation and its
-damping, and those changes were reviewed once more, by simulation, from the specification, the plan and the
+damping, and those changes were reviewed once more, by simulation, from the specification, the architecture and the
 netlists. The last table holds the failing cases met while the circuit was built (14 and 15) and those of that
 review (16 to 19). Each finding below is a failing case. The table gives the fix taken into the design and the bench or
 run that covers it. Where a finding is still open, the row says so, and the row or part is listed in
