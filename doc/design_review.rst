@@ -155,7 +155,8 @@ Review of the revised stack
      - ``high`` runs each process at 3.3 V and 27 C (row ``supply_current``), and at ss_hot and ss_cold.
    * - 11
      - With each n-region at its own drain, the isolbox's p-well capacitance lies from drain to source, so the
-       compensation of equation (20) of the frequency-dependent paper over-compensates M2 and M3 and leaves
+       compensation of equation (20) of the frequency-dependent stacked-PA article (reference 1 of the stack design
+       note) over-compensates M2 and M3 and leaves
        net negative capacitance at d2, a stability risk at ff_cold.
      - serious
      - The external compensation is solved from equation (18) less the p-well and drain junction. The circuit

@@ -14,7 +14,7 @@ import stack_caps as sc  # noqa: E402
 R_OPT = 100.0 / 3
 STACKED = dict(gm=45e-3, cgs=430e-15, cgd=130e-15)
 BODY = dict(gmb=9e-3, gds=1.5e-3, csb=180e-15, cdb=160e-15)
-REFERENCE_EXAMPLE = dict(gm=0.6, cgs=450e-15, cgd=50e-15)   # first reference, figures 3 and 4
+REFERENCE_EXAMPLE = dict(gm=0.6, cgs=450e-15, cgd=50e-15)   # stacked-PA article of the stack design note, figures 3 and 4
 
 
 def close(expected, rel):

@@ -79,7 +79,7 @@ Two limits of this load line should be noted:
 
 ### Phase of the three swings
 
-When each stage's drain-source swing rotates by the same angle against the one below, the swing at d3 is the phasor sum V·sin(3θ/2)/sin(θ/2) instead of 3V (first reference, section III.B, equation (9)).
+When each stage's drain-source swing rotates by the same angle against the one below, the swing at d3 is the phasor sum V·sin(3θ/2)/sin(θ/2) instead of 3V (reference 1, section III.B, equation (9)).
 
 | Rotation per stage | Sum over 3V | Loss |
 |---|---|---|
@@ -91,7 +91,7 @@ The first cut of the revised core rotates by 73.7 degrees a stage (high bench, t
 
 ### Gate and drain-source capacitors
 
-The gate capacitors follow the first reference, section III.A. The real part of the input admittance at M2's source must be 1/Ropt and at M3's source 1/(2 Ropt), with Ropt the load at d3 over three. For the isolated devices the rule is solved again on a nodal model of one device, with its source driven, no gmb, gds kept, the p-well diode and the drain junction from drain to source, and the n-region to substrate diode from drain to ground. The drain-source capacitance used includes the external compensation in the circuit.
+The gate capacitors follow reference 1, section III.A. The real part of the input admittance at M2's source must be 1/Ropt and at M3's source 1/(2 Ropt), with Ropt the load at d3 over three. For the isolated devices the rule is solved again on a nodal model of one device, with its source driven, no gmb, gds kept, the p-well diode and the drain junction from drain to source, and the n-region to substrate diode from drain to ground. The drain-source capacitance used includes the external compensation in the circuit.
 
 The drain-source compensation follows section IV of the same reference. Equation (18) gives what each device's drain-source capacitance must exceed that of the device below by. Taken from M1 up (M1 has no compensation and its drain junction goes to ground), it reduces to equation (19) for equal devices. Its stagewise form is kept because the devices differ and because a device whose junctions already exceed its share raises the share of the one above. The isolbox's p-well capacitance and the drain junction at the DC VDS already lie from drain to source, so the external capacitor is the required total less both, and it is clamped at zero where the junctions exceed it. Equation (20) adds the p-well capacitances as shunts to ground, which doesn't apply here because each p-well lies from drain to source.
 
@@ -110,7 +110,7 @@ Table printed by `python3 design/stack_caps.py` from `design/operating_point.tom
 
 The columns are:
 
-- Low-frequency rule: equation (6) of the first reference.
+- Low-frequency rule: equation (6) of reference 1.
 - Published rule: the root of equation (4) at 2.45 GHz, which is what equation (5) solves.
 - Solved for this stack: the nodal model above. "no root" means that no gate capacitor gives the wanted conductance, and the script then exits with an error.
 - Chosen: the capacitor as drawn. It was set on the extracted core, whose wells are not connected as this model assumes (see As built above).
@@ -136,3 +136,8 @@ The stack uses L = 0.45 um, below the length for which the 3.3 V gate rating is 
 - BVDSS taken as 5.2 V minimum for M2 and M3 (isolated) and 5.3 V for M1.
 
 The 3.3 V gate limit at L = 0.45 um is an extrapolation of the L ≥ 0.6 um rating and has no figure of its own in the document.
+
+## References
+
+1. Journal article on the analysis of stacked MOS power amplifiers at millimetre wave, with a frequency-dependent rule for the gate capacitors and drain-source phase compensation (a four-stack PA at 28 GHz in 28 nm bulk CMOS). Sections III.A, III.B and IV.
+2. Conference paper on multi-stacked CMOS millimetre-wave power amplifiers in a triple-well process, with negative-capacitance compensation of the well parasitics (28 GHz, 28 nm). Section II, on body isolation and the bias of the well diode.
