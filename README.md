@@ -81,7 +81,7 @@ The studies outside CI, whose results are in `doc/studies.md`:
     make crossings
     make rugged
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make and pytest and runs `make test`. In the run of commit 78d93d3 on a clean clone with an empty HOME, `.ci/run` took 9 min 10 s of wall time on 8 cores, of which `make test` took 547 s. It has not been timed on 2 cores since the core was drawn.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make and pytest and runs `make test`. In the run of commit 78d93d3 on a clean clone with an empty HOME, `.ci/run` took 9 min 10 s of wall time on 8 cores, of which `make test` took 547 s. The same run pinned to two cores (`taskset -c 0,1`, commit 41abcfe, which differs from 78d93d3 in documents only) took 34 min 9 s, of which `make test` took 2045 s.
 
 ## Layout of the repository
 
