@@ -84,7 +84,7 @@ The spread of the three swings at ss_cold and 3.6 V stays over the 15% row, with
 2. C3 at 15 by 15 um with 900 ohm across the choke: 15.4% at ss_cold, 9.14 dBm at ss_hot, and the low range at -0.18 dBm there.
 3. C3 at 14 by 14 um: 10.0% at ss_cold, but 8.93 dBm at ss_hot and -0.33 dBm in the low range.
 
-A C3 that balances the stack at the cold slow corner takes the output under its rows at the hot one, so the balance stays open.
+A five-unit ladder with g2 three fifths of the way up, tried on a hand-edited copy of the extracted netlist, gave 20.8% at ss_cold and 9.33 dBm at ss_hot, so the DC split is not the lever. A C3 that balances the stack at the cold slow corner takes the output under its rows at the hot one, so the balance stays open.
 
 ## High less low range at ff_cold
 
