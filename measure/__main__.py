@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import MeasureError
-from .devices import Terminals, read_listing, spread_pct, stack_phases, stress, swing
+from .devices import Terminals, read_listing, spread_pct, stack_phases, stress, stress_notes, swing
 from .raw import read_raw
 from .signal import check_time, crossing, mean, settle_time, settling, window
 from .twoport import stability
@@ -44,16 +44,12 @@ def high(args):
 
     terminals = Terminals(plot, span)
     peak, junction = stress(terminals, devices)
-    gate, source, *drains = (terminals(node) for node in nodes)
-    vds = [upper - lower for lower, upper in zip([source] + drains, drains)]
-    drive = -terminals.phasor(gate - source)
+    drive = -terminals.phasor(terminals(nodes[0]) - terminals(nodes[1]))
+    vds = terminals.steps(nodes[1:])
     stages, total = stack_phases(drive, [terminals.phasor(values) for values in vds])
 
-    notes = [
-        f"vpeak_v from {peak[2]} of {peak[1]}",
-        f"vdb_peak_v from {junction[2]} of {junction[1]}",
-        "stage rotations " + " ".join(f"{angle:.2f}" for angle in stages) + " deg",
-    ]
+    rotations = " ".join(f"{angle:.2f}" for angle in stages)
+    notes = stress_notes(peak, junction) + [f"stage rotations {rotations} deg"]
     figures = {
         "pout_dbm": pout,
         "pout_change_db": change,
@@ -75,8 +71,7 @@ def powerup(args):
     if not supply[-1] > 0:
         raise MeasureError(f"{plot.path}: v(vbat) ends at {supply[-1]:.4g} V, so the cell never connected")
     peak, junction = stress(Terminals(plot, (time[0], time[-1])), devices)
-    notes = [f"vpeak_v from {peak[2]} of {peak[1]}", f"vdb_peak_v from {junction[2]} of {junction[1]}"]
-    return {"vpeak_v": peak[0], "vdb_peak_v": junction[0]}, notes
+    return {"vpeak_v": peak[0], "vdb_peak_v": junction[0]}, stress_notes(peak, junction)
 
 
 def core(args):
@@ -86,7 +81,7 @@ def core(args):
     plot, time = transient("core.raw")
     span = window(time, args.periods)
     terminals = Terminals(plot, span)
-    swings = [swing(terminals(upper) - terminals(lower)) for lower, upper in zip(nodes, nodes[1:])]
+    swings = [swing(values) for values in terminals.steps(nodes)]
     pout, change = settling(time, plot.node("rfout"), args.periods)
     figures = {
         "vds_spread_pct": spread_pct(swings),
@@ -175,8 +170,6 @@ def parser():
     bench("high", high).add_argument("--nodes", required=True,
                                      help="M1's gate and source, then the drains of M1, M2 and M3")
     bench("powerup", powerup, windowed=False)
-
-
     bench("core", core).add_argument("--nodes", required=True, help="M1's source and the drains of M1, M2, M3")
     bench("low", low).add_argument("--drop", action="store_true", help="also read low_high.raw, the high range")
     bench("gain", gain).add_argument("--pin-dbm", type=float, required=True)

@@ -54,6 +54,11 @@ class Terminals:
     def phasor(self, values):
         return phasor(self.time, values, self.span)
 
+    def steps(self, nodes):
+        """Voltage of each node over the one before it, e.g. each stacked device's VDS."""
+        values = [self(node) for node in nodes]
+        return [upper - lower for lower, upper in zip(values, values[1:])]
+
 
 def stress(terminals, devices):
     """Peak terminal voltages as ((vpeak, device, pair), (vdb_peak, device, pair))."""
@@ -66,6 +71,10 @@ def stress(terminals, devices):
         for pair, values in (("vdb", d - b), ("vsb", s - b)):
             junction = max(junction, (float(np.max(np.abs(values))), device.name, pair))
     return peak, junction
+
+
+def stress_notes(peak, junction):
+    return [f"vpeak_v from {peak[2]} of {peak[1]}", f"vdb_peak_v from {junction[2]} of {junction[1]}"]
 
 
 def spread_pct(swings):
