@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: test unit signoff sim caps rugged crossings layout layout-png lvs-kit clean
+.PHONY: test unit signoff sim caps rugged crossings sweeps sweep-check layout layout-png lvs-kit clean
 
 test: unit layout signoff
 
@@ -42,6 +42,23 @@ rugged:
 	  grep -H '^#' build/signoff/rugged.sim.rugged/spec/rugged/*/post.log >> build/rugged.log; \
 	done
 	cat build/rugged.log
+
+# Model sweeps at every corner, each from a fresh model bench run, tabled in doc/model_sweeps.md.
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+sweeps:
+	rm -rf build/sweeps
+	signoff sim signoff/pa.toml model --corner $(CORNERS) --samples 0 -j 5 --out build/sweeps
+	$(PYTHON) -m model.report build/sweeps doc/model_sweeps.md
+	cat doc/model_sweeps.md
+
+# Transistor points of the high range at tt, against the model's tt sweep from the last make sweeps.
+SWEEP_POINTS = -20,-10,-5,-2,0,2,4,6
+
+sweep-check:
+	rm -rf build/sweep-check
+	signoff sim study/sweep.toml sweep --corner tt --samples 0 -j 8 --at pin_dbm=$(SWEEP_POINTS) --out build/sweep-check
+	$(PYTHON) -m model.check build/sweep-check build/sweeps/spec/model/tt/sweep_high.txt
 
 CROSSINGS = x_ss_cold_bcs x_ss_cold_3v6 x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
 CROSSING_BENCHES = bias_op startup core_op gain stability low high

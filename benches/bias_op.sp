@@ -37,6 +37,22 @@ xcore_l g1_l d3_l vbat_l vg1_l 0 stack_core
 xlpa_l d3_l vfeed_pa_l coil l=5n
 vmeas_stack_l vbat_l vfeed_pa_l 0
 
+* RANGE PIN OPEN
+* Nothing drives the pin but its pad, so the on-chip pull-down must select the low range.
+vsup_f sup_f 0 dc {vdd} pwl(0 0 0.1u 0 1.1u {vdd})
+rsup_f sup_f wire_f 0.1
+lsup_f wire_f vbat_f 1n
+xpad_f range_f 0 cparasitic c=300f                  ; bond pad
+vmeas_bias_f vbat_f bias_f 0
+xbias_f bias_f range_f vb_drv_f vb_drv_sw_f vcas_f vg1_f 0 pa_bias
+rsource_f rfin_f 0 50
+xdrv_f rfin_f drv_out_f vb_drv_f vb_drv_sw_f vcas_f 0 pa_driver
+xl_f drv_out_f vfeed_f coil l=5n
+vmeas_drv_f vbat_f vfeed_f 0
+xcore_f g1_f d3_f vbat_f vg1_f 0 stack_core
+xlpa_f d3_f vfeed_pa_f coil l=5n
+vmeas_stack_f vbat_f vfeed_pa_f 0
+
 .control
 option method=gear reltol=1e-4
 
@@ -93,13 +109,14 @@ print idrv_low_op_ma
 save v(vb_drv_h) v(vb_drv_sw_h) v(vcas_h) v(vg1_h) v(vbat_h) v(xdrv_h.cs) v(range_src_h)
 + v(xbias_h.rangeb) v(xbias_h.rangeh) i(vmeas_drv_h) i(vmeas_stack_h) i(vmeas_bias_h)
 + v(vb_drv_l) v(vb_drv_sw_l) v(vcas_l) v(vg1_l) v(xbias_l.rangeb) v(xbias_l.rangeh)
-+ i(vmeas_drv_l) i(vmeas_stack_l) i(vmeas_bias_l)
++ i(vmeas_drv_l) i(vmeas_stack_l) i(vmeas_bias_l) i(vmeas_drv_f)
 + @n.xbias_h.xmn1.nsg13_hv_nmos[ids] @n.xbias_h.xrepa.nsg13_hv_nmos[ids] @n.xbias_h.xrepc.nsg13_hv_nmos[ids]
 + @n.xdrv_h.xua1.nsg13_hv_nmos[gm]
 tran 10n 22u 0 20n uic
 
 meas tran m_idrv_h avg i(vmeas_drv_h) from=11u to=12u
 meas tran m_idrv_l avg i(vmeas_drv_l) from=11u to=12u
+meas tran m_idrv_f avg i(vmeas_drv_f) from=11u to=12u
 meas tran m_istack_h avg i(vmeas_stack_h) from=11u to=12u
 meas tran m_istack_l avg i(vmeas_stack_l) from=11u to=12u
 meas tran m_ibias_h avg i(vmeas_bias_h) from=11u to=12u
@@ -125,6 +142,7 @@ meas tran rangeh_low_v avg v(xbias_l.rangeh) from=11u to=12u
 let idrv_high_ma = m_idrv_h*1e3
 let idrv_low_ma = m_idrv_l*1e3
 let idrv_ratio = m_idrv_l/m_idrv_h
+let idrv_open_ratio = m_idrv_f/m_idrv_l
 let istack_high_ma = m_istack_h*1e3
 let istack_low_ma = m_istack_l*1e3
 let ibias_total_ma = m_ibias_h*1e3
@@ -141,6 +159,7 @@ let idrv_low_change_pct = (idrv_low_ma/op1.idrv_low_op_ma - 1)*100
 print idrv_high_ma
 print idrv_low_ma
 print idrv_ratio
+print idrv_open_ratio
 print istack_high_ma
 print istack_low_ma
 print ibias_total_ma

@@ -17,7 +17,7 @@ cant ant2 0 {1/(w0*200)}
 rdc rfout 0 100k                  ; DC path for the pin, which the series C leaves floating
 
 * DRIVE
-vin src 0 dc 0 sin(0 {2*sqrt(0.05*10**(pin_dbm/10))} 2.45g)   ; pin_dbm available from 50 ohm
+vin src 0 dc 0 sin(0 {2*sqrt(0.1*10**(pin_dbm/10))} 2.45g)   ; pin_dbm available from 50 ohm
 rsrc src rfin 50
 
 xpa rfin rfout vbat vbat_pa range vss pa_top

@@ -54,7 +54,7 @@ The drawn core alone, from `signoff run signoff/stack_core.toml` in the same CI 
 
 The core is 10,085 um2 with 350 fF of extracted wiring. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Both planted faults are caught: a range-pin inversion in the bias by the row `range_ratio`, and M3's contact ring tied to d2 in the layout by the isolbox read-back.
 
-The corner crossings and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reaches 5.4 to 6.4 V at the worst phase, which is not mended.
+The corner crossings and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reaches 5.1 to 6.4 V at the worst phase, which is not mended.
 
 The behavioural model and its agreement row are not built yet.
 

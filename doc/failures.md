@@ -92,4 +92,16 @@ At ff_cold the high range saturates at 14.4 dBm from the 3.6 V cell while the lo
 
 ## M3 under a detuned antenna
 
-The ruggedness study puts 5.4 to 6.4 V across M3 at a VSWR of 3 and 180 degrees, at 3.6 V. The small C3 that the balance row needs lets d2 follow d3, so extra swing at d3 lands on M3. It is not mended, and it is recorded with its figures in the studies.
+The ruggedness study puts 5.1 to 6.4 V across M3 at a VSWR of 3 and 180 degrees, at 3.6 V and 0 dBm. The small C3 that the balance row needs lets d2 follow d3, so extra swing at d3 lands on M3. It is not mended, and it is recorded with its figures in the studies.
+
+## Study drive was 3 dB low
+
+The ruggedness deck set its source to 2·sqrt(0.05·P) volts for P milliwatts, which is the amplitude into a matched 50 ohm load and not the source's EMF. Every case ran 3 dB under its label, so the overdrive rows were really 0 and +3 dBm and the antenna rows -3 dBm. The EMF is 2·sqrt(0.1·P), and the study was run again. The power-sweep study shares the line, and its 0 dBm point at tt reads the high bench's 13.14 dBm.
+
+## Stepped drive rang the interstage
+
+The first model runs stepped the drive in 10 dB jumps with 0.2 ns edges and read each step after 8 ns. The interstage rang and g1's bias was still moving, and the fundamental at g1 changed by up to 0.26 dB between the last two windows of a step. The steps now rise in 1 ns ramps, the low levels are closer together, and the window of each step is read in two halves whose difference is a row. The worst difference is 0.064 dB, at the core's -8 dB step at ss_hot.
+
+## Seventh-order fits away from 0 dBm
+
+Over -30 to +7 dBm each stage curve spans about 35 dB of drive. The driver with its interstage first expands by 2.6 dB (M1's input capacitance grows with drive and tunes the interstage) and then compresses, and stage 1 compresses slowly over 25 dB. No odd polynomial of seven orders follows both shapes. Fixing c1 to the small-signal gain made the error at -10 dBm worse (2.9 dB on the driver, from the first stepped runs at tt). The fits weigh relative error with the steps dense near 0 dBm, which leaves every residual at 0 dBm under 0.25 dB and the model's output 1.4 dB under the transistors' at -10 dBm at tt. This is kept as a known limit of the model, and `make sweep-check` measures it.

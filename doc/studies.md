@@ -35,19 +35,19 @@ Every block works at every crossing. What the crossings show:
 
 ## Ruggedness
 
-`make rugged` (run of 2026-12-21 at commit 0b48640, `build/rugged.log`) drives the amplifier at 3.6 V into a detuned antenna and with overdrive, at tt, ff_cold and ff_hot. A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. The power figures of the bench assume 50 ohm and are not read here. The table gives the greatest peak VGS, VGD or VDS over every device of the IP.
+`make rugged` (run of 2026-12-22, `build/rugged.log`, on the tree of commit 49b1196 with the study's source amplitude corrected) drives the amplifier at 3.6 V into a detuned antenna and with overdrive, at tt, ff_cold and ff_hot. A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. The power figures of the bench assume 50 ohm and are not read here. The table gives the greatest peak VGS, VGD or VDS over every device of the IP. An earlier run of this study drove every case 3 dB under its label (see the design failures), and its figures are replaced by these.
 
 | Case | tt | ff_cold | ff_hot | Worst device |
 |---|---|---|---|---|
 | 50 ohm, 0 dBm (the high bench at 3.6 V) | 3.16 V | 3.15 V | 3.17 V | driver cascode |
-| 50 ohm, +3 dBm | 3.19 V | 4.04 V | 3.15 V | M3 at ff_cold, driver cascode at ff_hot |
-| 50 ohm, +6 dBm | 3.58 V | 4.42 V | 3.45 V | M3 at tt and ff_cold, driver cascode at ff_hot |
-| VSWR 3, 0 dBm, best phase | 2.94 V (45 deg) | 3.05 V (45 deg) | 2.99 V (45 deg) | M3, bias pull-up at ff_hot |
-| VSWR 3, 0 dBm, worst phase | 5.39 V (180 deg) | 5.87 V (180 deg) | 4.49 V (180 deg) | M3 |
-| VSWR 3, +3 dBm, worst of four phases | 6.01 V (180 deg) | 6.44 V (180 deg) | 5.07 V (180 deg) | M3 |
+| 50 ohm, +3 dBm | 3.58 V | 4.42 V | 3.45 V | M3 at tt and ff_cold, driver cascode at ff_hot |
+| 50 ohm, +6 dBm | 3.91 V | 4.72 V | 3.80 V | M3 at tt and ff_cold, driver cascode at ff_hot |
+| VSWR 3, 0 dBm, best phase | 3.17 V (45 deg) | 3.21 V (45 deg) | 3.17 V (45 deg) | driver cascode, M3 at ff_cold |
+| VSWR 3, 0 dBm, worst phase | 6.01 V (180 deg) | 6.44 V (180 deg) | 5.07 V (180 deg) | M3 |
+| VSWR 3, +3 dBm, worst of four phases | 6.39 V (180 deg) | 6.77 V (180 deg) | 5.44 V (180 deg) | M3 |
 
-Drain to bulk stays under 6.5 V in every case, against the 12 V junction.
+Drain to bulk stays under 6.8 V in every case, against the 12 V junction.
 
-M3 is the device that fails ruggedness. Its VDS exceeds 3.3 V at six of eight phases at tt and reaches 5.4 to 6.4 V at 180 degrees, which is above the isolated device's BVDSS of 5.2 V minimum. The cause is the swing division that the 15% balance row asks for at 50 ohm. C3 is small so that d2 follows d3, and when the antenna raises the impedance at d3, the extra swing lands on M3 alone. The stack's swing spread at those phases is 45 to 60%. This is not mended in this circuit and is listed here. The natural mends are a clamp or a peak detector at d3 that lowers the drive, or a larger C3 with a different way of meeting the balance row.
+M3 is the device that fails ruggedness. Its VDS exceeds 3.3 V at seven of eight phases at tt and reaches 5.1 to 6.4 V at 180 degrees, which is above the isolated device's BVDSS of 5.2 V minimum at tt and ff_cold. The cause is the swing division that the 15% balance row asks for at 50 ohm. C3 is small so that d2 follows d3, and when the antenna raises the impedance at d3, the extra swing lands on M3 alone. The stack's swing spread at those phases is 22 to 60%. This is not mended in this circuit and is listed here. The natural mends are a clamp or a peak detector at d3 that lowers the drive, or a larger C3 with a different way of meeting the balance row.
 
-Overdrive at 50 ohm raises the stress less, but at ff_cold 3 dB of overdrive already takes M3 to 4.04 V.
+Overdrive at 50 ohm raises the stress less, but at ff_cold 3 dB of overdrive already takes M3 to 4.42 V.
