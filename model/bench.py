@@ -196,10 +196,16 @@ def main():
     k = at_dbm(model, 0.0)
     if model["overdrive"][k]:
         raise MeasureError("the model is driven beyond a stage's fitted range at 0 dBm")
-    p1db_in = fit.compression_point(model["pin_dbm"], model["gain_db"])
     print(f"pout_model_dbm = {model['pout_dbm'][k]:.4f}")
-    print(f"p1db_in_dbm = {p1db_in:.3f}")
-    print(f"ampm_deg = {fit.ampm_deg(model['pin_dbm'], model['phase_deg'], p1db_in):.3f}")
+
+    # A model that never compresses by 1 dB within the sweep takes its AM-PM over the whole sweep.
+    try:
+        up_to = fit.compression_point(model["pin_dbm"], model["gain_db"])
+        print(f"p1db_in_dbm = {up_to:.3f}")
+    except MeasureError as error:
+        up_to = SWEEP_TOP_DBM
+        print(f"# {error} up to {SWEEP_TOP_DBM:g} dBm, so AM-PM is taken over the whole sweep")
+    print(f"ampm_deg = {fit.ampm_deg(model['pin_dbm'], model['phase_deg'], up_to):.3f}")
 
     # transistors
     simulate("benches/high.sp", folder, header, netlist)

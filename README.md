@@ -56,7 +56,7 @@ The core is 10,085 um2 with 350 fF of extracted wiring. It has zero DRC errors i
 
 The corner crossings and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reaches 5.1 to 6.4 V at the worst phase, which is not mended.
 
-The behavioural model and its agreement row are not built yet.
+The behavioural model (`model/pa_model.sv`, described in `doc/model.md`) is fitted at every corner from stepped runs of the driver and the core on the extracted netlist, in the same run. Its output at 0 dBm agrees with the transistors within 0.17 dB at every corner (row `model_agreement`, limit 1 dB), and its AM-PM up to 1 dB compression is 22 to 44 degrees against the stretch aim of 5. A planted slip in the interstage (a tenth of the series MIM) takes the model's output under 9 dBm and is caught by the row `model_pout`. The sweeps from -30 to +6 dBm in both ranges are in `doc/model_sweeps.md`, and `doc/datasheet.md` collects every figure by corner.
 
 ## Use
 
@@ -81,7 +81,14 @@ The studies outside CI, whose results are in `doc/studies.md`:
     make crossings
     make rugged
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make and pytest and runs `make test`. In the run of commit 78d93d3 on a clean clone with an empty HOME, `.ci/run` took 9 min 10 s of wall time on 8 cores, of which `make test` took 547 s. The same run pinned to two cores (`taskset -c 0,1`, commit 41abcfe, which differs from 78d93d3 in documents only) took 34 min 9 s, of which `make test` took 2045 s.
+The model's power sweeps in both ranges at every corner, each from a fresh model bench run and tabled in `doc/model_sweeps.md`, then the high bench at a few input powers at tt against the model's tt curve:
+
+    make sweeps
+    make sweep-check
+
+The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
+
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 78d93d3 on a clean clone with an empty HOME, `.ci/run` took 9 min 10 s of wall time on 8 cores, of which `make test` took 547 s. The same run pinned to two cores (`taskset -c 0,1`, commit 41abcfe, which differs from 78d93d3 in documents only) took 34 min 9 s, of which `make test` took 2045 s.
 
 ## Layout of the repository
 
@@ -89,12 +96,13 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 |---|---|
 | `spice/` | one subcircuit a file: `pa_driver`, `pa_interstage`, `stack_core`, `pa_bias`, `pa_output_match`, `coil`, and the wiring `pa_top` |
 | `layout/` | the core's drawing script, the script that adds the drawn isolboxes to Magic's netlist, the CDL writer for the kit's LVS and the picture script |
-| `benches/` | ngspice decks, one a bench (`high`, `low`, `gain`, `stability`, `startup`, `powerup`, `coil`, `core`, and the operating-point benches `core_op`, `bias_op`, `stack_balance`) |
+| `benches/` | ngspice decks, one a bench (`high`, `low`, `gain`, `stability`, `startup`, `powerup`, `coil`, `core`, and the operating-point benches `core_op`, `bias_op`, `stack_balance`), and the model bench's stepped block runs |
 | `measure/` | post-processing of the benches' raw files into figures |
+| `model/` | the behavioural model (`pa_model.sv`), its sweep top and testbench, and the model bench's fits, report and sweep check |
 | `design/` | gate-capacitor and compensation sizing (`stack_caps.py`), its typed-in operating point and its one-device decks |
 | `signoff/` | the locked limits, the project's two configurations and the pending list |
-| `study/` | the corner-crossing and ruggedness studies, run by make and never by CI |
-| `doc/` | stack design note, design review table, studies, design failures and the layout picture |
+| `study/` | the corner-crossing, ruggedness and sweep-check studies, run by make and never by CI |
+| `doc/` | datasheet, stack design note, model note and sweeps, design review table, studies, design failures, and the plots with their script |
 | `tests/` | tests of the measurement, sizing and layout scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Design notes
