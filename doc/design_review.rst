@@ -70,8 +70,8 @@ First review
      - moderate
      - C3 returns to VBAT.
      - ``powerup`` connects the cell with a 1 ns edge at 3.6 V with drive present, at every corner (row
-       ``powerup_stress``). M3 stays under 3.3 V there. The row is still missed by the bias block's pMOS
-       sources and is listed in ``signoff/pending``.
+       ``powerup_stress``). M3 stays under 3.3 V there, and so does every other device since the bias
+       block's nodes were bootstrapped (case 18).
    * - 7
      - A 1.2 V range pin cannot switch a PMOS leg from VBAT or an nMOS whose source is off ground, so the step
        would be 0 dB.
@@ -225,9 +225,11 @@ Review of the circuit as built
      - At power-up C2 holds g2 low while g3 follows VBAT through C3, and M2's VDS reaches 3.34 to 3.41 V for
        under 0.5 ns.
      - moderate
-     - Not taken yet: splitting C2 between VBAT and ground in the ladder's ratio would make g2 follow the edge,
-       but the worst device at power-up is a bias pMOS source.
-     - ``powerup`` at every corner, listed in ``signoff/pending``.
+     - Not taken: the bias block was the worse case. Its pMOS drains sat at ground for 50 to 90 ns while the
+       reference started, with the cell's 4.0 V overshoot across them. Each of those nodes has part of its
+       capacitance returned to VBAT, nbias steps up so the reference starts at once, and pbias is held back
+       by 96 fF. The greatest peak is 3.15 to 3.23 V over the corners, in the stack.
+     - ``powerup`` at every corner (row ``powerup_stress``), ``startup`` for the reference's start.
    * - 19
      - Nothing compared a ring's net with the schematic, so a ring redrawn onto the wrong bus would extract as a
        different circuit with nothing to refuse it.

@@ -18,6 +18,14 @@ xrst vbat st vss rhigh w=0.5u l=170u                       ; 550 kohm, 6 uA at t
 xms2 st nbias vss vss sg13_hv_nmos w=1u l=0.45u ng=1        ; outsinks xrst, holds st under 0.1 V when live
 xms1 pbias st nbias vss sg13_hv_nmos w=1u l=1u ng=1        ; feeds xmn1 from the pMOS diode while nbias is low
 
+* POWER-UP
+* The reference takes 50 to 90 ns to start, and until then every pMOS drain sat at ground with the
+* cell, overshoot included, across it. Each such node now has part of its capacitance returned to
+* VBAT, about in the ratio of its DC level to the cell's, so it steps up with the cell. nbias steps up
+* too, which starts the reference at once, and pbias is held back so that xmn2 and xmp1 share the edge.
+xcnb vbat nbias cap_cmim w=6.3u l=6.3u                     ; 60 fF against about 0.2 pF of gates
+xcpb pbias vss cap_cmim w=8u l=8u                          ; 96 fF
+
 * DRIVER REPLICA
 * One 5 um finger stands in for the units' wider fingers. A 2 um replica ran up to 60% denser than the
 * units at ss_cold (narrow-width effect), and a full-width finger would cost 130 uA more.
@@ -27,19 +35,22 @@ xmpa3 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpa4 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpa5 vb_drv pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xrepa vb_drv vb_drv vss vss sg13_hv_nmos w=5u l=0.45u ng=1  ; the units' L, 27 uA/um
-xca vb_drv vss cap_cmim w=26u l=26u                        ; 1 pF, RC 1.7 ns with the replica's 1/gm
+xca vb_drv vss cap_cmim w=21.8u l=21.8u                    ; 1 pF in all, RC 1.7 ns with the replica's 1/gm
+xcat vbat vb_drv cap_cmim w=14u l=14u                      ; the VBAT share, vb_drv steps to about 1 V at power-up
 
 * RANGE PIN
 xrpd range vss vss rhigh w=0.5u l=170u                     ; 550 kohm pull-down, low range when the pin floats
 xinv1 rangeb range vss vss sg13_hv_nmos w=4u l=0.6u ng=1    ; l 0.6 um rated for 3.3 V on the pin, trips at 0.58 to 0.74 V
 xmpu1 pu1 pbias vbat vbat sg13_hv_pmos w=1u l=2u ng=1      ; 2 uA pull-up
 xrpu1 pu1 rangeb vss rhigh w=0.5u l=130u                   ; 420 kohm drop holds xmpu1 under 3 V when rangeb is low
+xcpu1 vbat pu1 cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, RC 84 ns with xrpu1, holds pu1 up until the reference starts
 xcl1 rangeb rangeb cl1 vss sg13_hv_nmos w=1u l=1u ng=1      ; clamp rangeb at two VGS, 1.7 V
 xcl2 cl1 cl1 vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 xinv2 rangeh rangeb vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xmpu2 pu2 pbias vbat vbat sg13_hv_pmos w=1u l=2u ng=1
 xrpu2 pu2 rangeh vss rhigh w=0.5u l=130u
+xcpu2 vbat pu2 cap_cmim w=11.5u l=11.5u
 xcl3 rangeh rangeh cl3 vss sg13_hv_nmos w=1u l=1u ng=1      ; clamp rangeh at three VGS, 2.7 V, for xinv2's VDS
 xcl4 cl3 cl3 cl4 vss sg13_hv_nmos w=1u l=1u ng=1
 xcl5 cl4 cl4 vss vss sg13_hv_nmos w=1u l=1u ng=1
@@ -58,7 +69,8 @@ xmpc2 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc3 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xmpc4 vg1 pbias vbat vbat sg13_hv_pmos w=10u l=2u ng=1
 xrepc vg1 vg1 vss vss sg13_hv_nmos w=10u l=0.45u ng=1       ; 1/40 of M1, 2.7 mA idle at tt, so the idle gain keeps K above 1
-xcc vg1 vss cap_cmim w=26u l=26u                           ; 1 pF, RC 2.3 ns
+xcc vg1 vss cap_cmim w=22.5u l=22.5u                       ; 1 pF in all, RC 2.3 ns
+xcct vbat vg1 cap_cmim w=13u l=13u                         ; the VBAT share
 
 * CASCODE GATE DIVIDER
 * The tap sits high so the cascode's peak VDS stays under 3.3 V at 3.6 V, where the interstage lifts drv_out's

@@ -49,7 +49,19 @@ The loss resistor was set at 15 times the coil's reactance, as if it were the on
 
 ## Power-up overstressed the driver's cascode
 
-The power-up bench (cell connected with a 1 ns edge at 3.6 V, drive present) put 4.15 V across the driver's cascode at ff_cold. VBAT overshoots to about 3.9 V on its bond wire, drv_out follows it through the feed coil, and vcas still sat near ground behind its divider's RC. The cascode gate's 1 pF AC ground is now split between VBAT and ground in the divider's own ratio, so vcas steps with the cell. The worst device at power-up is then a bias pMOS current source, whose drain is held low for up to 90 ns while the reference starts. That case is open (see the pending list).
+The power-up bench (cell connected with a 1 ns edge at 3.6 V, drive present) put 4.15 V across the driver's cascode at ff_cold. VBAT overshoots to about 3.9 V on its bond wire, drv_out follows it through the feed coil, and vcas still sat near ground behind its divider's RC. The cascode gate's 1 pF AC ground is now split between VBAT and ground in the divider's own ratio, so vcas steps with the cell. The worst device at power-up was then a bias pMOS current source, whose drain is held low for up to 90 ns while the reference starts (next entry).
+
+## Power-up overstressed the bias block
+
+With the cascode mended, power-up still put 3.93 to 4.04 V across the bias block's pMOS current sources. Their drains (vb_drv, vg1 and the range pull-ups) sat at ground for 50 to 90 ns while the reference started, and VBAT overshoots to 4.0 V on its bond wire. Each attempt was run with the power-up bench at ss_hot and ff_cold, 3.6 V, on the extracted core:
+
+1. Every pMOS drain node with part of its capacitance returned to VBAT (vb_drv and vg1 in their DC ratio, 0.2 pF on each pull-up node): 3.69 and 3.63 V. xmn2's and xmp1's VDS stayed over 3.3 V for under 2 ns at the overshoot, because pbias follows VBAT while nbias is still low.
+2. As 1, with 0.49 pF from pbias to ground: 3.63 and 3.44 V. The mirrors then ran hard at the edge, the driver's bias overshot, and its cascode saw 3.41 V for 59 ns.
+3. As 1, with the VBAT damper's capacitor doubled: 3.78 and 3.74 V. The overshoot rose to 4.09 V.
+4. As 1, with 60 fF from VBAT to nbias: 3.69 and 3.62 V. The reference started at once, but pbias still followed the edge.
+5. As 4, with 96 fF from pbias to ground: 3.18 and 3.20 V, and 3.15 to 3.23 V over the five corners. The start-up settles within 0.09 us, against 0.02 us before.
+
+The fifth is in the circuit.
 
 ## Isolbox across M3 made the output reflect gain
 
@@ -88,7 +100,13 @@ A five-unit ladder with g2 three fifths of the way up, tried on a hand-edited co
 
 ## High less low range at ff_cold
 
-At ff_cold the high range saturates at 14.4 dBm from the 3.6 V cell while the low range (9.1 dBm) does not, so the step at 0 dBm shrinks to 5.3 dB against the project's 6 dB. The low range spreads 9 dB over the corners against 4.9 dB for the high range, and a weaker low range would fall under 0 dBm at ss_hot, where it gives 0.14 dBm. No attempt beyond that analysis was made, and the row is open.
+At ff_cold the high range saturates at 14.36 dBm from the 3.6 V cell while the low range (9.09 dBm) does not, so the step at 0 dBm shrinks to 5.27 dB against the project's 6 dB. The low range spreads 8.95 dB over the corners. The model bench's block runs of run A (the datasheet's run) split it: g1's swing in the low range at 0 dBm is 0.347 V at ss_hot and 0.536 V at ff_cold (3.8 dB), and the stack's small-signal gain differs by 5.1 dB between the two corners. The rows leave the low range 8.36 dB between ss_hot's 0 dBm and ff_cold's 14.36 less 6 dB. Three attempts are recorded, each run with the low bench at ss_hot and ff_cold on the extracted core:
+
+1. The always-on units' input MIM at 12 by 12 um instead of 14 by 14 um: 5.98 dB at ff_cold, and the low range at ss_hot falls to -0.69 dBm.
+2. The output's series MIM at 23.5 by 23.5 um (a lower load, so the high range saturates higher): 5.67 dB at ff_cold, and the low range at ss_hot falls to -0.27 dBm.
+3. Both, with the input MIM at 13 by 13 um: 6.01 dB at ff_cold, and the low range at ss_hot falls to -0.65 dBm.
+
+Every change that widens the step at ff_cold takes the low range under the specification's 0 dBm at ss_hot, so the row stays open at 5.27 dB.
 
 ## M3 under a detuned antenna
 
