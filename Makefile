@@ -46,7 +46,7 @@ rugged:
 # Model sweeps at every corner, each from a fresh model bench run, tabled in doc/model_sweeps.md.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-sweeps:
+sweeps: layout
 	rm -rf build/sweeps
 	signoff sim signoff/pa.toml model --corner $(CORNERS) --samples 0 -j 5 --out build/sweeps
 	$(PYTHON) -m model.report build/sweeps doc/model_sweeps.md
@@ -55,7 +55,8 @@ sweeps:
 # Transistor points of the high range at tt, against the model's tt sweep from the last make sweeps.
 SWEEP_POINTS = -20,-10,-5,-2,0,2,4,6
 
-sweep-check:
+sweep-check: layout
+	test -f build/sweeps/spec/model/tt/sweep_high.txt || $(MAKE) sweeps
 	rm -rf build/sweep-check
 	signoff sim study/sweep.toml sweep --corner tt --samples 0 -j 8 --at pin_dbm=$(SWEEP_POINTS) --out build/sweep-check
 	$(PYTHON) -m model.check build/sweep-check build/sweeps/spec/model/tt/sweep_high.txt

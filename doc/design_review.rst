@@ -262,10 +262,10 @@ reset test, synthesis flow or logic fault applies, and the model is the only Ver
      - Fitted from -30 to +7 dBm, the seventh-order odd polynomial cannot follow both the driver's gain
        expansion (g1 rises 2.6 dB over its small-signal ratio near -10 dBm, as M1's input capacitance grows
        and the interstage tunes to it) and stage 1's slow compression. Single steps are missed by up to
-       1.8 dB, and at tt the model's output lies 1.4 dB under the transistors' at -10 dBm.
+       2.0 dB, and at tt the model's output lies 1.4 dB under the transistors' at -10 dBm.
      - moderate
      - Fits weigh relative error, and the steps are dense around 0 dBm, where the row is judged. The
-       residuals there are under 0.25 dB and the agreement is within 0.17 dB at every corner. The departure
+       residuals there are under 0.25 dB and the agreement is within 0.18 dB at every corner. The departure
        between -15 and -3 dBm is not mended and is recorded with the sweeps.
      - ``model`` (rows ``model_agreement`` and each ``residual_*_db``), ``make sweep-check``.
    * - 21

@@ -24,39 +24,41 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `signoff run signoff/pa.toml` in the CI run (`.ci/run`) of commit 78d93d3 on a clean clone, 2026-12-21 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". Rows marked open are listed with their reason in `signoff/pending`.
+Figures from `signoff run signoff/pa.toml` of 2026-12-22 at commit a6a36b9 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated), the run behind the datasheet (`doc/datasheet.md`). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". Rows marked open are listed with their reason in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Output power, high range (dBm) | at least 9 | 13.14 | 11.49 | 9.45 | 14.36 | 13.01 | met |
-| Output power, low range (dBm) | at least 0 | 5.87 | 3.64 | 0.14 | 9.09 | 5.86 | met |
-| Gain step at -20 dBm (dB) | 8 to 14 | 11.53 | 11.75 | 11.42 | 11.49 | 11.26 | met |
-| High less low range at 0 dBm (dB) | 6 to 12 | 7.27 | 7.86 | 9.31 | 5.27 | 7.15 | open at ff_cold |
-| Efficiency, stack supply (%) | at least 25 | 31.7 | 32.2 | 24.0 | 32.9 | 27.5 | open at ss_hot |
-| Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.1 | 22.4 | 22.4 | 23.7 | 23.7 | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.44 | 1.97 | 2.49 | 1.09 | 1.44 | met |
+| Output power, high range (dBm) | at least 9 | 13.12 | 11.49 | 9.44 | 14.35 | 13.00 | met |
+| Output power, low range (dBm) | at least 0 | 5.75 | 3.55 | 0.08 | 8.95 | 5.73 | met |
+| Gain step at -20 dBm (dB) | 8 to 14 | 11.51 | 11.74 | 11.41 | 11.47 | 11.24 | met |
+| High less low range at 0 dBm (dB) | 6 to 12 | 7.37 | 7.94 | 9.36 | 5.39 | 7.26 | open at ff_cold |
+| Efficiency, stack supply (%) | at least 25 | 31.7 | 32.2 | 24.0 | 32.8 | 27.5 | open at ss_hot |
+| Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.0 | 22.3 | 22.3 | 23.7 | 23.7 | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.49 | 2.03 | 2.55 | 1.12 | 1.48 | met |
 | Greatest \|delta\| | below 1 | 0.24 | 0.25 | 0.25 | 0.24 | 0.24 | met |
-| Stack swing spread at 3.6 V (%) | at most 15 | 13.9 | 20.6 | 13.3 | 12.5 | 9.9 | open at ss_cold |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.16 | 3.16 | 3.19 | 3.15 | 3.17 | met |
-| Peak drain-to-bulk at 3.6 V (V) | below 12 | 5.11 | 5.09 | 5.06 | 5.15 | 5.11 | met |
-| Bias start-up (us) | at most 10 | 0 | 0.02 | 0 | 0 | 0 | met |
-| Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.99 | 4.04 | 4.04 | 3.93 | 3.93 | open |
-| Phase rotation, worst stage (deg) | aim 10 | 37.4 | 36.1 | 42.8 | 34.3 | 40.2 | missed (stretch) |
+| Stack swing spread at 3.6 V (%) | at most 15 | 13.9 | 20.7 | 13.4 | 12.6 | 10.0 | open at ss_cold |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.14 | 3.14 | 3.18 | 3.12 | 3.15 | met |
+| Peak drain-to-bulk at 3.6 V (V) | below 12 | 5.10 | 5.08 | 5.06 | 5.13 | 5.10 | met |
+| Bias start-up (us) | at most 10 | 0.08 | 0.09 | 0.08 | 0.07 | 0.07 | met |
+| Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.16 | 3.15 | 3.18 | 3.20 | 3.23 | met |
+| Model less transistors at 0 dBm (dB) | within 1 | -0.18 | -0.11 | +0.03 | -0.06 | -0.11 | met |
+| AM-PM to 1 dB compression, model (deg) | aim 5 | 32.6 | 43.9 | 37.5 | 22.2 | 22.1 | missed (stretch) |
+| Phase rotation, worst stage (deg) | aim 10 | 37.5 | 36.2 | 42.9 | 34.5 | 40.3 | missed (stretch) |
 | Phase rotation across the stack (deg) | aim 30 | 36.7 | 38.0 | 42.0 | 32.4 | 32.4 | missed (stretch) |
 
-Ten mismatch samples at tt keep the gain step between 11.38 and 11.65 dB and, at 3.6 V, the swing spread between 13.83 and 13.97%. The power-up figure is the greatest peak over every device in the first 200 ns after the cell connects with a 1 ns edge, drive present. Its worst devices are the bias block's pMOS current sources, whose drains stay low while the reference starts.
+Ten mismatch samples at tt keep the gain step between 11.37 and 11.64 dB and, at 3.6 V, the swing spread between 13.79 and 14.18%. The power-up figure is the greatest peak over every device in the first 200 ns after the cell connects with a 1 ns edge, drive present. The bias block's nodes step up with the cell through capacitors returned to VBAT, and the worst device is then in the stack.
 
-The drawn core alone, from `signoff run signoff/stack_core.toml` in the same CI run, on its extracted netlist:
+The drawn core alone, from `signoff run signoff/stack_core.toml` at the same commit, on its extracted netlist:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 13.5 | 20.3 | 12.8 | 12.1 | 9.4 | open at ss_cold |
+| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 13.5 | 20.3 | 12.9 | 12.1 | 9.4 | open at ss_cold |
 
-The core is 10,085 um2 with 350 fF of extracted wiring. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Both planted faults are caught: a range-pin inversion in the bias by the row `range_ratio`, and M3's contact ring tied to d2 in the layout by the isolbox read-back.
+The core is 10,085 um2 with 350 fF of extracted wiring. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. The three planted faults are caught: a range-pin inversion in the bias by the row `range_ratio`, M3's contact ring tied to d2 in the layout by the isolbox read-back, and the interstage slip by the model's row `model_pout`.
 
 The corner crossings and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reaches 5.1 to 6.4 V at the worst phase, which is not mended.
 
-The behavioural model (`model/pa_model.sv`, described in `doc/model.md`) is fitted at every corner from stepped runs of the driver and the core on the extracted netlist, in the same run. Its output at 0 dBm agrees with the transistors within 0.17 dB at every corner (row `model_agreement`, limit 1 dB), and its AM-PM up to 1 dB compression is 22 to 44 degrees against the stretch aim of 5. A planted slip in the interstage (a tenth of the series MIM) takes the model's output under 9 dBm and is caught by the row `model_pout`. The sweeps from -30 to +6 dBm in both ranges are in `doc/model_sweeps.md`, and `doc/datasheet.md` collects every figure by corner.
+The behavioural model (`model/pa_model.sv`, described in `doc/model.md`) is fitted at every corner from stepped runs of the driver and the core on the extracted netlist, in the same run. Its output at 0 dBm agrees with the transistors within 0.18 dB at every corner (row `model_agreement`, limit 1 dB), and its AM-PM up to 1 dB compression is 22 to 44 degrees against the stretch aim of 5. A planted slip in the interstage (a tenth of the series MIM) takes the model's output under 9 dBm and is caught by the row `model_pout`. The sweeps from -30 to +6 dBm in both ranges are in `doc/model_sweeps.md`, and `doc/datasheet.md` collects every figure by corner.
 
 ## Use
 

@@ -48,7 +48,7 @@ The stack core is drawn (`layout/stack_core.py`):
 
 Every figure below names its source and its run:
 
-- **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is `signoff run signoff/pa.toml` of 2026-12-22 at commit b5ae1a3 (`build/signoff/pa`). Run B is `signoff run signoff/stack_core.toml` of 2026-12-22 on the same tree.
+- **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is `signoff run signoff/pa.toml` of 2026-12-22 at commit a6a36b9 (`build/signoff/pa`). Run B is `signoff run signoff/stack_core.toml` of 2026-12-22 at the same commit. The commit that follows adds only a 1 Tohm node shunt to the model's block decks, which leaves the model's figures unchanged to four digits at tt, ss_cold and ss_hot.
 - **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run A at each corner from stepped block runs on the extracted core.
 - **Schematic**: no figure here is from the schematic core alone.
 
@@ -60,24 +60,24 @@ High range at 2.45 GHz and 0 dBm available drive unless stated. Extracted, run A
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Output power, high range | at least 9 | 13.14 | 11.49 | 9.45 | 14.36 | 13.01 | dBm |
-| Output power, low range | at least 0 | 5.87 | 3.64 | 0.14 | 9.09 | 5.86 | dBm |
-| High less low range at 0 dBm | 6 to 12 | 7.27 | 7.86 | 9.31 | **5.27** | 7.15 | dB |
-| Small-signal gain at -20 dBm, high range | | 14.60 | 11.52 | 10.13 | 17.97 | 15.97 | dB |
-| Small-signal gain at -20 dBm, low range | | 3.08 | -0.23 | -1.29 | 6.48 | 4.72 | dB |
-| Gain step at -20 dBm | 8 to 14 | 11.53 | 11.75 | 11.42 | 11.49 | 11.26 | dB |
-| Stack drain efficiency | at least 25 | 31.7 | 32.2 | **24.0** | 32.9 | 27.5 | % |
-| Supply current at 3.3 V, 27 C | at most 25 | 23.1 | 22.4 | 22.4 | 23.7 | 23.7 | mA |
+| Output power, high range | at least 9 | 13.12 | 11.49 | 9.44 | 14.35 | 13.00 | dBm |
+| Output power, low range | at least 0 | 5.75 | 3.55 | 0.08 | 8.95 | 5.73 | dBm |
+| High less low range at 0 dBm | 6 to 12 | 7.37 | 7.94 | 9.36 | **5.39** | 7.26 | dB |
+| Small-signal gain at -20 dBm, high range | | 14.53 | 11.48 | 10.10 | 17.86 | 15.88 | dB |
+| Small-signal gain at -20 dBm, low range | | 3.02 | -0.26 | -1.32 | 6.39 | 4.64 | dB |
+| Gain step at -20 dBm | 8 to 14 | 11.51 | 11.74 | 11.41 | 11.47 | 11.24 | dB |
+| Stack drain efficiency | at least 25 | 31.7 | 32.2 | **24.0** | 32.8 | 27.5 | % |
+| Supply current at 3.3 V, 27 C | at most 25 | 23.0 | 22.3 | 22.3 | 23.7 | 23.7 | mA |
 | Driver current, high range (idle) | | 2.34 | 1.60 | 2.23 | 2.50 | 3.37 | mA |
 | Driver current, low range (idle) | | 0.68 | 0.47 | 0.65 | 0.73 | 0.98 | mA |
-| \|S11\| at 2.45 GHz | | -19.1 | -19.6 | -20.0 | -16.2 | -17.4 | dB |
-| \|S21\| at 2.45 GHz | | 14.1 | 11.0 | 9.8 | 17.3 | 15.4 | dB |
-| \|S22\| at 2.45 GHz | | -4.7 | -4.2 | -4.4 | -4.8 | -5.3 | dB |
-| Least Rollett K, 0.1 to 10 GHz, both ranges | above 1 | 1.44 | 1.97 | 2.49 | 1.09 | 1.44 | |
+| \|S11\| at 2.45 GHz | | -19.0 | -19.5 | -19.9 | -16.2 | -17.3 | dB |
+| \|S21\| at 2.45 GHz | | 14.0 | 10.9 | 9.7 | 17.2 | 15.3 | dB |
+| \|S22\| at 2.45 GHz | | -4.8 | -4.3 | -4.4 | -4.9 | -5.4 | dB |
+| Least Rollett K, 0.1 to 10 GHz, both ranges | above 1 | 1.49 | 2.03 | 2.55 | 1.12 | 1.48 | |
 | Greatest \|delta\| | below 1 | 0.24 | 0.25 | 0.25 | 0.24 | 0.24 | |
-| Bias start-up after the cell reaches 95% | at most 10 | 0 | 0.02 | 0 | 0 | 0 | us |
+| Bias start-up after the cell reaches 95% | at most 10 | 0.08 | 0.09 | 0.08 | 0.07 | 0.07 | us |
 
-Figures in bold miss their limit and are listed under open items. Ten mismatch samples at tt keep the gain step between 11.38 and 11.65 dB. K is least near 2.24 GHz at every corner.
+Figures in bold miss their limit and are listed under open items. Ten mismatch samples at tt keep the gain step between 11.37 and 11.64 dB. K is least near 2.24 GHz at every corner.
 
 ### Stress and balance at 3.6 V
 
@@ -85,13 +85,13 @@ Extracted, run A.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Stack swing spread | at most 15 | 13.9 | **20.6** | 13.3 | 12.5 | 9.9 | % |
-| Stack swing spread, core alone (run B) | at most 15 | 13.5 | **20.3** | 12.8 | 12.1 | 9.4 | % |
-| Peak VGS, VGD or VDS, any device | below 3.3 | 3.16 | 3.16 | 3.19 | 3.15 | 3.17 | V |
-| Peak drain to bulk, any device | below 12 | 5.11 | 5.09 | 5.06 | 5.15 | 5.11 | V |
-| Peak stress at power-up (1 ns edge, drive present) | at most 3.3 | **3.99** | **4.04** | **4.04** | **3.93** | **3.93** | V |
+| Stack swing spread | at most 15 | 13.9 | **20.7** | 13.4 | 12.6 | 10.0 | % |
+| Stack swing spread, core alone (run B) | at most 15 | 13.5 | **20.3** | 12.9 | 12.1 | 9.4 | % |
+| Peak VGS, VGD or VDS, any device | below 3.3 | 3.14 | 3.14 | 3.18 | 3.12 | 3.15 | V |
+| Peak drain to bulk, any device | below 12 | 5.10 | 5.08 | 5.06 | 5.13 | 5.10 | V |
+| Peak stress at power-up (1 ns edge, drive present) | at most 3.3 | 3.16 | 3.15 | 3.18 | 3.20 | 3.23 | V |
 
-Ten mismatch samples at tt and 3.6 V keep the swing spread between 13.83 and 13.97%. At power-up the worst devices are the bias block's pMOS current sources, whose drains stay low for up to 90 ns while the reference starts and VBAT overshoots to about 4.0 V on its bond wire.
+Ten mismatch samples at tt and 3.6 V keep the swing spread between 13.79 and 14.18%. At power-up VBAT overshoots to about 4.0 V on its bond wire. The bias block's nodes are bootstrapped to VBAT so that they step up with it, and the worst device is then in the stack.
 
 ### Model
 
@@ -99,21 +99,21 @@ Model, fitted and run in run A at each corner. The agreement is with the transis
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Output power at 0 dBm, model | at least 9 | 12.96 | 11.39 | 9.48 | 14.32 | 12.90 | dBm |
-| Model less transistors at 0 dBm | within 1 | -0.17 | -0.11 | +0.03 | -0.04 | -0.11 | dB |
-| Small-signal gain (-30 dBm), high range | | 15.1 | 11.8 | 10.3 | 18.6 | 16.4 | dB |
-| Input 1 dB compression, high range | | -1.5 | 0.7 | 0.3 | -4.8 | -4.2 | dBm |
+| Output power at 0 dBm, model | at least 9 | 12.95 | 11.38 | 9.48 | 14.29 | 12.88 | dBm |
+| Model less transistors at 0 dBm | within 1 | -0.18 | -0.11 | +0.03 | -0.06 | -0.11 | dB |
+| Small-signal gain (-30 dBm), high range | | 15.0 | 11.7 | 10.2 | 18.5 | 16.3 | dB |
+| Input 1 dB compression, high range | | -1.4 | 0.8 | 0.3 | -4.6 | -4.1 | dBm |
 | Output at 1 dB compression, high range | | 12.6 | 11.5 | 9.5 | 12.8 | 11.2 | dBm |
-| Output at +6 dBm, high range | | 13.60 | 11.67 | 9.78 | 15.05 | 13.69 | dBm |
-| Output at +6 dBm, low range | | 11.40 | 10.12 | 7.58 | 12.61 | 11.15 | dBm |
-| AM-PM up to 1 dB compression | aim 5 | 32.6 | 44.0 | 37.6 | 22.1 | 22.1 | deg |
+| Output at +6 dBm, high range | | 13.58 | 11.66 | 9.78 | 15.05 | 13.68 | dBm |
+| Output at +6 dBm, low range | | 11.37 | 10.10 | 7.55 | 12.58 | 11.11 | dBm |
+| AM-PM up to 1 dB compression | aim 5 | 32.6 | 43.9 | 37.5 | 22.2 | 22.1 | deg |
 
-The low range does not compress by 1 dB below +6 dBm, because its gain first rises with drive. The model's sweeps are tabled in the model sweeps note. Its curve departs from the transistors' most between -15 and -3 dBm, where the stages' polynomials cannot follow the driver's gain expansion (`make sweep-check`, run of 2026-12-22 on the work tree of commit b5ae1a3, tt):
+The low range does not compress by 1 dB below +6 dBm, because its gain first rises with drive. The model's sweeps are tabled in the model sweeps note. Its curve departs from the transistors' most between -15 and -3 dBm, where the stages' polynomials cannot follow the driver's gain expansion (the sweep study's high bench at tt, run of 2026-12-22 at commit a6a36b9, against the model's tt sweep of run A):
 
 | Available input (dBm) | -20 | -10 | -5 | -2 | 0 | 2 | 4 | 6 |
 |---|---|---|---|---|---|---|---|---|
-| Transistors, extracted (dBm) | -5.38 | 7.89 | 11.85 | 12.79 | 13.14 | 13.39 | 13.58 | 13.74 |
-| Model (dBm) | -4.69 | 6.47 | 11.03 | 12.41 | 12.96 | 13.35 | 13.53 | 13.60 |
+| Transistors, extracted (dBm) | -5.45 | 7.77 | 11.79 | 12.77 | 13.12 | 13.38 | 13.58 | 13.74 |
+| Model (dBm) | -4.77 | 6.39 | 10.98 | 12.39 | 12.95 | 13.34 | 13.52 | 13.58 |
 
 ![Output power, gain and efficiency against input power (model, run A)](plot_power.png)
 
@@ -142,12 +142,12 @@ Simulated on the drawn core (extracted, run A):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Rotation of M1's swing | -37.4 | -36.1 | -42.8 | -34.3 | -40.2 | deg |
-| Rotation of M2's swing | -20.0 | -22.1 | -30.9 | -15.5 | -19.9 | deg |
-| Rotation of M3's swing | 20.8 | 20.2 | 31.7 | 17.4 | 27.7 | deg |
+| Rotation of M1's swing | -37.5 | -36.2 | -42.9 | -34.5 | -40.3 | deg |
+| Rotation of M2's swing | -20.1 | -22.2 | -31.0 | -15.5 | -20.0 | deg |
+| Rotation of M3's swing | 20.9 | 20.3 | 31.9 | 17.5 | 27.9 | deg |
 | Rotation across the stack (aim 30) | 36.7 | 38.0 | 42.0 | 32.4 | 32.4 | deg |
-| Swing spread, 0 dBm at the corner's own supply | 15.5 | 26.4 | 14.5 | 12.5 | 9.9 | % |
-| M3's small-signal swing against the mean | -39.0 | -62.4 | -67.3 | -14.4 | -24.3 | % |
+| Swing spread, 0 dBm at the corner's own supply | 15.6 | 26.6 | 14.5 | 12.6 | 10.0 | % |
+| M3's small-signal swing against the mean | -38.7 | -62.1 | -67.1 | -14.2 | -24.1 | % |
 
 ![Stage rotation (extracted, run A)](plot_rotation.png)
 
@@ -155,13 +155,13 @@ The stage rotations miss the 10 degree aim at every corner.
 
 ## Range pin
 
-The pin drives the bias mirror's nMOS legs through two inverters, so the radio's 1.2 V logic switches it directly. It trips between 0.57 and 0.72 V over corners (extracted, run A). In the low range the bias of five of the seven driver units is grounded, so the driver current falls to 2/7 (0.291 to 0.292 over corners, extracted, run A) while the units keep their current density. The small-signal step is 11.3 to 11.7 dB.
+The pin drives the bias mirror's nMOS legs through two inverters, so the radio's 1.2 V logic switches it directly. It trips between 0.56 and 0.70 V over corners (extracted, run A). In the low range the bias of five of the seven driver units is grounded, so the driver current falls to 2/7 (0.291 to 0.292 over corners, extracted, run A) while the units keep their current density. The small-signal step is 11.2 to 11.7 dB.
 
 An open pin is held low by its 550 kohm pull-down and selects the low range. A bench copy with the pin left on its pad capacitance alone draws exactly the low range's driver current to the printed precision (ratio 1.000) at every corner (row `range_open`, extracted, run A). An unknown level on the pin is not modelled: the model's outputs are then NaN.
 
 ## Power-up and ruggedness
 
-Power-up is simulated with the cell connected through its bond wires by a 1 ns edge at 3.6 V, with 0 dBm of drive present. The peak stress of 3.93 to 4.04 V (run A) is over the 3.3 V rating, and it is an open item.
+Power-up is simulated with the cell connected through its bond wires by a 1 ns edge at 3.6 V, with 0 dBm of drive present. The peak stress is 3.15 to 3.23 V over the corners (run A), under the 3.3 V rating. The reference starts within 0.1 us of the cell.
 
 Ruggedness at 3.6 V (`make rugged`, run of 2026-12-22 on the tree of commit 49b1196 with the study's drive corrected, extracted core): the greatest peak VGS, VGD or VDS of any device.
 
@@ -181,10 +181,9 @@ Every row below stands in `signoff/pending` with its best figure.
 | Item | Limit | Best figure | Where |
 |---|---|---|---|
 | Stack drain efficiency | at least 25% | 24.0% | ss_hot, extracted |
-| Stack swing spread at 3.6 V | at most 15% | 20.6% | ss_cold, extracted |
+| Stack swing spread at 3.6 V | at most 15% | 20.7% | ss_cold, extracted |
 | Stack swing spread, core alone | at most 15% | 20.3% | ss_cold, extracted core alone |
-| High less low range at 0 dBm | 6 to 12 dB | 5.27 dB | ff_cold, extracted |
-| Peak stress at power-up | at most 3.3 V | 3.93 to 4.04 V | every corner, extracted |
+| High less low range at 0 dBm | 6 to 12 dB | 5.39 dB | ff_cold, extracted |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
 
 The stretch aims of 10 degrees a stage and 30 degrees across the stack, and of 5 degrees of AM-PM, are missed at every corner.

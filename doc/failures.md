@@ -118,7 +118,7 @@ The ruggedness deck set its source to 2·sqrt(0.05·P) volts for P milliwatts, w
 
 ## Stepped drive rang the interstage
 
-The first model runs stepped the drive in 10 dB jumps with 0.2 ns edges and read each step after 8 ns. The interstage rang and g1's bias was still moving, and the fundamental at g1 changed by up to 0.26 dB between the last two windows of a step. The steps now rise in 1 ns ramps, the low levels are closer together, and the window of each step is read in two halves whose difference is a row. The worst difference is 0.064 dB, at the core's -8 dB step at ss_hot.
+The first model runs stepped the drive in 10 dB jumps with 0.2 ns edges and read each step after 8 ns. The interstage rang and g1's bias was still moving, and the fundamental at g1 changed by up to 0.26 dB between the last two windows of a step. The steps now rise in 1 ns ramps, the low levels are closer together, and the window of each step is read in two halves whose difference is a row. The worst difference in the datasheet's run is 0.089 dB, at ff_cold.
 
 ## Seventh-order fits away from 0 dBm
 
