@@ -18,10 +18,6 @@ xcore g1 d3 vbat vg1 vss stack_core
 xout d3 rfout vbat_pa vss pa_output_match
 rload rfout 0 50
 
-* A 1 Tohm shunt on every node, because the transient from the low range's operating point could
-* not take its first step on one netlist.
-.option rshunt=1e12
-
 .control
 save v(g1) v(xcore.d1) v(xcore.d2) v(d3) v(vss) v(rfout) v(sup_pa) i(vmeas_pa) v(lev)
 tran 2p 106n 0 2p

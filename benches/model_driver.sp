@@ -1,4 +1,4 @@
-pa driver with its interstage, stepped drive, loaded by the stack and the output match
+pa driver with its interstage, high range, stepped drive, loaded by the stack and the output match
 
 .include spice/pa_top.sp
 .include benches/package.inc
@@ -11,16 +11,9 @@ rload rfout 0 50
 
 xpa rfin rfout vbat vbat_pa range vss pa_top
 
-* A 1 Tohm shunt on every node, because the transient from the low range's operating point could
-* not take its first step on one netlist.
-.option rshunt=1e12
-
 .control
 save v(src) v(xpa.g1) v(vss) v(sup_bat) i(vmeas_bat) v(lev)
 tran 2p 106n 0 2p
 write driver_high.raw
-alter vrange dc=0
-tran 2p 106n 0 2p
-write driver_low.raw
 .endc
 .end

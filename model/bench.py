@@ -28,8 +28,8 @@ def environment(name):
 
 # SIMULATION
 
-def simulate(deck, folder, header, netlist):
-    """Run a bench deck in the run folder with the corner's header and cells, and return its log."""
+def compose(deck, folder, header, netlist):
+    """Write a bench deck into the run folder with the corner's header and cells, and return its path."""
     with open(os.path.join(ROOT, deck)) as source:
         title, *body = source.read().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -43,14 +43,28 @@ def simulate(deck, folder, header, netlist):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as out:
-        out.write(log)
-    errors = [line.strip() for line in log.splitlines() if SPICE_ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{deck}: ngspice failed (exit {result.returncode}): {'; '.join(errors[:3])}")
-    return log
+    return path
+
+
+def simulate(decks, folder, header, netlist):
+    """Run bench decks side by side, one ngspice thread each, and fail if any of them failed."""
+    runs = []
+    for deck in decks:
+        path = compose(deck, folder, header, netlist)
+        log = open(os.path.splitext(path)[0] + ".log", "w")
+        runs.append((deck, subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                            stderr=subprocess.STDOUT), log))
+
+    failures = []
+    for deck, process, log in runs:
+        code = process.wait()
+        log.close()
+        with open(log.name) as text:
+            errors = [line.strip() for line in text if SPICE_ERROR.search(line)]
+        if code != 0 or errors:
+            failures.append(f"{deck}: ngspice failed (exit {code}): {'; '.join(errors[:3])}")
+    if failures:
+        raise MeasureError(" / ".join(failures))
 
 
 def netlist_source(netlist):
@@ -170,9 +184,9 @@ def main():
     source = netlist_source(netlist)
     print(f"netlist: {source}, every other block schematic ({netlist})")
 
-    # block runs
-    simulate("benches/model_driver.sp", folder, header, netlist)
-    simulate("benches/model_core.sp", folder, header, netlist)
+    # block runs and the whole amplifier at 0 dBm
+    simulate(["benches/model_driver.sp", "benches/model_driver_low.sp", "benches/model_core.sp", "benches/high.sp"],
+             folder, header, netlist)
     records = [Record(os.path.join(folder, name + ".raw"), steps) for name in ("driver_high", "driver_low", "core")]
     high, idrv_high = driver_stage(records[0], "drv_high", "idrv_high")
     low, idrv_low = driver_stage(records[1], "drv_low", "idrv_low")
@@ -208,7 +222,6 @@ def main():
     print(f"ampm_deg = {fit.ampm_deg(model['pin_dbm'], model['phase_deg'], up_to):.3f}")
 
     # transistors
-    simulate("benches/high.sp", folder, header, netlist)
     plot = read_raw(os.path.join(folder, "high.raw"))
     pout, change = settling(plot.vector("time"), plot.node("rfout"), 10)
     print(f"pout_transistor_dbm = {pout:.4f}")

@@ -48,7 +48,7 @@ The stack core is drawn (`layout/stack_core.py`):
 
 Every figure below names its source and its run:
 
-- **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is `signoff run signoff/pa.toml` of 2026-12-22 at commit a6a36b9 (`build/signoff/pa`). Run B is `signoff run signoff/stack_core.toml` of 2026-12-22 at the same commit. The commit that follows adds only a 1 Tohm node shunt to the model's block decks, which leaves the model's figures unchanged to four digits at tt, ss_cold and ss_hot.
+- **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is `signoff run signoff/pa.toml` of 2026-12-22 at commit a6a36b9 (`build/signoff/pa`). Run B is `signoff run signoff/stack_core.toml` of 2026-12-22 at the same commit. Later commits change only how the model bench runs its decks (side by side, the low range in a deck of its own with a 1 Tohm node shunt), which leaves the model's figures unchanged to four digits at tt.
 - **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run A at each corner from stepped block runs on the extracted core.
 - **Schematic**: no figure here is from the schematic core alone.
 
