@@ -4,7 +4,7 @@ Two studies were run once on the finished circuit, with the extracted stack core
 
 ## Corner crossings
 
-`make crossings` (run of 2026-12-21 at commit 0b48640, `build/crossings.log`) runs `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low` and `high` at five corners that the specification's ranges allow beyond the locked five. The passives sit at the opposite corner from the transistors.
+`make crossings` (run of 2026-12-22 at commit cafb9a2, `build/crossings.log`) runs `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low` and `high` at five corners that the specification's ranges allow beyond the locked five. The passives sit at the opposite corner from the transistors.
 
 | Corner | Process | Cell (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -16,21 +16,22 @@ Two studies were run once on the finished circuit, with the extracted stack core
 
 | Figure | Limit | x_ss_cold_bcs | x_ss_cold_3v6 | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Output, high range (dBm) | at least 9 | 10.75 | 14.10 | 10.05 | 8.95 | 15.02 |
+| Output, high range (dBm) | at least 9 | 10.75 | 14.08 | 10.04 | 8.94 | 15.00 |
 | Efficiency (%) | at least 25 | 27.7 | 32.3 | 26.0 | 21.1 | 37.2 |
-| Output, low range (dBm) | at least 0 | 5.60 | 8.71 | -0.03 | 2.60 | 7.24 |
-| High less low at 0 dBm (dB) | 6 to 12 | 5.15 | 5.39 | 10.08 | 6.34 | 7.78 |
-| Gain step at -20 dBm (dB) | 8 to 14 | 11.43 | 11.44 | 11.40 | 11.06 | 11.70 |
-| Least K | above 1 | 1.77 | 1.10 | 2.37 | 2.21 | 1.09 |
-| Swing spread at 3.6 V (%) | at most 15 | 20.2 | 20.2 | 7.5 | 15.4 | 13.0 |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.39 | 3.39 | 2.97 | 3.42 | 2.97 |
+| Output, low range (dBm) | at least 0 | 5.48 | 8.57 | -0.08 | 2.51 | 7.13 |
+| High less low at 0 dBm (dB) | 6 to 12 | 5.27 | 5.52 | 10.12 | 6.44 | 7.87 |
+| Gain step at -20 dBm (dB) | 8 to 14 | 11.41 | 11.41 | 11.39 | 11.05 | 11.69 |
+| Least K | above 1 | 1.82 | 1.15 | 2.43 | 2.26 | 1.14 |
+| Swing spread at 3.6 V (%) | at most 15 | 20.3 | 20.3 | 7.5 | 15.5 | 13.1 |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.37 | 3.37 | 2.95 | 3.40 | 2.94 |
 | Idle VDS1 over VDS2 | 1.7 to 2.3 | 2.12 | 2.17 | 2.15 | 2.08 | 2.18 |
-| Bias start-up (us) | at most 10 | 0 | 0 | 0 | 0 | 0 |
+| Open range pin over low range | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Bias start-up (us) | at most 10 | 0.07 | 0.07 | 0.09 | 0.06 | 0.10 |
 
 Every block works at every crossing. What the crossings show:
 
-- The slow process with best-case passives is the hardest crossing. At 85 C the output falls 0.05 dB short of 9 dBm and the efficiency to 21.1%. At 3.6 V the peak device voltage reaches 3.39 to 3.42 V and the swing spread 15.4 to 20.2%. These are the same cases that are open at the locked corners (efficiency at ss_hot, balance at ss_cold), made worse by a lower rppd and a larger MIM, and they are listed with them.
-- The low range gives -0.03 dBm at ff, 85 C and 2.7 V with worst-case passives, and the high-less-low step at 0 dBm is 5.15 to 5.39 dB at ss and -20 C. Both follow from the low range's wider spread over corners, the case open at ff_cold as `range_drop`.
+- The slow process with best-case passives is the hardest crossing. At 85 C the output falls 0.06 dB short of 9 dBm and the efficiency to 21.1%. At 3.6 V the peak device voltage reaches 3.37 to 3.40 V and the swing spread 15.5 to 20.3%. These are the same cases that are open at the locked corners (efficiency at ss_hot, balance at ss_cold), made worse by a lower rppd and a larger MIM, and they are listed with them.
+- The low range gives -0.08 dBm at ff, 85 C and 2.7 V with worst-case passives, and the high-less-low step at 0 dBm is 5.27 to 5.52 dB at ss and -20 C. Both follow from the low range's wider spread over corners, the case open at ff_cold as `range_drop`.
 - `bias_op` first failed at x_ff_cold_wcs. Its power-up transient started from an operating point at full supply and then jumped to the ramp's 0 V, which the isolbox diodes could not follow. It now starts from a dead circuit (`uic`, commit 1ed1354), and a rerun of `bias_op` there, at tt and at ss_cold gave range ratios from 0.2915 to 0.2917.
 
 ## Ruggedness
