@@ -123,3 +123,15 @@ The first model runs stepped the drive in 10 dB jumps with 0.2 ns edges and read
 ## Seventh-order fits away from 0 dBm
 
 Over -30 to +7 dBm each stage curve spans about 35 dB of drive. The driver with its interstage first expands by 2.6 dB (M1's input capacitance grows with drive and tunes the interstage) and then compresses, and stage 1 compresses slowly over 25 dB. No odd polynomial of seven orders follows both shapes. Fixing c1 to the small-signal gain made the error at -10 dBm worse (2.9 dB on the driver, from the first stepped runs at tt). The fits weigh relative error with the steps dense near 0 dBm, which leaves every residual at 0 dBm under 0.25 dB and the model's output 1.4 dB under the transistors' at -10 dBm at tt. This is kept as a known limit of the model, and `make sweep-check` measures it.
+
+## Planted fault ended in a crash, not a miss
+
+The first full run with the interstage fault counted as no catch. With a tenth of the series MIM the model never compresses by 1 dB within the sweep, so the bench stopped at ss_cold and ss_hot on the compression point instead of printing its figures. The bench now takes AM-PM over the whole sweep when there is no 1 dB compression point, and says so in its output.
+
+## Low range transient could not start
+
+With the bias block's bootstrap capacitors in, the faulty netlist's low-range driver run at tt stopped at its first time step ("Timestep too small", node vbat) after `alter vrange dc=0`. A 1 Tohm shunt from every node to ground (`.option rshunt=1e12`) lets it start, and the low range now runs in a deck of its own with that option. The model's figures at tt did not change to four digits.
+
+## CI over 30 minutes
+
+The first CI run with the model bench took 30 min 34 s on 8 cores. Each corner's model bench ran its three decks one after the other, and the planted fault reran them at every corner. The four decks now run side by side, one ngspice thread each, and CI took 24 min 46 s.
