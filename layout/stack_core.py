@@ -9,14 +9,17 @@ import pya
 # SIZES
 MOS_W, MOS_L, MOS_NG = "400u", "0.45u", "40"      # M1, M2, M3
 REP_W, REP_L, REP_NG = "10u", "0.45u", "1"        # xrep
-C2_SIDE, C3_SIDE = 55.0, 16.0                     # cap_cmim, square, um
+CREST_W, CREST_L = "2u", "0.45u"                  # xd3, one finger
+C2_SIDE, C3_SIDE = 55.0, 17.6                     # cap_cmim, square, um
 LADDER_W, LADDER_L = "1u", "15u"                  # xrl1..xrl3
 RG1_W, RG1_L = "0.5u", "9.5u"
-RG3_W, RG3_L = "0.5u", "20u"
+RG3_W, RG3_L = "0.5u", "10u"
 RNR3_W, RNR3_L = "0.5u", "20u"
 
 # PLACEMENT
 ISO_SIDE = 3.0        # gate escape beside a device, inside its isolbox
+CREST_ROOM = 4.0      # more on the right of M3's isolbox, for xd3 in M3's own p-well
+CREST_X = 3.0         # xd3's active area from M3's, to the right
 ISO_BELOW = 4.3       # source bus and p-well tie below a device
 ISO_ABOVE = 1.0
 BUS_BELOW = (3.8, 1.3)  # source bus, below the active area
@@ -170,10 +173,11 @@ def device(x0, y0, escape):
             "gate_left": gate_left, "gate_right": gate_right}
 
 
-def isolbox(stage):
-    """The kit's isolbox around a device. Returns its outline and the four sides of its contact ring."""
+def isolbox(stage, room=0.0):
+    """The kit's isolbox around a device, `room` wider on the right. Returns its outline and the four
+    sides of its contact ring."""
     inner_left = stage["x0"] - ISO_SIDE
-    inner_right = stage["x0"] + stage["width"] + ISO_SIDE
+    inner_right = stage["x0"] + stage["width"] + ISO_SIDE + room
     inner_bottom = stage["y0"] - ISO_BELOW
     inner_top = stage["y0"] + stage["height"] + ISO_ABOVE
     length = snap(inner_right - inner_left + 2.1)
@@ -207,7 +211,7 @@ m2 = device(0.0, y2, "left")
 iso2 = isolbox(m2)
 y3 = snap(iso2["outer_top"] + ISO_GAP + 1.05 + ISO_BELOW)
 m3 = device(0.0, y3, "right")
-iso3 = isolbox(m3)
+iso3 = isolbox(m3, CREST_ROOM)
 
 # M3'S RING RESISTOR, LEFT OF ITS ISOLBOX
 
@@ -221,6 +225,29 @@ plate(m1, m1["drain_low"], m2["source"][0])                  # d1
 plate(m2, m2["drain_low"], m3["source"][0])                  # d2
 d3_top = d3_pad.top + 0.5
 plate(m3, m3["drain_low"], d3_top)                           # d3
+
+# CREST DEVICE
+# xd3 sits right of M3 in M3's p-well, so its bulk is d2 like M3's. Its source strip runs down to g3's
+# escape on Metal1; its gate is contacted above the active area and joined to its drain, which rises on
+# Metal2 to the d3 plate.
+crest_x = snap(m3["x0"] + m3["width"] + CREST_X)
+crest_y = snap(m3["y0"] + 1.0)
+crest = place("nmosHV", {"w": CREST_W, "l": CREST_L, "ng": "1"}, crest_x, crest_y)
+crest_poly = boxes(crest, "GatPoly")[0]
+crest_source, crest_drain = boxes(crest, "Metal1")
+crest_top = max(box.top for box in boxes(crest, "Activ"))
+rect("GatPoly", crest_x + crest_poly.left, crest_y + crest_poly.top - 0.1, crest_x + crest_poly.right, crest_y + crest_top + 1.0)
+gate_middle = crest_x + crest_poly.center().x
+rect("Cont", gate_middle - 0.08, crest_y + crest_top + 0.72, gate_middle + 0.08, crest_y + crest_top + 0.88)
+pad_right = crest_x + crest_drain.right + 0.29
+rect("Metal1", gate_middle - 0.15, crest_y + crest_top + 0.55, pad_right, crest_y + crest_top + 1.05)
+rect("Metal1", crest_x + crest_drain.left, crest_y + crest_top - 0.1, crest_x + crest_drain.right, crest_y + crest_top + 0.6)
+cuts("Via1", pad_right - 0.29, crest_y + crest_top + 0.65, pad_right - 0.05, crest_y + crest_top + 0.95)
+rect("ThickGateOx", crest_x - 0.27, crest_y - 0.52, crest_x + crest_drain.right + 0.34, crest_y + crest_top + 1.3)
+rect("Metal2", pad_right - 0.5, crest_y + crest_top + 0.55, pad_right, m3["drain_low"] + 1.0)
+rect("Metal2", m3["right"] - 0.5, m3["drain_low"], pad_right, m3["drain_low"] + 1.0)
+rect("Metal1", crest_x + crest_source.left, m3["gate_y"] - 0.15, crest_x + crest_source.right, crest_y + 0.5)
+rect("Metal1", m3["gate_right"] - 0.1, m3["gate_y"] - 0.15, crest_x + crest_source.right, m3["gate_y"] + 0.15)
 
 # d3 reaches the resistor on Metal2
 rect("Metal2", d3_pad.left, d3_pad.bottom, m3["left"] + 1.0, d3_pad.top)
@@ -310,8 +337,8 @@ stack(gate3_x - 0.5, m3["gate_y"] - 0.5, gate3_x + 0.5, m3["gate_y"] + 0.5, "Met
 rect("Metal5", gate3_x - 0.7, m3["gate_y"] - 0.7, gate3_x + 0.7, m3["gate_y"] + 0.7)
 cuts("TopVia1", gate3_x - 0.21, m3["gate_y"] - 0.21, gate3_x + 0.21, m3["gate_y"] + 0.21)
 
-# xc3's lower plate overlaps the vbat riser
-c3_left = riser_right + 0.3
+# xc3 sits right of M3's isolbox, and its lower plate reaches vbat along the top
+c3_left = max(riser_right, iso3["outer_right"] + 1.5) + 0.3
 c3_bottom = m3["gate_y"] - C3_SIDE / 2
 mim(C3_SIDE, c3_left, c3_bottom)
 rect("TopMetal1", gate3_x - 0.9, m3["gate_y"] - 0.9, c3_left + 1.0, m3["gate_y"] + 0.9)

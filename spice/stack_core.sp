@@ -13,12 +13,18 @@ xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
 * at 2.45 GHz it follows d2 through the p-well capacitance and nothing couples d3 to d2. Tied
 * straight to d3, that capacitance gave the drain a negative conductance and K fell below zero.
 xiso2 d1 vbat vss isolbox w=41.6u l=17.4u      ; drawn size
-xiso3 d2 nr3 vss isolbox w=41.6u l=17.4u
+xiso3 d2 nr3 vss isolbox w=45.6u l=17.4u
 xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 70 times the p-well's reactance, RC 5 ns
 
 * GATE CAPACITORS
 xc2 g2 vss cap_cmim w=55u l=55u                ; 4.5 pF, holds d1 down so M2 gets its share at 3.6 V
-xc3 g3 vbat cap_cmim w=16u l=16u               ; 0.41 pF, returned to VBAT, lets d2 follow so M3 does not take the excess
+xc3 g3 vbat cap_cmim w=17.6u l=17.6u           ; 0.47 pF, returned to VBAT. Toward the rule's 0.56 pF K falls under 1 when fast and cold
+
+* CREST DEVICE
+* At large swing d2 cannot rise past g3 less a threshold, so at the drain's crest M3 takes the excess,
+* most of all when cold. xd3 conducts only while d3 stands a threshold above g3 and lifts g3 there,
+* so d2 follows. It is off at idle and at the trough, where C3 keeps g3 stiff for M3's knee.
+xd3 d3 d3 g3 d2 sg13_hv_nmos w=2u l=0.45u ng=1    ; in M3's p-well. Narrower leaves M3 over when slow and cold, wider puts M2 over when fast and cold
 
 * DRAIN-SOURCE COMPENSATION
 * None beyond xiso3's own p-well (0.44 pF from d3 to d2). Equation (19) of the frequency-dependent
@@ -35,6 +41,6 @@ xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; 15 to 23 uA/um from 2.7 
 
 * GATE BIAS
 xrg1 vg1 g1 vss rppd w=0.5u l=9.5u             ; 5 kohm from the replica, RC 15 ns with 3 pF
-xrg3 vbat g3 vss rppd w=0.5u l=20u             ; 10 kohm, M3's gate DC at VBAT, RC 10 ns
+xrg3 vbat g3 vss rppd w=0.5u l=10u             ; 5 kohm, M3's gate DC at VBAT. RC about 5 ns with C3 and M3's gate, so g3 settles after a change of drive
 
 .ends
