@@ -10,7 +10,8 @@ import pya
 MOS_W, MOS_L, MOS_NG = "400u", "0.45u", "40"      # M1, M2, M3
 REP_W, REP_L, REP_NG = "10u", "0.45u", "1"        # xrep
 CREST_W, CREST_L = "2u", "0.45u"                  # xd3, one finger
-C2_SIDE, C3_SIDE = 55.0, 17.6                     # cap_cmim, square, um
+C2_W, C2_L, C2B_L = 55.0, 42.0, 13.0              # cap_cmim, um: xc2 to vss, xc2b to vbat above it
+C3_SIDE = 17.6                                    # cap_cmim, square, um
 LADDER_W, LADDER_L = "1u", "15u"                  # xrl1..xrl3
 RG1_W, RG1_L = "0.5u", "9.5u"
 RG3_W, RG3_L = "0.5u", "10u"
@@ -22,6 +23,7 @@ CREST_ROOM = 4.0      # more on the right of M3's isolbox, for xd3 in M3's own p
 CREST_X = 3.0         # xd3's active area from M3's, to the right
 ISO_BELOW = 4.3       # source bus and p-well tie below a device
 ISO_ABOVE = 1.0
+MIM_GAP = 1.6         # between xc2 and xc2b: their lower plates, each 0.6 beyond its MIM, stay 0.4 apart
 BUS_BELOW = (3.8, 1.3)  # source bus, below the active area
 DRAIN_GAP = 0.6         # drain bus starts this far above the active area
 STAGE_GAP = 2.5         # substrate N+ to the next isolbox's NWell
@@ -198,9 +200,9 @@ def plate(stage, low, high):
     cuts("Via2", stage["left"] + 0.15, low + 0.15, stage["right"] - 0.15, high - 0.15)
 
 
-def mim(side, x, y):
-    """A square cap_cmim with its MIM's lower left corner at (x, y)."""
-    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+def mim(width, height, x, y):
+    """A cap_cmim with its MIM's lower left corner at (x, y)."""
+    place("cmim", {"w": f"{width:g}u", "l": f"{height:g}u"}, x, y)
 
 
 # STACK
@@ -265,7 +267,7 @@ stack(riser_left, tie_y - 2.0, riser_right, tie_y + 2.0, "Metal1", "Metal5")
 
 # vss bus runs left under xc2, which sits left of M2's gate
 c2_right = -7.2
-c2_left = c2_right - C2_SIDE
+c2_left = c2_right - C2_W
 vss_left = c2_left - 0.8
 for name in ("Metal2", "Metal3"):
     rect(name, vss_left, m1["source"][0], m1["left"], m1["source"][1])
@@ -286,12 +288,18 @@ label("Metal1", "vg1", rg1_x + rg1_pads[0].center().x, vg1_y)
 stack(m2["gate_left"], m2["gate_y"] - 0.5, m2["gate_left"] + 1.0, m2["gate_y"] + 0.5, "Metal1", "Metal4")
 
 c2_bottom = m1["source"][1] + 0.2
-mim(C2_SIDE, c2_left, c2_bottom)
+mim(C2_W, C2_L, c2_left, c2_bottom)
 stack(c2_left + 0.2, m1["source"][0] + 0.3, c2_right - 0.2, m1["source"][1] - 0.1, "Metal3", "Metal5")
 island = -5.4
 stack(island - 0.5, m2["gate_y"] - 0.5, island + 0.5, m2["gate_y"] + 0.5, "Metal4", "Metal5")
 cuts("TopVia1", island - 0.21, m2["gate_y"] - 0.21, island + 0.21, m2["gate_y"] + 0.21)
 rect("TopMetal1", c2_right - 1.0, m2["gate_y"] - 0.9, island + 0.9, m2["gate_y"] + 0.9)
+
+# xc2b sits above xc2. Its upper plate joins xc2's on TopMetal1 and its lower plate rises to the vbat rail.
+c2b_bottom = c2_bottom + C2_L + MIM_GAP
+mim(C2_W, C2B_L, c2_left, c2b_bottom)
+middle = (c2_left + c2_right) / 2
+rect("TopMetal1", middle - 3.0, c2_bottom + C2_L - 1.0, middle + 3.0, c2b_bottom + 1.0)
 
 # xrl1, xrl2, xrl3 from left to right: vbat at the foot of xrl1, g2 across the heads of xrl1 and xrl2,
 # l1 across the feet of xrl2 and xrl3, and the replica on the head of xrl3
@@ -340,7 +348,7 @@ cuts("TopVia1", gate3_x - 0.21, m3["gate_y"] - 0.21, gate3_x + 0.21, m3["gate_y"
 # xc3 sits right of M3's isolbox, and its lower plate reaches vbat along the top
 c3_left = max(riser_right, iso3["outer_right"] + 1.5) + 0.3
 c3_bottom = m3["gate_y"] - C3_SIDE / 2
-mim(C3_SIDE, c3_left, c3_bottom)
+mim(C3_SIDE, C3_SIDE, c3_left, c3_bottom)
 rect("TopMetal1", gate3_x - 0.9, m3["gate_y"] - 0.9, c3_left + 1.0, m3["gate_y"] + 0.9)
 
 rg3_x = c3_left + C3_SIDE + 2.5
@@ -352,7 +360,7 @@ stack(rg3_pads[0].left, m3["gate_y"] - 0.5, rg3_pads[0].right, rg3_pads[0].top, 
 
 # VBAT ALONG THE TOP
 
-vbat_y = max(c2_bottom + C2_SIDE + 0.6, c3_bottom + C3_SIDE + 0.6, rg3_pads[1].top, d3_top) + 1.5
+vbat_y = max(c2b_bottom + C2B_L + 0.6, c3_bottom + C3_SIDE + 0.6, rg3_pads[1].top, d3_top) + 1.5
 vbat_left, vbat_right = ladder_x[0] - 0.5, rg3_x + 1.5
 rect("Metal5", vbat_left, vbat_y, vbat_right, vbat_y + 2.0)
 rect("Metal5", riser_left, tie_y, riser_right, vbat_y + 2.0)
@@ -365,6 +373,7 @@ rect("Metal2", pad.left, pad.bottom, pad.right, vbat_y + 1.0)
 cuts("Via1", pad.left + 0.05, pad.bottom + 0.05, pad.right - 0.05, pad.top - 0.05)
 stack(pad.left, vbat_y, pad.right, vbat_y + 2.0, "Metal2", "Metal5")
 rect("Metal5", c3_left - 0.6, c3_bottom + C3_SIDE, c3_left + 1.5, vbat_y + 2.0)
+rect("Metal5", c2_left - 0.6, c2b_bottom + C2B_L, c2_right + 0.6, vbat_y + 2.0)
 
 # PORTS
 

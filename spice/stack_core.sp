@@ -17,7 +17,8 @@ xiso3 d2 nr3 vss isolbox w=45.6u l=17.4u
 xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 70 times the p-well's reactance, RC 5 ns
 
 * GATE CAPACITORS
-xc2 g2 vss cap_cmim w=55u l=55u                ; 4.5 pF, holds d1 down so M2 gets its share at 3.6 V
+xc2 g2 vss cap_cmim w=55u l=42u                ; 3.4 pF, and 4.5 pF with xc2b, holds d1 down so M2 gets its share at 3.6 V
+xc2b g2 vbat cap_cmim w=55u l=13u              ; 1.1 pF, lifts g2 with the cell at power-up, when g3 follows it through C3 and d1 sits at ground
 xc3 g3 vbat cap_cmim w=17.6u l=17.6u           ; 0.47 pF, returned to VBAT. Toward the rule's 0.56 pF K falls under 1 when fast and cold
 
 * CREST DEVICE
