@@ -61,15 +61,16 @@ sweep-check: layout
 	signoff sim study/sweep.toml sweep --corner tt --samples 0 -j 8 --at pin_dbm=$(SWEEP_POINTS) --out build/sweep-check
 	$(PYTHON) -m model.check build/sweep-check build/sweeps/spec/model/tt/sweep_high.txt
 
-CROSSINGS = x_ss_cold_bcs x_ss_cold_3v6 x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
+CROSSINGS = x_ss_cold_bcs,x_ss_cold_3v6,x_ff_hot_2v7,x_ss_hot_bcs,x_ff_cold_wcs
 CROSSING_BENCHES = bias_op startup core_op gain stability low high
+JOBS ?= 5
 
 crossings:
 	mkdir -p build
 	: > build/crossings.log
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim study/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log; \
-	done; done
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim study/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) >> build/crossings.log; \
+	done
 	cat build/crossings.log
 
 # STACK CORE LAYOUT
