@@ -68,9 +68,11 @@ print idrv_fast_end_ma
 print istack_fast_end_ma
 
 * SLOW RAMP
+* At most 50 ns a step: with 200 ns the slow, cold corners with low-resistance passives stopped near
+* 49 us on 'timestep too small' in xiso2's p-well diode.
 alterparam tramp=100u
 reset
-tran 50n 120.1u 0 200n
+tran 50n 120.1u 0 50n
 write startup_slow.raw v(vbat) i(vmeas_drv)
 meas tran m_idrv_slow_ramp_end find i(vmeas_drv) at=100.1u
 meas tran m_idrv_slow_end find i(vmeas_drv) at=120u
