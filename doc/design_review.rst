@@ -7,7 +7,9 @@ circuit (isolated M2 and M3, a ladder to a VGS replica, a lower load line), and 
 before it was built. The circuit that was built departs from the revision in its wells, its compensation and its
 damping, and those changes were reviewed once more, by simulation, from the specification, the architecture and the
 netlists. The last table holds the failing cases met while the circuit was built (14 and 15) and those of that
-review (16 to 19). Each finding below is a failing case. The table gives the fix taken into the design and the bench or
+review (16 to 19). The crest device, which took the swing balance off C3, was reviewed in the same way,
+from the specification, the architecture, the netlists and the runs of the whole amplifier on the extracted core,
+and the cases of that review and of the runs that followed it are 24 to 29. Each finding below is a failing case. The table gives the fix taken into the design and the bench or
 run that covers it. Where a finding is still open, the row says so, and the row or part is listed in
 ``signoff/pending``.
 
@@ -37,8 +39,10 @@ First review
      - serious
      - M2 and M3 were later isolated with their bulks at their sources (finding 10 onward), so gmb is gone.
        ``design/stack_caps.py`` solves the real-part condition for the isolated devices. At the typed-in
-       operating point the rule has no root for C2 and gives 0.85 pF for C3. The drawn values (4.5 pF and
-       0.41 pF) were set by the swing balance in the high bench on the extracted core, not by the rule.
+       operating point the rule has no root for C2 and gives 0.56 pF for C3 (``make caps``). The drawn values
+       (4.5 pF, a quarter of it returned to VBAT, and 0.47 pF) were set on the extracted core by the swing
+       balance, K at ff_cold and output at ss_hot, with the crest device holding the balance (finding 24),
+       not by the rule.
      - ``tests/test_stack_caps.py`` checks the rules on known answers. ``high`` prints ``vds_spread_pct`` at
        3.6 V (row ``vds_balance``), and ``stack_balance`` prints each device's small-signal swing with the
        drawn capacitors. The extracted core keeps no capacitor by name, so the other rules' values are no
@@ -179,7 +183,7 @@ Review of the revised stack
      - VDS3 equals VGS3 at every supply, so a fixed ladder cannot balance both ends of the cell's range.
      - moderate
      - The ladder runs from VBAT to a VGS replica, with g2 two thirds of the way up, so M1's idle VDS is twice
-       M2's at every supply. C3 was sized for the balance at 3.6 V.
+       M2's at every supply. The balance at 3.6 V is held by the crest device and C3 (finding 24).
      - ``core_op`` at every corner (row ``ladder_ratio``); ``vds_balance`` and ``core_vds_balance`` at 3.6 V.
 
 Review of the circuit as built
@@ -218,17 +222,18 @@ Review of the circuit as built
      - 9 dBm at 2.7 V and 85 C and 25 mA at 3.3 V conflict with the damping that K needs: without it ss_hot
        gains 0.44 dB and 2.4 points of efficiency.
      - serious
-     - None complete. The damping is held for K, output at ss_hot is met with 0.45 dB to spare, and efficiency
-       at ss_hot stays short.
-     - ``high`` at ss_hot (rows ``pout_high``, ``efficiency``), listed in ``signoff/pending``.
+     - The damping is held for K. Both rows were met once the crest device let C3 grow (finding 24), which
+       keeps g3 stiffer where M3 carries its peak current.
+     - ``high`` at ss_hot (rows ``pout_high``, ``efficiency``).
    * - 18
      - At power-up C2 holds g2 low while g3 follows VBAT through C3, and M2's VDS reaches 3.34 to 3.41 V for
        under 0.5 ns.
      - moderate
-     - Not taken: the bias block was the worse case. Its pMOS drains sat at ground for 50 to 90 ns while the
-       reference started, with the cell's 4.0 V overshoot across them. Each of those nodes has part of its
-       capacitance returned to VBAT, nbias steps up so the reference starts at once, and pbias is held back
-       by 96 fF. The greatest peak is 3.15 to 3.23 V over the corners, in the stack.
+     - Not taken at first: the bias block was the worse case. Its pMOS drains sat at ground for 50 to 90 ns
+       while the reference started, with the cell's 4.0 V overshoot across them. Each of those nodes has part
+       of its capacitance returned to VBAT, nbias steps up so the reference starts at once, and pbias is held
+       back by 96 fF. The greatest peak was then 3.15 to 3.23 V over the corners, in the stack. With the
+       larger C3 the case returned on M2 and was then taken (finding 28).
      - ``powerup`` at every corner (row ``powerup_stress``), ``startup`` for the reference's start.
    * - 19
      - Nothing compared a ring's net with the schematic, so a ring redrawn onto the wrong bus would extract as a
@@ -238,7 +243,7 @@ Review of the circuit as built
        the schematic. nr3 is labelled so its tie can be read.
      - ``signoff/stack_core.toml`` (pex and the layout fault).
 
-Checked with no fault shown: isolbox junctions at 3.6 V under full drive (M2's p-well diode at least 1.23 V
+Checked with no fault shown, on the circuit before the crest device: isolbox junctions at 3.6 V under full drive (M2's p-well diode at least 1.23 V
 reverse-biased, M3's between 1.05 and 1.44 V, n-region to substrate at most 5.01 V against 10.8 V), nr3 during
 power-up (at most 0.22 V forward for about 1 ns, under 1 pA), rectification at nr3 (2 mV), and the bias RC
 constants (all within 20 ns).
@@ -262,10 +267,10 @@ reset test, synthesis flow or logic fault applies, and the model is the only Ver
      - Fitted from -30 to +7 dBm, the seventh-order odd polynomial cannot follow both the driver's gain
        expansion (g1 rises 2.6 dB over its small-signal ratio near -10 dBm, as M1's input capacitance grows
        and the interstage tunes to it) and stage 1's slow compression. Single steps are missed by up to
-       2.0 dB, and at tt the model's output lies 1.4 dB under the transistors' at -10 dBm.
+       2.1 dB, and at tt the model's output lies 1.6 dB under the transistors' at -10 dBm.
      - moderate
      - Fits weigh relative error, and the steps are dense around 0 dBm, where the row is judged. The
-       residuals there are under 0.25 dB and the agreement is within 0.18 dB at every corner. The departure
+       residuals there are under 0.27 dB and the agreement is within 0.14 dB at every corner. The departure
        between -15 and -3 dBm is not mended and is recorded with the sweeps.
      - ``model`` (rows ``model_agreement`` and each ``residual_*_db``), ``make sweep-check``.
    * - 21
@@ -288,3 +293,63 @@ reset test, synthesis flow or logic fault applies, and the model is the only Ver
      - A third copy in ``bias_op`` leaves the pin on its pad capacitance alone. Its driver current must be
        the low range's within 5%.
      - ``bias_op`` (row ``range_open``).
+
+Review of the crest device
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 24
+     - With C3 at the 0.56 pF that ``design/stack_caps.py`` solves for this stack, the extra small-signal gain
+       at the fast cold corner takes K to 0.96 at 2.37 GHz.
+     - serious
+     - C3 is drawn at 17.6 by 17.6 um (0.47 pF). The crest device, not a small C3, holds the balance, so C3
+       is bounded by K from above and by output at ss_hot from below.
+     - ``stability`` at every corner, both ranges (row ``stability_k``).
+   * - 25
+     - Into a VSWR of 3 at 3.6 V the crest device lifts g3 further, so part of the excess stress could move
+       from M3 to M2, and xd3's own gate oxide sees the gap between d3 and g3.
+     - moderate
+     - None in this circuit. The specification holds ruggedness to no row. The rerun of ``make rugged`` on
+       the drawn values leaves M3 the worst device at the phases of highest stress, with 4.45 to 5.14 V against
+       5.07 to 6.77 V before the crest device. M2 leads at 90 and 135 degrees at ff_cold, with up to 4.36 V,
+       and the driver's cascode at the mildest phases. xd3's VGS is among
+       the voltages that the study reads. The figures are in the studies.
+     - ``make rugged`` at tt, ff_cold and ff_hot.
+   * - 26
+     - After a step of drive, g3's lift follows with the time constant of xrg3 against C3 and M3's gate, so
+       the crest protection arrives late and the model's steps could be read before g3 settles.
+     - minor
+     - xrg3 is 5 kohm (about 5 ns), not 10 kohm. The model's steps are held 8 ns and each is read in two
+       halves.
+     - ``model`` (row ``settled_model``), with its thinnest margin at ff_cold.
+   * - 27
+     - xd3 sits in M3's p-well, which is d2, and the n-region nr3 follows d3's mean through 10 kohm, so the
+       p-well's diode to nr3 is reverse-biased only by the gap between d3's mean and d2's crest.
+     - minor
+     - None taken: on the circuit with a 1.5 um device and 10 kohm to g3, the review's runs gave a least
+       reverse bias of 0.61 V at 50 ohm and 0.25 V into a VSWR of 3. It was not read again on the drawn
+       values.
+     - None in CI; the review's runs on the earlier values only.
+   * - 28
+     - The larger C3 and the faster g3 carry the cell's ringing edge onto d2 at power-up while C2 holds g2 at
+       ground, and M2 reached 3.301 V at ff_hot.
+     - serious
+     - A quarter of C2 returns to VBAT (xc2b), so g2 rises with the cell. ``signoff run signoff/pa.toml``
+       at commit 6f3b558 gives 3.14 to 3.19 V over the corners, with the worst device in the bias block or
+       the driver's cascode, and keeps 9.74 dBm and 25.4% at ss_hot and K of 1.05 at ff_cold.
+     - ``powerup`` at every corner (row ``powerup_stress``).
+   * - 29
+     - A crest device drawn wider than meant lifts g3 so far that M2 takes the excess swing when fast and cold,
+       and no fault stood for that slip.
+     - moderate
+     - A planted fault draws and netlists xd3 at 8 um where 2 um is meant. The core bench must then fail the
+       core's balance row.
+     - ``signoff/stack_core.toml``, fault ``crest_wide.patch`` (row ``core_vds_balance``).

@@ -86,7 +86,9 @@ Efficiency at ss_hot (2.7 V, 85 C) stays under the 25% row. Three attempts are r
 2. Schematic, ten driver mirror units at the same load: 23.9% at ss_hot, while ff_hot fell to 24.8%. One more unit with the damping at 4 kohm gave 24.6%, with 25.4 mA at 3.3 V against the 25 mA row.
 3. Extracted core, choke at 6.2 nH with 1.2 kohm across it: 25.9% at ss_hot, but K fell to 0.95 at ff_cold. The chosen values (5.5 nH, 1 kohm) keep K at 1.09 there and give 24.0%.
 
-The damping resistor across the choke and the output's stage rotation (about 40 degrees a stage at ss_hot) are what remain between the design and the row.
+The damping resistor across the choke and the output's stage rotation (about 40 degrees a stage at ss_hot) were what remained between the design and the row.
+
+The row was met once the crest device (next section) took the balance off C3. C3 could then grow, which keeps g3 stiffer at the trough, where M3 carries its peak current, so M3's knee is lower. With C3 at 17.6 by 17.6 um the high bench gives 25.7% and 9.82 dBm at ss_hot (hand-edited copy of the extracted netlist, run folder of the high bench at ss_hot). The drawn circuit, with xc2b, gives 25.4% and 9.74 dBm at ss_hot (`signoff run signoff/pa.toml` at commit 6f3b558, extracted core).
 
 ## Swing balance at ss_cold and 3.6 V
 
@@ -96,7 +98,31 @@ The spread of the three swings at ss_cold and 3.6 V stays over the 15% row, with
 2. C3 at 15 by 15 um with 900 ohm across the choke: 15.4% at ss_cold, 9.14 dBm at ss_hot, and the low range at -0.18 dBm there.
 3. C3 at 14 by 14 um: 10.0% at ss_cold, but 8.93 dBm at ss_hot and -0.33 dBm in the low range.
 
-A five-unit ladder with g2 three fifths of the way up, tried on a hand-edited copy of the extracted netlist, gave 20.8% at ss_cold and 9.33 dBm at ss_hot, so the DC split is not the lever. A C3 that balances the stack at the cold slow corner takes the output under its rows at the hot one, so the balance stays open.
+A five-unit ladder with g2 three fifths of the way up, tried on a hand-edited copy of the extracted netlist, gave 20.8% at ss_cold and 9.33 dBm at ss_hot, so the DC split is not the lever. A C3 that balances the stack at the cold slow corner takes the output under its rows at the hot one.
+
+The waveforms of the core bench at ss_cold and 3.6 V gave the cause. At the drain's crest d2 stops at g3 less M3's threshold (4.06 V against g3's 4.89 V), so the rest of d3's rise lands on M3. Cold raises the threshold and the swing, and the cap corner raises C3 by 10%, so ss_cold is worst. A smaller C3 lifts g3 at the crest but also lets it fall at the trough, where M3 carries its peak current, and M3's knee then costs output at ss_hot.
+
+The fix is a diode-connected HV nMOS from d3 to g3 (xd3), in M3's own p-well. It conducts only while d3 stands a threshold above g3, so it lifts g3 at the crest and leaves the trough to C3. On the core bench (hand-edited copies of the extracted netlist, C3 at 16 by 16 um) a 1 um device took ss_cold from 20.3% to 9.1% and a 2 um device put M2 14.1% over at ff_cold. The drawn circuit has a 2 um device with C3 at 17.6 by 17.6 um and 5 kohm from VBAT to g3 (next section). `signoff run signoff/stack_core.toml` on the extracted core gives the core row 12.1% at ss_cold, its worst corner, and 3.5 to 11.0% at the others.
+
+## g3 settled slowly after a change of drive
+
+With the crest device at 1.5 um and 10 kohm from VBAT to g3, the model bench's settled row missed: a step's fundamental still moved by 0.139 dB at ff_cold, 0.116 dB at tt and 0.108 dB at ff_hot (at most 0.1). The crest device adds charge to g3 at each crest and only xrg3 takes it away, so g3's mean follows a change of drive with xrg3's time constant against C3 and M3's gate, about 10 ns, while the model's steps are held 8 ns. The same circuit stopped the slow-ramp start-up bench at ss_cold with "Timestep too small" at 48.7 us, in xiso2's p-well diode. Three attempts, on copies of the tree with the extracted core:
+
+1. 1.5 um, 10 kohm: settled 0.139 dB at ff_cold, start-up at ss_cold did not finish.
+2. 1.5 um, 5 kohm: settled met, but the core row rose to 14.6% at ss_cold, since g3 now loses more of its lift between crests.
+3. 2 um, 5 kohm: settled 0.098 dB at ff_cold and 0.086 dB at tt, the core row 12.1% at ss_cold, and start-up at ss_cold finished.
+
+The drawn circuit takes the third. With xc2b added for power-up (next section), `signoff run signoff/pa.toml` at commit 6f3b558 gives 0.0995 dB at ff_cold, which is met with almost no margin and is the first figure to check after any change at g2 or g3.
+
+The planted fault of a crest device too wide was first drawn at 5 um. Against the 2 um device and 5 kohm it left M2 at 13.8% at ff_cold and was not caught. At 10 um and 20 um the device no longer fits beside M3 and the layout stops matching, so the fault is drawn at 8 um, where the core bench puts M2 17.8% over at ff_cold (`signoff sim` of the core bench on the patched copy).
+
+## M2 at 3.30 V at power-up
+
+With the crest device, C3 at 17.6 um and 5 kohm to g3, `signoff run signoff/pa.toml` at commit 808df15 gave 3.301 V on the power-up row at ff_hot (at most 3.3), on M2. At 2.27 ns the cell's edge has rung VBAT up to 3.90 V, g3 follows it through C3 to 3.72 V and d2 follows g3, while C2 holds g2 at 0.14 V and M1, its gate lifted to 2.6 V through the interstage, holds d1 at ground. Hand-edited copies of the extracted netlist at ff_hot (`signoff sim` of the power-up bench) gave 3.252 V with 10 kohm to g3, 3.301 V without the crest device and 3.282 V with C3 at 16 um, so the larger C3 and the faster g3 both add to it. Returning a quarter of C2 to VBAT instead of ground lifts g2 with the cell and gave 3.181 V, with 9.73 dBm and 25.4% at ss_hot and K of 1.050 at ff_cold on the same copies. C2 is now drawn as 55 by 42 um to ground and 55 by 13 um to VBAT (xc2b).
+
+## Start-up at the slow cold crossings
+
+`make crossings` on a clean clone of commit 38a4485 stopped the start-up bench at x_ss_cold_bcs and x_ss_cold_3v6 near 49 us of the slow ramp, on "timestep too small" in xiso2's p-well diode, the same failure that the circuit with 10 kohm to g3 showed at ss_cold. On copies of the bench, a 1 Tohm shunt on every node moved the stop to 37.6 us at x_ss_cold_3v6 and a gmin of 1e-11 changed nothing, while a maximum step of 50 ns instead of 200 ns let both finish. The slow ramp now steps at most 50 ns, and the start-up times at the five locked corners are unchanged (`signoff sim` of the start-up bench).
 
 ## High less low range at ff_cold
 
@@ -106,7 +132,11 @@ At ff_cold the high range saturates at 14.36 dBm from the 3.6 V cell while the l
 2. The output's series MIM at 23.5 by 23.5 um (a lower load, so the high range saturates higher): 5.67 dB at ff_cold, and the low range at ss_hot falls to -0.27 dBm.
 3. Both, with the input MIM at 13 by 13 um: 6.01 dB at ff_cold, and the low range at ss_hot falls to -0.65 dBm.
 
-Every change that widens the step at ff_cold takes the low range under the specification's 0 dBm at ss_hot, so the row stays open at 5.27 dB.
+Every change that widens the step at ff_cold takes the low range under the specification's 0 dBm at ss_hot, so the row stays open at 5.27 dB. The crest device and the larger C3 raise both ranges at ff_cold, and `signoff run signoff/pa.toml` at commit 6f3b558 gives 5.13 dB there (14.51 and 9.39 dBm), with the low range at 0.28 dBm at ss_hot.
+
+## C3 at the rule's value
+
+With the crest device in place, C3 was raised to 19.2 by 19.2 um (0.56 pF), the value `design/stack_caps.py` solves for this stack. The high bench gave 10.08 dBm and 27.0% at ss_hot, but the stability bench gave K of 0.96 at ff_cold, 2.37 GHz, where it had been 1.12. The extra gain at the fast cold corner is the cause, because a stiffer g3 raises the stack's small-signal gain. On hand-edited copies of the extracted netlist K was 1.05 at 17.6 um and 1.01 at 18.4 um, with 25.7% and 26.4% at ss_hot. The drawn C3 is 17.6 by 17.6 um.
 
 ## M3 under a detuned antenna
 
@@ -122,7 +152,7 @@ The first model runs stepped the drive in 10 dB jumps with 0.2 ns edges and read
 
 ## Seventh-order fits away from 0 dBm
 
-Over -30 to +7 dBm each stage curve spans about 35 dB of drive. The driver with its interstage first expands by 2.6 dB (M1's input capacitance grows with drive and tunes the interstage) and then compresses, and stage 1 compresses slowly over 25 dB. No odd polynomial of seven orders follows both shapes. Fixing c1 to the small-signal gain made the error at -10 dBm worse (2.9 dB on the driver, from the first stepped runs at tt). The fits weigh relative error with the steps dense near 0 dBm, which leaves every residual at 0 dBm under 0.25 dB and the model's output 1.4 dB under the transistors' at -10 dBm at tt. This is kept as a known limit of the model, and `make sweep-check` measures it.
+Over -30 to +7 dBm each stage curve spans about 35 dB of drive. The driver with its interstage first expands by 2.6 dB (M1's input capacitance grows with drive and tunes the interstage) and then compresses, and stage 1 compresses slowly over 25 dB. No odd polynomial of seven orders follows both shapes. Fixing c1 to the small-signal gain made the error at -10 dBm worse (2.9 dB on the driver, from the first stepped runs at tt). The fits weigh relative error with the steps dense near 0 dBm, which left every residual at 0 dBm under 0.25 dB and the model's output 1.4 dB under the transistors' at -10 dBm at tt. On the circuit with the crest device the largest residual at 0 dBm is 0.26 dB and the model lies 1.6 dB under the transistors at -10 dBm at tt. This is kept as a known limit of the model, and `make sweep-check` measures it.
 
 ## Planted fault ended in a crash, not a miss
 

@@ -4,30 +4,34 @@ The output stack is three sg13_hv_nmos devices (w = 400 um, l = 0.45 um, ng = 40
 
 ## As built
 
-The circuit that was built departs from the first cut below in four ways. Each was forced by a failing run, and each is in the design failures and the design review.
+The circuit that was built departs from the first cut below in six ways. Each was forced by a failing run, and each is in the design failures and the design review.
 
 - M2's n-region sits at VBAT, so its p-well capacitance is a shunt at d1. With the n-region at d2, M2 lagged M1 by a further 25 degrees.
 - M3's n-region is fed from d3 through 10 kohm, so at 2.45 GHz it follows d2. Tied to d3, the p-well capacitance across the common-gate device made d3 a negative resistance (K of -229 at tt).
 - No external drain-source capacitor is fitted. Every one tried rotated its stage further back, because the HV device's transconductance lags about 25 degrees at 2.45 GHz and equation (19) has no such delay.
 - g2 sits two thirds of the way from the replica to VBAT, because under drive M1 swings as much as M3.
+- A diode-connected HV nMOS (xd3, 2 um by 0.45 um, in M3's p-well) runs from d3 to g3. At the drain's crest d2 cannot rise past g3 less a threshold, so M3 took the excess swing, most of all when slow and cold. xd3 conducts only while d3 stands a threshold above g3 and lifts g3 there, and C3 holds g3 at the trough, where M3 carries its peak current. With the balance taken off C3, C3 grew from 0.41 to 0.47 pF, which met the output and efficiency at ss_hot. g3 returns to VBAT through 5 kohm, so its lift settles within about 5 ns of a change of drive.
+- A quarter of C2 returns to VBAT (xc2b). At RF both returns are ground, and at power-up g2 rises with the cell instead of holding M2's gate at ground while g3 follows the cell through C3.
 
 | Part | Value | Set by |
 |---|---|---|
-| C2 | 4.5 pF (55 x 55 um) | M2's share of the swing at 3.6 V |
-| C3 | 0.41 pF (16 x 16 um), to VBAT | balance at 3.6 V against output at ss_hot |
+| C2 | 4.5 pF: 3.4 pF (55 x 42 um) to ground, 1.1 pF (55 x 13 um) to VBAT | M2's share of the swing at 3.6 V; M2's VDS at power-up |
+| C3 | 0.47 pF (17.6 x 17.6 um), to VBAT | K at ff_cold against output and efficiency at ss_hot |
+| xd3 | HV nMOS, 2 um by 0.45 um, one finger | balance at ss_cold against M2's share at ff_cold |
+| xrg3 | 5 kohm | g3 settled within the model's 8 ns steps |
 | Ladder | three 3.9 kohm units, replica 10 um | g2 at two thirds above VGS, RC 13 ns with C2 |
 | Load at d3 | about 150 ohm (0.73 pF series, 5.5 nH choke, 1 kohm across it) | 25 mA at 3.3 V, K at ff_cold |
 | M1 idle | 2.7 mA at tt | K at ff_cold |
 
-The figures below come from `signoff run signoff/pa.toml` at commit 5e787db (2026-12-21), which simulates the whole amplifier with the extracted core and the other blocks as schematics.
+The figures below come from `signoff run signoff/pa.toml` at commit 6f3b558 (2026-12-22), which simulates the whole amplifier with the extracted core and the other blocks as schematics.
 
 | Corner | Output (dBm) | Efficiency (%) | Spread at 3.6 V (%) | Worst stage rotation (deg) |
 |---|---|---|---|---|
-| tt | 13.14 | 31.7 | 13.9 | 37.4 |
-| ss_cold | 11.49 | 32.2 | 20.6 | 36.1 |
-| ss_hot | 9.45 | 24.0 | 13.3 | 42.8 |
-| ff_cold | 14.36 | 32.9 | 12.5 | 34.3 |
-| ff_hot | 13.01 | 27.5 | 9.9 | 40.2 |
+| tt | 13.38 | 32.8 | 6.7 | 37.2 |
+| ss_cold | 11.83 | 34.1 | 12.1 | 35.4 |
+| ss_hot | 9.74 | 25.4 | 12.1 | 42.0 |
+| ff_cold | 14.51 | 33.1 | 4.5 | 34.8 |
+| ff_hot | 13.25 | 28.5 | 4.4 | 39.9 |
 
 The extracted core, simulated one finger at a time with less gate resistance than the schematic's device, has about 4 dB more small-signal gain and less rotation than the schematic of the same values. Those values were therefore set on the extracted core. The hand calculation that follows was made for the first cut of the revised core, before these changes, and it is kept as the reasoning behind the load line and the rules.
 
@@ -101,7 +105,7 @@ Table printed by `python3 design/stack_caps.py` from `design/operating_point.tom
 |---|---|---|---|---|---|---|---|
 | M1 | driven | - | - | - | - | 7.90 | 0.310 |
 | M2 | C2 | 4510.4 | 4540.8 | no root | 4500.0 | 7.07 | 0.346 |
-| M3 | C3 | 391.4 | 394.0 | 557.5 | 410.0 | 9.38 | 0.261 |
+| M3 | C3 | 391.4 | 394.0 | 557.5 | 467.0 | 9.38 | 0.261 |
 
 | Device | n | Equation (19) (fF) | Stagewise (18) (fF) | P-well (fF) | Drain junction (fF) | External needed (fF) | In circuit (fF) | Note |
 |---|---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ Two studies were run once on the finished circuit, with the extracted stack core
 
 ## Corner crossings
 
-`make crossings` (run of 2026-12-22 at commit cafb9a2, `build/crossings.log`) runs `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low` and `high` at five corners that the specification's ranges allow beyond the locked five. The passives sit at the opposite corner from the transistors.
+`make crossings` (run of 2026-12-22 on a clean clone of commit 38a4485, `build/crossings.log`, with `startup` run again at commit 78997fc) runs `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low` and `high` at five corners that the specification's ranges allow beyond the locked five. The passives sit at the opposite corner from the transistors.
 
 | Corner | Process | Cell (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -16,39 +16,41 @@ Two studies were run once on the finished circuit, with the extracted stack core
 
 | Figure | Limit | x_ss_cold_bcs | x_ss_cold_3v6 | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Output, high range (dBm) | at least 9 | 10.75 | 14.08 | 10.04 | 8.94 | 15.00 |
-| Efficiency (%) | at least 25 | 27.7 | 32.3 | 26.0 | 21.1 | 37.2 |
-| Output, low range (dBm) | at least 0 | 5.48 | 8.57 | -0.08 | 2.51 | 7.13 |
-| High less low at 0 dBm (dB) | 6 to 12 | 5.27 | 5.52 | 10.12 | 6.44 | 7.87 |
-| Gain step at -20 dBm (dB) | 8 to 14 | 11.41 | 11.41 | 11.39 | 11.05 | 11.69 |
-| Least K | above 1 | 1.82 | 1.15 | 2.43 | 2.26 | 1.14 |
-| Swing spread at 3.6 V (%) | at most 15 | 20.3 | 20.3 | 7.5 | 15.5 | 13.1 |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.37 | 3.37 | 2.95 | 3.40 | 2.94 |
-| Idle VDS1 over VDS2 | 1.7 to 2.3 | 2.12 | 2.17 | 2.15 | 2.08 | 2.18 |
+| Output, high range (dBm) | at least 9 | 11.15 | 14.34 | 10.32 | 9.29 | 15.12 |
+| Efficiency (%) | at least 25 | 29.8 | 33.4 | 27.3 | 22.6 | 37.1 |
+| Output, low range (dBm) | at least 0 | 6.00 | 9.05 | 0.07 | 2.93 | 7.30 |
+| High less low at 0 dBm (dB) | 6 to 12 | 5.14 | 5.29 | 10.24 | 6.36 | 7.82 |
+| Gain step at -20 dBm (dB) | 8 to 14 | 11.44 | 11.44 | 11.39 | 11.08 | 11.69 |
+| Least K | above 1 | 1.71 | 1.08 | 2.33 | 2.12 | 1.09 |
+| Swing spread at 3.6 V (%) | at most 15 | 12.5 | 12.5 | 3.4 | 13.6 | 3.5 |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.41 | 3.41 | 2.98 | 3.44 | 2.96 |
+| Idle VDS1 over VDS2 | 1.7 to 2.3 | 2.12 | 2.17 | 2.15 | 2.08 | 2.17 |
 | Open range pin over low range | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Bias start-up (us) | at most 10 | 0.07 | 0.07 | 0.09 | 0.06 | 0.10 |
 
 Every block works at every crossing. What the crossings show:
 
-- The slow process with best-case passives is the hardest crossing. At 85 C the output falls 0.06 dB short of 9 dBm and the efficiency to 21.1%. At 3.6 V the peak device voltage reaches 3.37 to 3.40 V and the swing spread 15.5 to 20.3%. These are the same cases that are open at the locked corners (efficiency at ss_hot, balance at ss_cold), made worse by a lower rppd and a larger MIM, and they are listed with them.
-- The low range gives -0.08 dBm at ff, 85 C and 2.7 V with worst-case passives, and the high-less-low step at 0 dBm is 5.27 to 5.52 dB at ss and -20 C. Both follow from the low range's wider spread over corners, the case open at ff_cold as `range_drop`.
+- The slow process with best-case passives is the hardest crossing. At 85 C the output keeps 9.29 dBm, but the efficiency falls to 22.6% against the 25% that the locked ss_hot corner meets with 25.4%. At 3.6 V the peak device voltage reaches 3.41 to 3.44 V, on the driver's cascode, against the 3.3 V rating, which every locked corner meets (at most 3.21 V). A lower rppd and a larger MIM raise the driver's swing and its cascode's share of it. These cases miss rows that the locked corners meet, and they are recorded here and not mended.
+- The swing spread at 3.6 V stays at or under 13.6% at every crossing, under the 15% row, since the crest device holds the balance.
+- The low range gives 0.07 dBm at ff, 85 C and 2.7 V with worst-case passives, and the high-less-low step at 0 dBm is 5.14 to 5.29 dB at ss and -20 C. Both follow from the low range's wider spread over corners, the case open at ff_cold as `range_drop`.
+- `startup` stopped at x_ss_cold_bcs and x_ss_cold_3v6 near 49 us of the slow ramp, on "timestep too small" in xiso2's p-well diode. With the slow ramp's step held to 50 ns (commit 78997fc) it finishes at every crossing and every locked corner, with the same start-up times at the locked corners as before.
 - `bias_op` first failed at x_ff_cold_wcs. Its power-up transient started from an operating point at full supply and then jumped to the ramp's 0 V, which the isolbox diodes could not follow. It now starts from a dead circuit (`uic`, commit 1ed1354), and a rerun of `bias_op` there, at tt and at ss_cold gave range ratios from 0.2915 to 0.2917.
 
 ## Ruggedness
 
-`make rugged` (run of 2026-12-22, `build/rugged.log`, on the tree of commit 49b1196 with the study's source amplitude corrected) drives the amplifier at 3.6 V into a detuned antenna and with overdrive, at tt, ff_cold and ff_hot. A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. The power figures of the bench assume 50 ohm and are not read here. The table gives the greatest peak VGS, VGD or VDS over every device of the IP. An earlier run of this study drove every case 3 dB under its label (see the design failures), and its figures are replaced by these.
+`make rugged` (run of 2026-12-22 on a clean clone of commit 38a4485, `build/rugged.log`) drives the amplifier at 3.6 V into a detuned antenna and with overdrive, at tt, ff_cold and ff_hot. A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. The power figures of the bench assume 50 ohm and are not read here. The table gives the greatest peak VGS, VGD or VDS over every device of the IP. The figures before the crest device, from the run on the tree of commit 49b1196, are given after the table.
 
 | Case | tt | ff_cold | ff_hot | Worst device |
 |---|---|---|---|---|
-| 50 ohm, 0 dBm (the high bench at 3.6 V) | 3.16 V | 3.15 V | 3.17 V | driver cascode |
-| 50 ohm, +3 dBm | 3.58 V | 4.42 V | 3.45 V | M3 at tt and ff_cold, driver cascode at ff_hot |
-| 50 ohm, +6 dBm | 3.91 V | 4.72 V | 3.80 V | M3 at tt and ff_cold, driver cascode at ff_hot |
-| VSWR 3, 0 dBm, best phase | 3.17 V (45 deg) | 3.21 V (45 deg) | 3.17 V (45 deg) | driver cascode, M3 at ff_cold |
-| VSWR 3, 0 dBm, worst phase | 6.01 V (180 deg) | 6.44 V (180 deg) | 5.07 V (180 deg) | M3 |
-| VSWR 3, +3 dBm, worst of four phases | 6.39 V (180 deg) | 6.77 V (180 deg) | 5.44 V (180 deg) | M3 |
+| 50 ohm, 0 dBm (the high bench at 3.6 V, run A of the datasheet) | 3.18 V | 3.16 V | 3.19 V | driver cascode |
+| 50 ohm, +3 dBm | 3.45 V | 3.95 V | 3.47 V | M3 at ff_cold, driver cascode at tt and ff_hot |
+| 50 ohm, +6 dBm | 3.83 V | 4.14 V | 3.82 V | M3 at ff_cold, driver cascode at tt and ff_hot |
+| VSWR 3, 0 dBm, best phase | 3.28 V (45 deg) | 3.25 V (45 deg) | 3.20 V (45 deg) | M3 at tt and ff_cold, driver cascode at ff_hot |
+| VSWR 3, 0 dBm, worst phase | 4.92 V (225 deg) | 5.02 V (225 deg) | 4.45 V (225 deg) | M3 |
+| VSWR 3, +3 dBm, worst of four phases | 5.04 V (270 deg) | 5.14 V (270 deg) | 4.52 V (180 deg) | M3 |
 
-Drain to bulk stays under 6.8 V in every case, against the 12 V junction.
+Drain to bulk stays under 5.95 V in every case, against the 12 V junction.
 
-M3 is the device that fails ruggedness. Its VDS exceeds 3.3 V at seven of eight phases at tt and reaches 5.1 to 6.4 V at 180 degrees, which is above the isolated device's BVDSS of 5.2 V minimum at tt and ff_cold. The cause is the swing division that the 15% balance row asks for at 50 ohm. C3 is small so that d2 follows d3, and when the antenna raises the impedance at d3, the extra swing lands on M3 alone. The stack's swing spread at those phases is 22 to 60%. This is not mended in this circuit and is listed here. The natural mends are a clamp or a peak detector at d3 that lowers the drive, or a larger C3 with a different way of meeting the balance row.
+M3 is still the device that fails ruggedness. Its VDS exceeds 3.3 V at seven of eight phases at tt, reaches 4.92 and 5.02 V at 225 degrees at tt and ff_cold, and 5.14 V with 3 dB of overdrive at ff_cold, against the isolated device's BVDSS of 5.2 V minimum. When the antenna raises the impedance at d3, the extra swing lands on M3 unless d2 follows. The crest device lifts g3 whenever d3 stands a threshold above it, so d2 now follows part of the way, and the stress is lower than before it: the run at commit 49b1196 gave 6.01 V at tt and 6.44 V at ff_cold at 180 degrees, and 6.77 V with overdrive. Part of the stress now reaches M2, which is the worst device at 90 and 135 degrees at ff_cold (3.36 and 4.36 V). The stack's swing spread at the worst phases is still 37 to 42%. This is not mended in this circuit and is listed here. The natural mend is a clamp or a peak detector at d3 that lowers the drive.
 
-Overdrive at 50 ohm raises the stress less, but at ff_cold 3 dB of overdrive already takes M3 to 4.42 V.
+Overdrive at 50 ohm raises the stress less: at ff_cold 3 dB of overdrive takes M3 to 3.95 V, against 4.42 V before the crest device.
