@@ -181,6 +181,9 @@ Every row below stands in `signoff/pending` with its best figure.
 | Item | Limit | Best figure | Where |
 |---|---|---|---|
 | High less low range at 0 dBm | 6 to 12 dB | 5.13 dB | ff_cold, extracted |
+| Stack drain efficiency, crossing | at least 25% | 22.6% | ss, 2.7 V, 85 C, best-case passives, extracted (studies) |
+| Peak VGS, VGD or VDS at 3.6 V, crossings | below 3.3 V | 3.44 V, driver's cascode | ss with best-case passives, extracted (studies) |
+| Peak stress into a VSWR of 3 at 3.6 V | 3.3 V rating | 5.02 V at 0 dBm, 5.14 V at +3 dBm, M3 | ff_cold, extracted (studies) |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
 
 The stretch aims of 10 degrees a stage and 30 degrees across the stack, and of 5 degrees of AM-PM, are missed at every corner.

@@ -30,7 +30,7 @@ Two studies were run once on the finished circuit, with the extracted stack core
 
 Every block works at every crossing. What the crossings show:
 
-- The slow process with best-case passives is the hardest crossing. At 85 C the output keeps 9.29 dBm, but the efficiency falls to 22.6% against the 25% that the locked ss_hot corner meets with 25.4%. At 3.6 V the peak device voltage reaches 3.41 to 3.44 V, on the driver's cascode, against the 3.3 V rating, which every locked corner meets (at most 3.21 V). A lower rppd and a larger MIM raise the driver's swing and its cascode's share of it. These cases miss rows that the locked corners meet, and they are recorded here and not mended.
+- The slow process with best-case passives is the hardest crossing. At 85 C the output keeps 9.29 dBm, but the efficiency falls to 22.6% against the 25% that the locked ss_hot corner meets with 25.4%. At 3.6 V the peak device voltage reaches 3.41 to 3.44 V, on the driver's cascode, against the 3.3 V rating, which every locked corner meets (at most 3.21 V). A lower rppd and a larger MIM raise the driver's swing and its cascode's share of it. These cases miss rows that the locked corners meet. They are not mended, and each stands in `signoff/pending`.
 - The swing spread at 3.6 V stays at or under 13.6% at every crossing, under the 15% row, since the crest device holds the balance.
 - The low range gives 0.07 dBm at ff, 85 C and 2.7 V with worst-case passives, and the high-less-low step at 0 dBm is 5.14 to 5.29 dB at ss and -20 C. Both follow from the low range's wider spread over corners, the case open at ff_cold as `range_drop`.
 - `startup` stopped at x_ss_cold_bcs and x_ss_cold_3v6 near 49 us of the slow ramp, on "timestep too small" in xiso2's p-well diode. With the slow ramp's step held to 50 ns (commit 78997fc) it finishes at every crossing and every locked corner, with the same start-up times at the locked corners as before.
@@ -51,6 +51,6 @@ Every block works at every crossing. What the crossings show:
 
 Drain to bulk stays under 5.95 V in every case, against the 12 V junction.
 
-M3 is still the device that fails ruggedness. Its VDS exceeds 3.3 V at seven of eight phases at tt, reaches 4.92 and 5.02 V at 225 degrees at tt and ff_cold, and 5.14 V with 3 dB of overdrive at ff_cold, against the isolated device's BVDSS of 5.2 V minimum. When the antenna raises the impedance at d3, the extra swing lands on M3 unless d2 follows. The crest device lifts g3 whenever d3 stands a threshold above it, so d2 now follows part of the way, and the stress is lower than before it: the run at commit 49b1196 gave 6.01 V at tt and 6.44 V at ff_cold at 180 degrees, and 6.77 V with overdrive. Part of the stress now reaches M2, which is the worst device at 90 and 135 degrees at ff_cold (3.36 and 4.36 V). The stack's swing spread at the worst phases is still 37 to 42%. This is not mended in this circuit and is listed here. The natural mend is a clamp or a peak detector at d3 that lowers the drive.
+M3 is still the device that fails ruggedness. Its VDS exceeds 3.3 V at seven of eight phases at tt, reaches 4.92 and 5.02 V at 225 degrees at tt and ff_cold, and 5.14 V with 3 dB of overdrive at ff_cold, against the isolated device's BVDSS of 5.2 V minimum. When the antenna raises the impedance at d3, the extra swing lands on M3 unless d2 follows. The crest device lifts g3 whenever d3 stands a threshold above it, so d2 now follows part of the way, and the stress is lower than before it: the run at commit 49b1196 gave 6.01 V at tt and 6.44 V at ff_cold at 180 degrees, and 6.77 V with overdrive. Part of the stress now reaches M2, which is the worst device at 90 and 135 degrees at ff_cold (3.36 and 4.36 V). The stack's swing spread at the worst phases is still 37 to 42%. This is not mended in this circuit, and it stands in `signoff/pending`. The natural mend is a clamp or a peak detector at d3 that lowers the drive.
 
 Overdrive at 50 ohm raises the stress less: at ff_cold 3 dB of overdrive takes M3 to 3.95 V, against 4.42 V before the crest device.
