@@ -90,7 +90,7 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit cafb9a2 on a clean clone with an empty HOME, `.ci/run` took 24 min 46 s of wall time on 8 cores, of which `make test` took 1481 s. The same commit pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, of which `make test` took 4842 s. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit fb924e3 on a clean clone with an empty HOME, `.ci/run` took 25 min 12 s of wall time on 8 cores, of which `make test` took 1508 s. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, of which `make test` took 4842 s. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
 
 ## Layout of the repository
 
