@@ -31,18 +31,42 @@ caps:
 # Outside CI. Each writes its figures and the post-processing notes to build/. Every run is made even
 # when an earlier one fails, and the target fails at the end, after the log, naming each failed run.
 # signoff sim fails a run on a missed row as well as on a crash, so the log tells which it was.
-RUGGED_CORNERS ?= tt ff_cold ff_hot
-RUGGED_SWEEPS = "--at gdeg=0,45,90,135,180,225,270,315" "--at gmag=0 --at pin_dbm=3,6" "--at pin_dbm=3 --at gdeg=0,90,180,270"
+
+# Ruggedness at 3.6 V: VSWR 3 at eight phases at 0 and +3 dBm, overdrive into 50 ohm, and the load
+# step and the range switch into the worst phase, at the corners and the crossings. Each case is one
+# signoff sim over every corner. build/rugged.log holds what signoff printed and then every run's
+# figures and notes, a line each, led by the case and the run's folder. A run without a settling
+# figure is a failed one.
+RUGGED_NS ?= 45
+RUGGED_STEP_NS ?= 2000
+RUGGED_WORST ?= 225
+RUGGED_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+RUGGED_CROSSINGS ?= x_ss_cold_bcs x_ss_cold_3v6 x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
+JOBS ?= 5
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+RUGGED_AT = $(subst $(space),$(comma),$(strip $(RUGGED_CORNERS) $(RUGGED_CROSSINGS)))
+RUGGED_CASES = \
+	"vswr rugged --at gmag=0.5 --at gdeg=0,45,90,135,180,225,270,315 --at pin_dbm=0,3 --at tstop=$(RUGGED_NS)n" \
+	"overdrive rugged --at resistive=1 --at pin_dbm=3,6 --at tstop=$(RUGGED_NS)n" \
+	"step rugged_step --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n" \
+	"range rugged_range --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n"
 
 rugged:
-	mkdir -p build
+	mkdir -p build/rugged
 	: > build/rugged.log
 	set --; \
-	for corner in $(RUGGED_CORNERS); do \
-	  for sweep in $(RUGGED_SWEEPS); do \
-	    $(SIGNOFF) sim study/rugged.toml rugged --corner $$corner --samples 0 --at vdd=3.6 $$sweep >> build/rugged.log 2>&1 \
-	      || set -- "$$@" "rugged at $$corner, $$sweep"; \
-	    grep -H '^#' build/signoff/rugged.sim.rugged/spec/rugged/*/post.log >> build/rugged.log 2> /dev/null; \
+	for case in $(RUGGED_CASES); do \
+	  name=$${case%% *}; \
+	  $(SIGNOFF) sim study/rugged.toml $${case#* } --corner $(RUGGED_AT) --samples 0 --at vdd=3.6 -j $(JOBS) \
+	    --out build/rugged/$$name >> build/rugged.log 2>&1 || set -- "$$@" "$$name (signoff sim)"; \
+	  for run in build/rugged/$$name/spec/*/*; do \
+	    test -d $$run || continue; \
+	    if grep -q '^settle_ns = ' $$run/post.log 2> /dev/null; then \
+	      sed "s|^|$$name $$(basename $$run): |" $$run/post.log >> build/rugged.log; \
+	    else set -- "$$@" "$$name $$(basename $$run)"; fi; \
 	  done; \
 	done; \
 	test $$# -eq 0 || printf 'FAILED: %s\n' "$$@" >> build/rugged.log; \
@@ -69,7 +93,6 @@ sweep-check: layout
 
 CROSSINGS = x_ss_cold_bcs,x_ss_cold_3v6,x_ff_hot_2v7,x_ss_hot_bcs,x_ff_cold_wcs
 CROSSING_BENCHES = bias_op startup core_op gain stability low high
-JOBS ?= 5
 
 crossings:
 	mkdir -p build

@@ -3,10 +3,14 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from . import MeasureError
-from .devices import Terminals, read_listing, spread_pct, stack_phases, stress, stress_notes, swing
+from .devices import (PAIRS, Terminals, pair_voltages, parallel, read_listing, spread_pct, stack_phases, stress,
+                      stress_notes, swing)
 from .raw import read_raw
-from .signal import check_time, crossing, mean, settle_time, settling, window
+from .signal import (PERIOD, check_time, clip, crossing, fundamental_watts, mean, period_bounds, period_peaks,
+                     settle_time, settling, window)
 from .twoport import stability
 
 
@@ -162,6 +166,82 @@ def startup(args):
     return figures, notes
 
 
+def rugged(args):
+    if not args.event_ns >= 0 or not args.first_ns > 0:
+        raise MeasureError("--event-ns must be 0 or more and --first-ns positive")
+    groups = parallel(read_listing(run_file("listing.txt")))
+    plot, time = transient("rugged.raw")
+    event = args.event_ns * 1e-9
+    first = (event, event + args.first_ns * 1e-9)
+    settled = window(time, args.periods)
+
+    # A record saved from the event starts a fraction of a step after it.
+    if event < time[0] - 0.025 * PERIOD or first[1] > time[-1]:
+        raise MeasureError(f"first window {first[0] * 1e9:.4g} to {first[1] * 1e9:.4g} ns is outside the run "
+                           f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    if settled[0] < first[1] - 1e-6 * PERIOD:
+        raise MeasureError(f"the settled window of {args.periods} periods starts at {settled[0] * 1e9:.4g} ns, "
+                           f"before the first window ends")
+    index, ends = period_bounds(time, max(event, time[0]))
+    cache = {}
+
+    def node(name):
+        if name not in cache:
+            cache[name] = plot.node(name)
+        return cache[name]
+
+    # PEAKS
+    rows = []
+    for group in groups:
+        pairs = pair_voltages(node, group.device)
+        early = np.max(np.abs([clip(time, values, first)[1] for values in pairs]), axis=1)
+        envelope = period_peaks(np.abs(pairs), index)
+        late = np.max(envelope[:, -args.periods:], axis=1)
+        rows.append((group, early, late, np.max(envelope, axis=0)))
+
+    # SETTLING
+    # Each device's per-period peak is held to its own settled peak, so the carrier never counts. A
+    # slow drift stays inside the band over the settled window however far it has to go, so the band
+    # must hold for at least as long as it took to enter it.
+    last, culprit = event, None
+    for group, _, late, envelope in rows:
+        outside = np.nonzero(np.abs(envelope - late.max()) > args.band)[0]
+        if len(outside) and ends[outside[-1]] > last:
+            last, culprit = ends[outside[-1]], group.name
+    done = last - event <= (ends[-1] - event) / 2
+
+    pout_w = fundamental_watts(time, plot.node("rfout"), plot.vector("i(vmeas_out)"), settled)
+    if not pout_w > 0:
+        raise MeasureError(f"the load takes {pout_w:.4g} W at 2.45 GHz, so the output meter is reversed")
+    idd = supply_current(plot, time, settled)
+
+    worst_first = max(rows, key=lambda row: row[1].max())
+    worst_settled = max(rows, key=lambda row: row[2].max())
+    notes = [f"peak_first_v from {PAIRS[worst_first[1].argmax()]} of {worst_first[0].name}",
+             f"peak_settled_v from {PAIRS[worst_settled[2].argmax()]} of {worst_settled[0].name}"]
+    if not done:
+        notes.append(f"settle_ns: not settled within the run, {culprit} leaves its band "
+                     f"{(last - event) * 1e9:.4g} ns after the event, past half the run")
+    elif culprit:
+        notes.append(f"settle_ns set by {culprit}")
+    for group, early, late, _ in rows:
+        if group.name.startswith(tuple(args.blocks.split(","))) or max(early.max(), late.max()) > args.shown_v:
+            device = group.device
+            count = f" x{group.count}" if group.count > 1 else ""
+            notes.append(f"{group.name}{count} d {device.drain} g {device.gate} s {device.source}: "
+                         f"first {early.max():.3f} V {PAIRS[early.argmax()]}, "
+                         f"settled {late.max():.3f} V {PAIRS[late.argmax()]}")
+    figures = {
+        "peak_first_v": worst_first[1].max(),
+        "peak_settled_v": worst_settled[2].max(),
+        "settle_ns": ((last if done else ends[-1]) - event) * 1e9,
+        "settled": float(done),
+        "pout_dbm": 10 * math.log10(pout_w / 1e-3),
+        "idd_ma": idd * 1e3,
+    }
+    return figures, notes
+
+
 # COMMAND LINE
 
 def parser():
@@ -185,6 +265,12 @@ def parser():
     sub.add_argument("--fmin", type=float, default=0.1e9)
     sub.add_argument("--fmax", type=float, default=10e9)
     bench("startup", startup, windowed=False).add_argument("--design-ma", type=float, required=True)
+    sub = bench("rugged", rugged)
+    sub.add_argument("--event-ns", type=float, required=True, help="load step or range switch, 0 for a steady case")
+    sub.add_argument("--first-ns", type=float, default=20, help="first window, from the event")
+    sub.add_argument("--band", type=float, default=0.05, help="settling band of each device's peak, in V")
+    sub.add_argument("--blocks", default="xpa.xcore.,xpa.xdrv.", help="devices noted whatever their peak")
+    sub.add_argument("--shown-v", type=float, default=2.5, help="other devices noted above this peak")
     return top
 
 

@@ -7,6 +7,8 @@ from . import MeasureError
 from .signal import clip, phasor
 
 Device = namedtuple("Device", "name drain gate source bulk")
+Group = namedtuple("Group", "name count device")
+PAIRS = ("vgs", "vgd", "vds")
 
 # Expanded kit instance, e.g. "217 : n.xpa.xcore.xm1.nsg13_hv_nmos d g s b xpa.xcore.xm1:sg13g2_hv_nmos_psp w=..."
 INSTANCE = re.compile(
@@ -71,6 +73,22 @@ def stress(terminals, devices):
         for pair, values in (("vdb", d - b), ("vsb", s - b)):
             junction = max(junction, (float(np.max(np.abs(values))), device.name, pair))
     return peak, junction
+
+
+def parallel(devices):
+    """Devices that share a gate and a pair of channel nets, such as the fingers of one drawn device, as one."""
+    groups = {}
+    for device in devices:
+        key = (device.gate, frozenset((device.drain, device.source)))
+        first, count = groups.get(key, (device, 0))
+        groups[key] = (first, count + 1)
+    return [Group(device.name, count, device) for device, count in groups.values()]
+
+
+def pair_voltages(node, device):
+    """VGS, VGD and VDS of a device, one row each, from a lookup of node voltages."""
+    drain, gate, source = (node(name) for name in (device.drain, device.gate, device.source))
+    return np.stack((gate - source, gate - drain, drain - source))
 
 
 def stress_notes(peak, junction):

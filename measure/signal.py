@@ -104,3 +104,27 @@ def settle_time(time, values, final, start, tolerance=0.05):
     fraction = (edge - values[k]) / (values[k + 1] - values[k])
     leave = time[k] + fraction * (time[k + 1] - time[k])
     return float(max(leave - start, 0.0))
+
+
+def period_bounds(time, start, end=None):
+    """Sample indices that split the record into periods of F0 counted back from `end`, the first
+    period cut short at `start`, and the time each period ends."""
+    end = time[-1] if end is None else end
+    count = int(math.floor((end - start) / PERIOD + 1e-6))
+    edges = end - PERIOD * np.arange(count, -1, -1)
+    if edges[0] - start > 1e-3 * PERIOD:
+        edges = np.concatenate(([start], edges))
+    index = np.searchsorted(time, edges[:-1], side="left")
+    if len(index) == 0 or np.any(np.diff(index) < 1) or index[-1] >= len(time):
+        raise MeasureError("a period of the record holds no time point")
+    return index, edges[1:]
+
+
+def period_peaks(values, index):
+    """Greatest value of each period, from the indices of period_bounds, along the last axis."""
+    return np.maximum.reduceat(values, index, axis=-1)
+
+
+def fundamental_watts(time, voltage, current, span):
+    """Power at F0 delivered by a voltage with the current flowing into the load, in W."""
+    return float((phasor(time, voltage, span) * phasor(time, current, span).conjugate()).real / 2)

@@ -11,10 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError  # noqa: E402
 from measure.devices import (  # noqa: E402
-    Terminals, parse_listing, read_listing, spread_pct, stack_phases, stress, wrap_deg)
+    Terminals, pair_voltages, parallel, parse_listing, read_listing, spread_pct, stack_phases, stress, wrap_deg)
 from measure.raw import Plot, read_raw, write_raw  # noqa: E402
 from measure.signal import (  # noqa: E402
-    PERIOD, crossing, mean, phasor, pout_dbm, settle_time, settling, window)
+    PERIOD, crossing, fundamental_watts, mean, period_bounds, period_peaks, phasor, pout_dbm, settle_time, settling,
+    window)
 from measure.twoport import rollett, stability  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -229,6 +230,41 @@ def test_stack_phases_signs():
 @pytest.mark.parametrize("angle, expected", [(190, -170), (-180, 180), (180, 180), (-190, 170), (540, 180)])
 def test_wrap(angle, expected):
     assert wrap_deg(angle) == pytest.approx(expected)
+
+
+def test_parallel_joins_fingers_either_way_round():
+    devices = parse_listing(
+        "n.xc.x1.nsg13_hv_nmos d3 g3 d2 d2 xc.x1:sg13g2_hv_nmos_psp\n"
+        "n.xc.x2.nsg13_hv_nmos d2 g2 d1 d1 xc.x2:sg13g2_hv_nmos_psp\n"
+        "n.xc.x3.nsg13_hv_nmos d2 g3 d3 d2 xc.x3:sg13g2_hv_nmos_psp\n"
+        "n.xc.x4.nsg13_hv_nmos d3 d3 g3 d2 xc.x4:sg13g2_hv_nmos_psp\n")
+    assert [(group.name, group.count) for group in parallel(devices)] == [("xc.x1", 2), ("xc.x2", 1), ("xc.x4", 1)]
+    levels = {"d3": 5.0, "g3": 3.0, "d2": 1.0}
+    assert pair_voltages(levels.get, devices[0]).tolist() == [2.0, -2.0, 4.0]
+
+
+def test_period_peaks_count_back_from_the_end():
+    # 10.4 periods from a start that is no multiple of the period, so the first is cut short. The
+    # envelope falls by 1 V a period, and each whole period's peak is 0.95 V over its end.
+    time = np.linspace(0.3, 10.7, 10401) * PERIOD
+    decay = (10.7 - time / PERIOD) * np.sin(W * time) ** 2
+    index, ends = period_bounds(time, time[0])
+    assert len(index) == 11 and ends[0] == pytest.approx(0.7 * PERIOD) and ends[-1] == time[-1]
+    peaks = period_peaks(decay, index)
+    assert peaks[0] == pytest.approx(decay[time < 0.7 * PERIOD].max())
+    assert peaks[1:] == pytest.approx([k + 0.95 for k in range(9, -1, -1)], abs=0.01)
+    assert period_peaks(np.stack((decay, -decay)), index).shape == (2, 11)
+    with pytest.raises(MeasureError):
+        period_bounds(time[::2000], time[0])
+
+
+def test_fundamental_power_into_a_load():
+    time = grid(12)
+    voltage = 0.5 * np.sin(W * time) + 0.2 * np.sin(3 * W * time)
+    current = voltage / 50 + 0.3 * np.cos(W * time) / 50
+    span = window(time, 10)
+    assert fundamental_watts(time, voltage, current, span) == pytest.approx(2.5e-3, rel=1e-3)
+    assert fundamental_watts(time, voltage, -current, span) == pytest.approx(-2.5e-3, rel=1e-3)
 
 
 # TWO-PORTS

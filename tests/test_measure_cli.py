@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -318,3 +319,167 @@ def test_core_refuses(tmp_path, damage):
         time = grid(22)
         core_folder(folder, **{"v(d3)": np.where(np.arange(len(time)) == len(time) - 9, np.nan, 1.0)})
     assert failed(*run(folder, *args))
+
+
+# RUGGED
+
+RUGGED_LISTING = """     1 : pa ruggedness
+   217 : n.xpa.xcore.xm1.nsg13_hv_nmos xpa.d1 xpa.g1 0 0 xpa.xcore.xm1:sg13g2_hv_nmos_psp w=1e-05
+   217 : n.xpa.xcore.xm2.nsg13_hv_nmos xpa.d2 xpa.g2 xpa.d1 xpa.d1 xpa.xcore.xm2:sg13g2_hv_nmos_psp w=1e-05
+   217 : n.xpa.xcore.xm3a.nsg13_hv_nmos xpa.d3 xpa.g3 xpa.d2 xpa.d2 xpa.xcore.xm3a:sg13g2_hv_nmos_psp w=1e-05
+   217 : n.xpa.xcore.xm3b.nsg13_hv_nmos xpa.d2 xpa.g3 xpa.d3 xpa.d2 xpa.xcore.xm3b:sg13g2_hv_nmos_psp w=1e-05
+   217 : n.xpa.xdrv.xcas.nsg13_hv_nmos xpa.drv_out xpa.vcas xpa.cs 0 xpa.xdrv.xcas:sg13g2_hv_nmos_psp w=1e-05
+   340 : n.xpa.xbias.xquiet.nsg13_hv_pmos xpa.pb xpa.pb vbat vbat xpa.xbias.xquiet:sg13g2_hv_pmos_psp w=1e-06
+   340 : n.xpa.xbias.xloud.nsg13_hv_pmos xpa.pu xpa.pb vbat vbat xpa.xbias.xloud:sg13g2_hv_pmos_psp w=1e-06
+"""
+RIVAL = "   217 : n.xpa.xbias.xrival.nsg13_hv_nmos xpa.hot xpa.gr 0 0 xpa.xbias.xrival:sg13g2_hv_nmos_psp w=1e-06\n"
+
+
+def rugged_folder(folder, event_ns=10.0, record_ns=200.0, start_ns=None, tau_ns=20.0, rival_first=None, **override):
+    """M3's drain-source carrier decays from 5 V to 3 V peak with tau_ns from the event. A rival
+    device holds 4 V throughout, placed before or after M3 in the listing, or left out."""
+    lines = RUGGED_LISTING.splitlines(keepends=True)
+    if rival_first is not None:
+        lines.insert(1 if rival_first else len(lines), RIVAL)
+    (folder / "listing.txt").write_text("".join(lines))
+
+    start = event_ns * 1e-9 if start_ns is None else start_ns * 1e-9
+    time = start + grid(int(round((event_ns * 1e-9 + record_ns * 1e-9 - start) / PERIOD)))
+    flat = np.ones_like(time)
+    since = np.clip(time - event_ns * 1e-9, 0, None)
+    envelope = 3 + 2 * np.exp(-since / (tau_ns * 1e-9))
+    carrier = np.sin(W * time)
+    vectors = {
+        "time": time, "v(rfout)": 0.5 * carrier, "i(vmeas_out)": 0.5 * carrier / 50,
+        "i(vmeas_pa)": 20e-3 + 5e-3 * np.sin(2 * W * time), "i(vmeas_bat)": 2e-3 * flat,
+        "v(xpa.g1)": 0.6 + 0.3 * carrier, "v(xpa.d1)": 0.5 + 0.4 * (1 - carrier), "v(xpa.g2)": 1.5 * flat,
+        "v(xpa.d2)": 1.0 * flat, "v(xpa.g3)": 2.0 * flat, "v(xpa.d3)": 1.0 + envelope * (1 - carrier) / 2,
+        "v(xpa.drv_out)": 2.0 + 0.5 * carrier, "v(xpa.vcas)": 1.5 * flat, "v(xpa.cs)": 0.3 * flat,
+        "v(vbat)": 3.6 * flat, "v(xpa.pb)": 2.6 * flat, "v(xpa.pu)": 0.8 * flat, "v(xpa.hot)": 4.0 * flat,
+        "v(xpa.gr)": 0.5 * flat}
+    vectors.update(override)
+    write(folder / "rugged.raw", **{name: values for name, values in vectors.items() if values is not None})
+    return folder
+
+
+def notes_of(done):
+    return [line[2:] for line in done.stdout.splitlines() if line.startswith("# ")]
+
+
+def first_trough(event_ns, tau_ns):
+    """M3's peak VDS at the first trough of the carrier after the event."""
+    trough = (math.ceil(event_ns * 1e-9 / PERIOD - 0.75) + 0.75) * PERIOD
+    return 3 + 2 * math.exp(-(trough * 1e9 - event_ns) / tau_ns)
+
+
+def settle_ns(tau_ns, record_ns):
+    """Time after the event when the envelope comes within 0.05 V of its value at the end, for good."""
+    return tau_ns * math.log(2 / (0.05 + 2 * math.exp(-record_ns / tau_ns)))
+
+
+WITHIN_PERIOD = PERIOD * 1e9 + 0.05  # the envelope is read a period at a time
+
+
+def note_value(notes, device, window):
+    found = [note for note in notes if note.startswith(device + " ")]
+    assert len(found) == 1, notes
+    return float(re.search(rf"{window} (\S+) V", found[0])[1]), re.search(rf"{window} \S+ V (\w+)", found[0])[1]
+
+
+@pytest.mark.parametrize("event_ns, start_ns", [(10.0, None), (0.0, None), (10.0, 4.0)])
+def test_rugged_decay(tmp_path, event_ns, start_ns):
+    done, figures = run(rugged_folder(tmp_path, event_ns, start_ns=start_ns), "rugged", "--event-ns", str(event_ns))
+    check(done, figures, {"peak_first_v": first_trough(event_ns, 20), "peak_settled_v": 3.0, "settled": 1.0,
+                          "pout_dbm": DBM_HALF_VOLT, "idd_ma": 22.0}, 0.01)
+    assert figures["settle_ns"] == pytest.approx(settle_ns(20, 200), abs=WITHIN_PERIOD)
+    notes = notes_of(done)
+    assert "peak_first_v from vds of xpa.xcore.xm3a" in notes and "settle_ns set by xpa.xcore.xm3a" in notes
+    assert any(note.startswith("xpa.xcore.xm3a x2 d xpa.d3 g xpa.g3 s xpa.d2:") for note in notes)
+    assert note_value(notes, "xpa.xcore.xm3a", "first") == (pytest.approx(figures["peak_first_v"], abs=1e-3), "vds")
+    assert note_value(notes, "xpa.xcore.xm3a", "settled") == (pytest.approx(3.0, abs=1e-3), "vds")
+    assert note_value(notes, "xpa.xcore.xm1", "first") == (pytest.approx(1.3, abs=1e-3), "vds")
+
+
+def test_rugged_notes_skip_quiet_bias(tmp_path):
+    done, _ = run(rugged_folder(tmp_path), "rugged", "--event-ns", "10")
+    shown = [note.split()[0] for note in notes_of(done)[3:]]
+    assert shown == ["xpa.xcore.xm1", "xpa.xcore.xm2", "xpa.xcore.xm3a", "xpa.xdrv.xcas", "xpa.xbias.xloud"]
+    assert "xpa.xbias.xloud d xpa.pu g xpa.pb s vbat: first 2.800 V vds, settled 2.800 V vds" in notes_of(done)
+
+
+@pytest.mark.parametrize("rival_first", [True, False])
+def test_rugged_picks_each_window_worst(tmp_path, rival_first):
+    done, figures = run(rugged_folder(tmp_path, rival_first=rival_first), "rugged", "--event-ns", "10")
+    check(done, figures, {"peak_first_v": first_trough(10, 20), "peak_settled_v": 4.0}, 0.01)
+    assert figures["settle_ns"] == pytest.approx(settle_ns(20, 200), abs=WITHIN_PERIOD)
+    notes = notes_of(done)
+    assert "peak_first_v from vds of xpa.xcore.xm3a" in notes and "peak_settled_v from vds of xpa.xbias.xrival" in notes
+
+
+def test_rugged_slower_decay_settles_later(tmp_path):
+    done, figures = run(rugged_folder(tmp_path, tau_ns=40.0, record_ns=300.0), "rugged", "--event-ns", "10")
+    check(done, figures, {"peak_first_v": first_trough(10, 40), "peak_settled_v": 3.0, "settled": 1.0}, 0.01)
+    assert figures["settle_ns"] == pytest.approx(settle_ns(40, 300), abs=WITHIN_PERIOD)
+
+
+# With tau 100 ns the envelope drifts under 0.05 V over the last 20 ns of 200, and with tau 40 ns
+# the band is entered 147 ns after the event, past half of the run.
+@pytest.mark.parametrize("tau_ns", [100.0, 40.0])
+def test_rugged_unsettled_run_says_so(tmp_path, tau_ns):
+    done, figures = run(rugged_folder(tmp_path, tau_ns=tau_ns), "rugged", "--event-ns", "10")
+    check(done, figures, {"peak_first_v": first_trough(10, tau_ns), "settle_ns": 200.0, "settled": 0.0}, 0.01)
+    assert figures["peak_settled_v"] == pytest.approx(3 + 2 * math.exp(-196 / tau_ns), abs=0.01)
+    assert any(note.startswith("settle_ns: not settled within the run, xpa.xcore.xm3a leaves its band")
+               for note in notes_of(done))
+
+
+@pytest.mark.parametrize("damage", ["no_raw", "no_listing", "truncated", "missing_node", "no_meter", "reversed_meter",
+                                    "nan", "event_late", "event_early", "overlap", "periods", "first_negative"])
+def test_rugged_refuses(tmp_path, damage):
+    folder = rugged_folder(tmp_path)
+    args = ["rugged", "--event-ns", "10"]
+    time = (folder / "rugged.raw").exists() and read_raw_time(folder)
+    if damage == "no_raw":
+        (folder / "rugged.raw").unlink()
+    elif damage == "no_listing":
+        (folder / "listing.txt").unlink()
+    elif damage == "truncated":
+        (folder / "rugged.raw").write_bytes((folder / "rugged.raw").read_bytes()[:-100])
+    elif damage == "missing_node":
+        rugged_folder(folder, **{"v(xpa.vcas)": None})
+    elif damage == "no_meter":
+        rugged_folder(folder, **{"i(vmeas_out)": None})
+    elif damage == "reversed_meter":
+        rugged_folder(folder, **{"i(vmeas_out)": -0.01 * np.sin(W * time)})
+    elif damage == "nan":
+        rugged_folder(folder, **{"v(xpa.d3)": np.where(np.arange(len(time)) == 50, np.nan, 1.0)})
+    elif damage == "event_late":
+        args[-1] = "195"
+    elif damage == "event_early":
+        args[-1] = "5"
+    elif damage == "overlap":
+        rugged_folder(folder, record_ns=22.0)
+    elif damage == "periods":
+        args += ["--periods", "0"]
+    else:
+        args += ["--first-ns", "-1"]
+    assert failed(*run(folder, *args))
+
+
+def read_raw_time(folder):
+    from measure.raw import read_raw
+    return read_raw(folder / "rugged.raw").vector("time")
+
+
+def test_saves_lists_every_terminal(tmp_path):
+    (tmp_path / "listing.txt").write_text(RUGGED_LISTING)
+    done = subprocess.run([sys.executable, "-m", "measure.saves", "listing.txt", "saves.txt"], cwd=tmp_path,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "saves.txt").read_text().split() == [
+        f"v({node})" for node in ("xpa.d1", "xpa.g1", "xpa.d2", "xpa.g2", "xpa.d3", "xpa.g3", "xpa.drv_out",
+                                  "xpa.vcas", "xpa.cs", "xpa.pb", "vbat", "xpa.pu")]
+    (tmp_path / "listing.txt").write_text("     1 : pa ruggedness\n")
+    done = subprocess.run([sys.executable, "-m", "measure.saves", "listing.txt", "saves.txt"], cwd=tmp_path,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, check=False)
+    assert done.returncode != 0 and "no MOS devices" in done.stderr
