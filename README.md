@@ -63,7 +63,7 @@ The drawn core alone, from the same CI run's `signoff run signoff/stack_core.tom
 
 The core is 10,241 um2 with 373 fF of extracted wiring. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Five planted faults are caught: a range-pin inversion in the bias by the row `range_ratio`, the cell term's resistor returned to the cascode tap by `gain_window_high`, M3's contact ring tied to d2 in the layout by the isolbox read-back, a crest device drawn at 8 um where 2 um is meant by the core's row `core_vds_balance`, and the interstage slip by the model's row `model_pout`.
 
-The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reached 4.5 to 5.0 V at the worst phase and 5.14 V with 3 dB of overdrive in the study before this circuit, over its 3.3 V rating and close to its 5.2 V breakdown, which is not mended.
+The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reached 4.5 to 5.0 V at the worst phase and 5.14 V with 3 dB of overdrive in the study before this circuit, over its 3.3 V rating and close to its 5.2 V breakdown, which is not mended. On this circuit the study's first runs at tt put M3 at 5.5 V once settled and at 7.05 V just after a load step from 50 ohm (Studies outside CI, Ruggedness).
 
 The behavioural model (`model/pa_model.sv`, described in `doc/model.md`) is fitted at every corner from stepped runs of the driver and the core on the extracted netlist, in the same run. Its output at 0 dBm agrees with the transistors within 0.19 dB at every corner (row `model_agreement`, limit 1 dB), and its AM-PM up to 1 dB compression is 11 to 35 degrees against the stretch aim of 5. A planted slip in the interstage (a tenth of the series MIM) takes the model's output under 9 dBm and is caught by the row `model_pout`. The sweeps from -30 to +6 dBm in both ranges are in `doc/model_sweeps.md`, and `doc/datasheet.md` collects every figure by corner.
 

@@ -230,3 +230,15 @@ With the two ground ports and the new feed filter, `settled_model` rose again to
 ## Planted fault's patch did not apply
 
 The first CI run with the cell term's fault (`.ci/run` on a clean clone of commit a6d3fdb) ended in SIGNOFF FAIL: the patch had been cut from a work tree whose bias block carried a comment not yet committed, so its context did not match and `patch` rejected the hunk. The patch is now cut against the committed file and checked with `patch --dry-run` on a copy, and the next CI run (commit 46f6b9f) caught the fault with `gain_window_high` at 17.98 dB at ff_cold.
+
+## Ruggedness runs at a 4 ps step
+
+The study's decks first ran with a 4 ps maximum step. At tt, 225 degrees and 0 dBm M3's settled peak read 5.494 V against 5.542 V at 2 ps, and the first window's 6.901 V against 6.941 V. Gear integration damps the harmonics of M3's drain swing, which is a narrow pulse at the worst phase, and the loss grows with the step (5.468 V at 5 ps, 5.521 V at 3 ps). The decks use 2.5 ps, which reads within 0.011 V of 2 ps for a few percent more time than 4 ps.
+
+## Node list lost its case in the deck
+
+The decks first passed `save` a backquoted command, `PYTHONPATH=... python3 -m measure.saves`. ngspice lowers the case of the words of `save` and `set` before it runs the command, so python saw `pythonpath`, found no module, and the raw file held only the four fixed vectors. The measurement stopped on the first missing node. A `shell` line, which keeps its case, now writes the list to a file, and `save` reads it back with `cat`.
+
+## Settling read on a slow decay
+
+The first settling figure took the last period whose peak left a 0.05 V band around the settled window's peak. A test record decaying from 5 V with a time constant of 100 ns over 200 ns read settled at 180 ns, 0.28 V above where it was going, because it moved less than 0.05 V over the last 10 periods. The band must now hold for at least as long as the run took to enter it, or the run prints `settled = 0` and its length from the event.

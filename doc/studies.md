@@ -55,7 +55,53 @@ Each miss stands in `signoff/pending` with its figure. None is mended here.
 
 ## Ruggedness
 
-`make rugged` (run of 2026-12-22 on a clean clone of commit 38a4485, `build/rugged.log`, before the bias terms and the second ground port, and not run again since) drives the amplifier at 3.6 V into a detuned antenna and with overdrive, at tt, ff_cold and ff_hot. A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. The power figures of the bench assume 50 ohm and are not read here. The table gives the greatest peak VGS, VGD or VDS over every device of the IP. The figures before the crest device, from the run on the tree of commit 49b1196, are given after the table.
+A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. `make rugged` drives the amplifier at 3.6 V in four cases, each at the five corners and the five crossings:
+
+- the antenna at eight phases, 0 and +3 dBm, 45 ns from the start (`RUGGED_NS`);
+- overdrive of +3 and +6 dBm into a plain 50 ohm resistor, as the high bench has, 45 ns;
+- a load step from 50 ohm to the antenna at its worst phase (225 degrees, `RUGGED_WORST`) at 50 ns, 0 dBm, run to 2 us (`RUGGED_STEP_NS`);
+- the range pin switched from low to high at 50 ns into the same antenna, 0 dBm, run to 2 us.
+
+The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. `RUGGED_CORNERS`, `RUGGED_CROSSINGS` and `JOBS` choose a subset and the parallel runs. `python3 -m measure rugged` reads each run:
+
+| Figure | Meaning |
+|---|---|
+| `peak_first_v` | greatest peak VGS, VGD or VDS of any device over the 20 ns after the event (after the start in a steady case) |
+| `peak_settled_v` | the same over the last 10 periods |
+| `settle_ns` | time from the event until the per-period peak of every device stays within 0.05 V of its own settled peak |
+| `settled` | 1, or 0 when that band is entered later than half the run after the event, and `settle_ns` then reads the run's length from the event |
+| `pout_dbm` | power at 2.45 GHz delivered into the load over the last 10 periods, from the voltage and the current at rfout |
+| `idd_ma` | mean supply current over the same window |
+
+Fingers on the same nets count as one device, so Magic's 40 fingers of M3 are one line. The notes name the device and the pair behind each peak, and give both windows' peaks for every device of the core and the driver and for any other device above 2.5 V. `build/rugged.log` leads each run's lines with the case and the run's folder (corner and parameters), so the log can be tabled with grep. A run that printed no settling figure is named as failed at the end. The half-run rule is there because a decay slower than about 0.05 V in 10 periods stays inside the band over the settled window however far it still has to go.
+
+The decks save only the drain, gate and source nets of ngspice's listing, about 35 vectors, so a device added to the amplifier is covered without an edit. A 2 us run then writes about 0.24 GB. The maximum step is 2.5 ps. Gear integration damps the harmonics of M3's peaky drain swing more as the step grows, and at 4 ps the peaks read 0.05 V low. Runs of `signoff sim study/rugged.toml rugged --corner tt --samples 0 --at vdd=3.6 --at gdeg=225 --at pin_dbm=0 --at tmax=STEP` on the tree of commit 0658117, extracted core, three at a time on a shared machine:
+
+| Maximum step | peak_first_v (V) | peak_settled_v (V) | ngspice wall time (s) |
+|---|---|---|---|
+| 1 ps | 6.959 | 5.559 | 126 |
+| 2 ps | 6.941 | 5.542 | 71 |
+| 2.5 ps | 6.933 | 5.531 | 55 |
+| 3 ps | 6.914 | 5.521 | 52 |
+| 4 ps | 6.901 | 5.494 | 53 |
+| 5 ps | 6.892 | 5.468 | 50 |
+
+The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s. A 2 us run at tt therefore takes about 40 minutes, and the whole study about three and a half hours of wall time with `JOBS=5`.
+
+### First runs on this circuit
+
+Commit 0658117, tt, 3.6 V, 225 degrees, 0 dBm, extracted core:
+
+| Run | peak_first_v (V) | peak_settled_v (V) | settle_ns | pout_dbm | idd_ma | Wall time (s) |
+|---|---|---|---|---|---|---|
+| steady, 45 ns (`rugged`) | 6.933 | 5.531 | 13.6 | 12.36 | 22.19 | 60 |
+| load step at 50 ns, to 200 ns (`rugged_step --at tstop=200n`) | 7.049 | 5.492 | 23.9 | 12.31 | 21.84 | 224 |
+
+M3 sets both peaks in both runs. It settles at 5.5 V, over its 3.3 V rating and over the isolated device's BVDSS of 5.2 V minimum, so this circuit stands worse than in the earlier run below (4.92 V). Within a nanosecond of the step the means of g3 and d2 fall by 1.0 and 1.4 V, and they come back over about 5 ns (xrg3 with C3). Until then M3 holds most of the new swing, and it reaches 7.05 V 2.7 ns after the step. The steady case's first window holds the same excursion from the start (6.93 V). M2 then drifts from 4.80 to 4.74 V over 140 ns and sets the settling time, and M3 falls from 5.56 to 5.49 V with it, so the 45 ns steady runs read M3 about 0.04 V above the settled figure of a long run. The same steady case cut to 25 ns at x_ss_cold_3v6 gave M3 6.53 V and M2 5.26 V in its last 10 periods (`make rugged RUGGED_CORNERS=tt RUGGED_CROSSINGS=x_ss_cold_3v6` with the case list cut to that run, commit 0658117).
+
+### Earlier run
+
+`make rugged` (run of 2026-12-22 on a clean clone of commit 38a4485, `build/rugged.log`, before the bias terms and the second ground port, and not run again since) drove the amplifier at 3.6 V into a detuned antenna and with overdrive, at tt, ff_cold and ff_hot, 45 ns a run with the greatest stress read over the last 24 periods. The power figures of the bench assume 50 ohm and are not read here. The table gives the greatest peak VGS, VGD or VDS over every device of the IP. The figures before the crest device, from the run on the tree of commit 49b1196, are given after the table.
 
 | Case | tt | ff_cold | ff_hot | Worst device |
 |---|---|---|---|---|
