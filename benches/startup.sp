@@ -4,6 +4,7 @@ pa_bias start-up from a rising cell, driver and stack as loads
 .include ../spice/pa_driver.sp
 .include ../spice/stack_core.sp
 .include ../spice/pa_bias.sp
+.include ../spice/pa_guard.sp
 
 .param tramp=1u
 
@@ -18,17 +19,18 @@ xdec vbat 0 cap_cmim w=85u l=85u           ; 10.8 pF, the amplifier's own VBAT d
 vrange range_src 0 {vrange}
 rrange range_src range 1k
 
-* BIAS
-xbias vbat range vb_drv vb_drv_sw vcas vg1 0 pa_bias
+* BIAS AND GUARD
+xbias vbat range vb_drv vb_drv_sw vcas vg1 gth glim 0 pa_bias
+xguard drv_out cs sns gth glim vb_drv vbat 0 pa_guard
 
 * DRIVER
 rsource rfin 0 50
-xdrv rfin drv_out vb_drv vb_drv_sw vcas 0 pa_driver
+xdrv rfin drv_out vb_drv vb_drv_sw vcas cs 0 pa_driver
 xl drv_out vfeed coil l=5n
 vmeas_drv vbat vfeed 0
 
 * STACK
-xcore g1 d3 vbat vg1 0 stack_core
+xcore g1 d3 vbat vg1 sns 0 stack_core
 xlpa d3 vfeed_pa coil l=5n
 vmeas_stack vbat vfeed_pa 0
 

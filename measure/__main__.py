@@ -70,7 +70,20 @@ def high(args):
         "phase_stage_deg": max(abs(angle) for angle in stages),
         "phase_stack_deg": abs(total),
     }
+    if args.guard:
+        figures["guard_pct"] = guard_share(plot, time, span, args.guard)
     return figures, notes
+
+
+def guard_share(plot, time, span, devices):
+    """Mean drain current of the guard's steering device over that of the driver's replica, in %."""
+    names = devices.split(",")
+    if len(names) != 2:
+        raise MeasureError(f"--guard needs the steering device and the replica, got {len(names)}")
+    steering, replica = (abs(mean(time, plot.vector(f"i(@n.{name}[ids])"), span)) for name in names)
+    if not replica > 0:
+        raise MeasureError(f"replica current is {replica:.4g} A, so the guard's share is undefined")
+    return steering / replica * 100
 
 
 def powerup(args):
@@ -255,8 +268,9 @@ def parser():
             sub.add_argument("--periods", type=int, default=10, help="periods of 2.45 GHz in each window")
         return sub
 
-    bench("high", high).add_argument("--nodes", required=True,
-                                     help="M1's gate and source, then the drains of M1, M2 and M3")
+    sub = bench("high", high)
+    sub.add_argument("--nodes", required=True, help="M1's gate and source, then the drains of M1, M2 and M3")
+    sub.add_argument("--guard", help="the guard's steering device and the driver's replica, as ngspice names them")
     bench("powerup", powerup, windowed=False)
     bench("core", core).add_argument("--nodes", required=True, help="M1's source and the drains of M1, M2, M3")
     bench("low", low).add_argument("--drop", action="store_true", help="also read low_high.raw, the high range")

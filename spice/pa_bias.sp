@@ -1,6 +1,6 @@
 * Bias: constant-gm reference, replicas of the driver unit and of M1, range switch, cascode divider
 
-.subckt pa_bias vbat range vb_drv vb_drv_sw vcas vg1 vss
+.subckt pa_bias vbat range vb_drv vb_drv_sw vcas vg1 gth glim vss
 
 * CONSTANT-GM CORE
 * Long channels hold the core current within 4% from 2.7 to 3.6 V, where 0.45 um channels let it move 20%.
@@ -113,6 +113,24 @@ xrb7 b6 vss vss rppd w=1u l=24u
 * The cascode gate's capacitance is split between VBAT and ground in the divider's own ratio, so
 * vcas follows a supply step at once and the cascode sees no full-supply VDS at power-up.
 xcvtop vbat vcas cap_cmim w=23.7u l=23.7u                  ; 0.84 pF, with the driver's 0.16 pF
+
+* GUARD THRESHOLD
+* The guard's sensors are pMOS that conduct near their crests, so the swing at which they pass a fixed
+* current falls 0.5 V from -20 to 85 C. The threshold current instead comes from a replica sensor held
+* at a fixed fraction of a pMOS VSG taken at its zero-temperature-coefficient density, so it follows the
+* sensors' threshold over temperature and process.
+xmz z nbias vss vss sg13_hv_nmos w=4u l=2u ng=1            ; 17 uA
+xpz z z vbat vbat sg13_hv_pmos w=1.7u l=0.45u ng=1         ; 10 uA/um, VSG 0.71 V from -20 to 85 C
+xry1 vbat y vss rhigh w=0.5u l=45.6u                       ; 0.62 of xpz's VSG
+xry2 y z vss rhigh w=0.5u l=28u
+xprep gc y vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1      ; replica sensor, a sixteenth of M2's and M3's sensors
+xprepc gth b2 gc vbat sg13_hv_pmos w=1u l=1u ng=1          ; cascode from the divider, keeps xprep under 3.3 V when fil is low
+
+* GUARD STEERING LIMIT
+* The most the guard can take from the driver's replica, about half of its mirror's current.
+xmg1 glim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmg2 glim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmg3 glim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 
 * WIRE LOAD
 xwp pbias vss cparasitic c=20f                             ; gate bus across 18 pMOS

@@ -1,6 +1,6 @@
 * Driver: common-source units under one HV cascode, resistive input termination
 
-.subckt pa_driver rfin drv_out vb_drv vb_drv_sw vcas vss
+.subckt pa_driver rfin drv_out vb_drv vb_drv_sw vcas cs vss
 
 * INPUT TERMINATION
 xrterm rfin vss vss rppd w=4u l=0.62u          ; about 50 ohm with heads, sets the broadband match and damps the input

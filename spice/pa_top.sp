@@ -3,8 +3,9 @@
 .subckt pa_top rfin rfout vbat vbat_pa range vss vss_pa
 
 * DRIVER GROUND
-xdrv rfin drv_out vb_drv vb_drv_sw vcas vss pa_driver
-xbias vbat range vb_drv vb_drv_sw vcas vg1 vss pa_bias
+xdrv rfin drv_out vb_drv vb_drv_sw vcas cs vss pa_driver
+xbias vbat range vb_drv vb_drv_sw vcas vg1 gth glim vss pa_bias
+xguard drv_out cs sns gth glim vb_drv vbat vss pa_guard
 
 * STACK GROUND
 * The load's return current bounces vss_pa, so the stack and the output match keep it off the
@@ -13,6 +14,6 @@ xbias vbat range vb_drv vb_drv_sw vcas vg1 vss pa_bias
 * C3's and the ladder's AC ground. On vss they would carry the tank's circulating current across
 * the two ground bonds.
 xist drv_out g1 vbat vss_pa pa_interstage
-xcore g1 d3 vbat vg1 vss_pa stack_core
+xcore g1 d3 vbat vg1 sns vss_pa stack_core
 xout d3 rfout vbat_pa vss_pa pa_output_match
 .ends

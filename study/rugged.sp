@@ -2,7 +2,7 @@ pa ruggedness at 3.6 V: detuned antenna and overdrive, steady
 
 .include spice/pa_top.sp
 .include benches/package.inc
-.include study/antenna.inc
+.include benches/antenna.inc
 
 .param pin_dbm=0 resistive=0
 * Gear integration damps the harmonics of M3's drain swing more as the step grows. At 4 ps the

@@ -1,7 +1,7 @@
 pa ruggedness at 3.6 V: range pin from low to high into a detuned antenna
 
 .include spice/pa_top.sp
-.include study/antenna.inc
+.include benches/antenna.inc
 
 .param pin_dbm=0
 * The maximum step is the steady deck's, for the same reason.

@@ -2,7 +2,7 @@ pa ruggedness at 3.6 V: load step from 50 ohm to a detuned antenna
 
 .include spice/pa_top.sp
 .include benches/package.inc
-.include study/antenna.inc
+.include benches/antenna.inc
 
 .param pin_dbm=0
 * The maximum step is the steady deck's, for the same reason.

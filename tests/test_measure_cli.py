@@ -83,6 +83,42 @@ def test_high(tmp_path):
     assert "xpa.xbias.xm9" in done.stdout and "-4.00 -7.00 3.00" in done.stdout
 
 
+# GUARD SHARE
+# The steering device takes 2 uA in the last window and 8 uA before it, the replica 80 uA throughout.
+GUARD = ["--guard", "xpa.xguard.xst.n,xpa.xbias.xrepa.n"]
+
+
+def guard_folder(folder, **override):
+    time = grid(22)
+    last = time >= time[-1] - 10 * PERIOD
+    currents = {"i(@n.xpa.xguard.xst.n[ids])": np.where(last, -2e-6, -8e-6) + 1e-6 * np.sin(W * time),
+                "i(@n.xpa.xbias.xrepa.n[ids])": np.full_like(time, 80e-6)}
+    currents.update(override)
+    return high_folder(folder, **currents)
+
+
+def test_high_guard(tmp_path):
+    done, figures = run(guard_folder(tmp_path), *STACK, *GUARD)
+    check(done, figures, {"guard_pct": 2.5}, 0.01)
+    swapped = ["--guard", "xpa.xbias.xrepa.n,xpa.xguard.xst.n"]
+    check(*run(tmp_path, *STACK, *swapped), {"guard_pct": 4000.0}, 5.0)
+    done, figures = run(tmp_path, *STACK)
+    assert done.returncode == 0 and "guard_pct" not in figures
+
+
+@pytest.mark.parametrize("damage", ["one_device", "missing_vector", "no_replica_current"])
+def test_high_guard_refuses(tmp_path, damage):
+    args = list(STACK) + list(GUARD)
+    if damage == "one_device":
+        guard_folder(tmp_path)
+        args[-1] = "xpa.xguard.xst.n"
+    elif damage == "missing_vector":
+        guard_folder(tmp_path, **{"i(@n.xpa.xguard.xst.n[ids])": None})
+    else:
+        guard_folder(tmp_path, **{"i(@n.xpa.xbias.xrepa.n[ids])": np.zeros_like(grid(22))})
+    assert failed(*run(tmp_path, *args))
+
+
 @pytest.mark.parametrize("damage", ["no_listing", "empty_listing", "four_nodes", "unknown_node", "missing_node",
                                     "missing_vector", "nan", "short", "no_dir", "no_env"])
 def test_high_refuses(tmp_path, damage):

@@ -1,0 +1,27 @@
+pa guard detector: sensed current against the filter's level, 0 dBm into a detuned antenna
+
+.include spice/pa_top.sp
+.include benches/package.inc
+.include benches/antenna.inc
+
+* DRIVE AND LOAD
+* VSWR 3 at the phase where M3 is worst, as in the ruggedness study.
+.param gdeg=225 gmag=0.5 vfil=1.2
+vin src 0 dc 0 sin(0 0.632 2.45g)   ; 0 dBm available from 50 ohm
+rsrc src rfin 50
+rdc rfout 0 100k                  ; DC path for the pin, which the series C leaves floating
+vmeas_out rfout ant 0
+
+xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
+
+* LOOP OPENED AT THE FILTER
+* The filter's node is held, so the steering is fixed and the sensed current shows the drive it leaves.
+vfil xpa.xguard.fil 0 {vfil}
+
+.control
+listing e > listing.txt
+save v(rfout) v(xpa.vb_drv) v(xpa.xdrv.gb) i(vfil) @n.xpa.xguard.xin.nsg13_hv_nmos[ids] @n.xpa.xbias.xprepc.nsg13_hv_pmos[ids]
+tran 2.5p 30n 20n 2.5p
+write guard_rf.raw
+.endc
+.end

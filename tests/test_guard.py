@@ -1,0 +1,128 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.guard import Level, equilibrium, phase_margin, read_level  # noqa: E402
+from measure.raw import write_raw  # noqa: E402
+from measure.signal import PERIOD  # noqa: E402
+
+
+# PHASE MARGIN
+# An integrator with one more pole: T = wu / (s (1 + s/p)). With p = wu the crossover is at
+# wu * sqrt((sqrt(5) - 1) / 2) and the margin is 90 degrees less atan of that over p, 51.83 degrees.
+
+def integrator(frequency, unity_hz, pole_hz, sign=1.0):
+    s = 2j * math.pi * np.asarray(frequency)
+    return sign * (2 * math.pi * unity_hz) / (s * (1 + s / (2 * math.pi * pole_hz)))
+
+
+FREQUENCY = np.logspace(3, 9, 241)
+
+
+def test_margin_of_two_poles():
+    margin, crossing = phase_margin(FREQUENCY, integrator(FREQUENCY, 1e6, 1e6))
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.2)
+    assert crossing == pytest.approx(1e6 * ratio, rel=0.01)
+
+
+def test_margin_follows_the_pole():
+    wide, _ = phase_margin(FREQUENCY, integrator(FREQUENCY, 1e6, 10e6))
+    narrow, _ = phase_margin(FREQUENCY, integrator(FREQUENCY, 1e6, 0.5e6))
+    assert wide == pytest.approx(90 - math.degrees(math.atan(0.1)), abs=0.5)
+    assert narrow < 40 < wide
+
+
+def test_margin_of_a_positive_feedback_loop_is_not_90():
+    margin, _ = phase_margin(FREQUENCY, integrator(FREQUENCY, 1e6, 1e9, sign=-1.0))
+    assert abs(margin - 90) > 170 or margin < 0 or margin > 260
+
+
+@pytest.mark.parametrize("damage", ["under_one", "never_crosses", "falling", "single"])
+def test_margin_refuses(damage):
+    loop = integrator(FREQUENCY, 1e6, 1e6)
+    frequency = FREQUENCY
+    if damage == "under_one":
+        loop = loop * 1e-9
+    elif damage == "never_crosses":
+        loop = loop * 1e9
+    elif damage == "falling":
+        frequency = frequency[::-1]
+    else:
+        frequency, loop = frequency[:1], loop[:1]
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, loop)
+
+
+# EQUILIBRIUM
+# The held filter's current is 2 uA less 4 uA per volt of filter; the sensed current rises 3 uA per
+# volt of the driver's gate, which rises 0.1 V per volt of filter. The loop settles at 0.5 V.
+
+def levels(order=1):
+    out = []
+    for vfil in (0.2, 0.45, 0.7, 1.2)[::order]:
+        gate = 0.8 + 0.1 * vfil
+        out.append(Level(vfil, 2e-6 - 4e-6 * vfil, 1e-6 + 3e-6 * (gate - 0.8), 0.5e-6, gate))
+    return out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equilibrium(order):
+    vfil, sensed, gain = equilibrium(levels(order))
+    assert vfil == pytest.approx(0.5, abs=1e-9)
+    assert sensed == pytest.approx(1.15e-6, rel=1e-6)
+    assert gain == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_no_equilibrium():
+    held = [Level(level.vfil, -1e-6 - level.vfil * 1e-6, level.sensed_a, level.threshold_a, level.gate_v)
+            for level in levels()]
+    assert equilibrium(held) is None
+
+
+def test_equilibrium_refuses_a_fixed_gate():
+    held = [Level(level.vfil, level.fil_a, level.sensed_a, level.threshold_a, 0.9) for level in levels()]
+    with pytest.raises(MeasureError):
+        equilibrium(held)
+
+
+# DETECTOR RECORD
+
+def record(path, drop=()):
+    time = np.arange(0, 25 * PERIOD, PERIOD / 40)
+    ripple = np.sin(2 * math.pi * time / PERIOD)
+    vectors = {"time": time, "i(vfil)": -1e-6 + 1e-7 * ripple,
+               "i(@n.xpa.xguard.xin.nsg13_hv_nmos[ids])": 2e-6 + 1e-6 * ripple,
+               "i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])": np.full_like(time, -0.5e-6),
+               "v(xpa.xdrv.gb)": 0.85 + 0.01 * ripple}
+    for name in drop:
+        del vectors[name]
+    write_raw(path, list(vectors), list(vectors.values()))
+
+
+def test_read_level(tmp_path):
+    record(tmp_path / "rf.raw")
+    level = read_level(tmp_path / "rf.raw", 0.45)
+    assert level.fil_a == pytest.approx(-1e-6, rel=1e-3)
+    assert level.sensed_a == pytest.approx(2e-6, rel=1e-3)
+    assert level.threshold_a == pytest.approx(0.5e-6, rel=1e-3)
+    assert level.gate_v == pytest.approx(0.85, rel=1e-4)
+
+
+@pytest.mark.parametrize("drop", ["i(vfil)", "v(xpa.xdrv.gb)", "i(@n.xpa.xguard.xin.nsg13_hv_nmos[ids])"])
+def test_read_level_refuses(tmp_path, drop):
+    record(tmp_path / "rf.raw", drop=(drop,))
+    with pytest.raises(MeasureError):
+        read_level(tmp_path / "rf.raw", 0.45)
+
+
+def test_read_level_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_level(tmp_path / "absent.raw", 0.45)

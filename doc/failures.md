@@ -242,3 +242,26 @@ The decks first passed `save` a backquoted command, `PYTHONPATH=... python3 -m m
 ## Settling read on a slow decay
 
 The first settling figure took the last period whose peak left a 0.05 V band around the settled window's peak. A test record decaying from 5 V with a time constant of 100 ns over 200 ns read settled at 180 ns, 0.28 V above where it was going, because it moved less than 0.05 V over the last 10 periods. The band must now hold for at least as long as the run took to enter it, or the run prints `settled = 0` and its length from the event.
+
+## Fast limit at the first cycles
+
+Into VSWR 3 at 225 degrees after a step from 50 ohm, M3 reached 6.96 V within 2 ns at tt, because g3 stays where C3 holds it and d2 cannot rise past g3 less a threshold. Each attempt below was run on a scratch copy of the extracted core with the parts added as schematic, tt, 3.6 V, 0 dBm, greatest VDS over the first 20 ns after the step:
+
+- xd3 at 6 um with a 4 um crest device on M2: 5.40 V. At 50 ohm the stack's spread was 13.4% at ff_cold, near its 15% row, and the core's own fault (xd3 at 8 um) would no longer have been a slip.
+- Three-diode clamps of 20 um from d3 to g3 and from d2 to g2: 5.00 V in the steady case, too little current within a cycle.
+- Two-diode clamps of 10 and 20 um on M3 with the 4 um crest device on M2: 5.88 and 5.34 V.
+- Two-diode clamps of 100 um on M3 and 60 um on M2 with a 2 um crest device on M2 (in the circuit): 4.33 V, and 5.6 to 9.1% spread at 50 ohm. Three-diode clamps of 150 and 90 um gave 4.95 V.
+
+## Guard's sensing loaded the interstage
+
+The first cascode sensor had capacitive dividers on drv_out and on the cascode's source, 37 fF of load on each. The output into 50 ohm fell from 13.56 to 12.39 dBm at ss_hot and from 14.35 to 13.63 dBm at tt (scratch copy, 3.6 V). Without the cascode sensor the loss was 0.17 dB. The divider on drv_out is now 11 fF over 30 fF, and the source's side is a resistive divider held by a capacitor, so only its DC level reaches the sensor's gate: 13.18 and 14.11 dBm, a loss of 0.38 and 0.24 dB from the sensing alone, still over the 0.2 dB the guard may cost at 50 ohm.
+
+## Guard's threshold over temperature
+
+The sensors are pMOS that conduct near the crest of their share of the swing, so the swing at which they pass a given current follows their threshold voltage, about 0.16 V over -20 to 85 C and 0.57 V once divided by 0.28. Each attempt was judged on a scratch copy at 3.6 V, 0 dBm, with the guard idle at 50 ohm and tripping into VSWR 3 at 225 degrees:
+
+1. A fixed threshold current of 0.4 uA from the reference: the guard tripped at 50 ohm at ff_hot, while at ss_cold it did not trip with M2 at 3.54 V.
+2. A threshold current from a replica sensor held at 0.62 of a pMOS VSG taken at its zero-temperature-coefficient density (in the circuit): idle at 50 ohm at every corner tried, tripping at tt, ff_cold and ss_hot, and at ss_cold only slowly with M2 at 3.54 V.
+3. The same replica at half width, which halves the threshold: the guard tripped at 50 ohm at ff_hot.
+
+The sensors' crest conduction is soft, about a decade of current for 0.35 V of swing, so one threshold cannot lie between the normal peak and 3.3 V at every corner.
