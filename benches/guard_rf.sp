@@ -21,7 +21,7 @@ vfil xpa.xguard.fil 0 {vfil}
 .control
 listing e > listing.txt
 save v(rfout) v(xpa.vb_drv) v(xpa.xdrv.gb) i(vfil) @n.xpa.xguard.xin.nsg13_hv_nmos[ids] @n.xpa.xbias.xprepc.nsg13_hv_pmos[ids]
-tran 2.5p 30n 20n 2.5p
+tran 2.5p 25n 15n 2.5p
 write guard_rf.raw
 .endc
 .end

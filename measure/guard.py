@@ -1,6 +1,7 @@
-"""Guard loop bench: detector runs into a detuned antenna, then the loop's phase margin in AC.
+"""The guard's benches into a detuned antenna.
 
-Run by signoff as a command bench, with $SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set.
+`trip` reads one detector run with the steering held off (a post, in $SIGNOFF_DIR). `loop` is a command
+bench: detector runs at held filter levels, then the loop's phase margin in AC where it settles.
 """
 import math
 import os
@@ -14,7 +15,7 @@ from .signal import mean, window
 
 RF_DECK = "benches/guard_rf.sp"
 AC_DECK = "benches/guard_loop.sp"
-LEVELS = (0.2, 0.45, 0.7, 1.2)   # filter levels of the detector runs, V; the last leaves the steering off
+LEVELS = (0.2, 0.45, 0.7)   # filter levels of the detector runs, V
 
 
 # DETECTOR
@@ -39,20 +40,31 @@ def read_level(path, vfil, periods=10):
 def equilibrium(levels):
     """Where the held filter needs no current, and the detector's gain there.
 
-    The holding source's current is the copied sensed current less the threshold current, so it crosses
-    zero where the loop settles. Returns (vfil, sensed current, d(sensed)/d(gate) in A/V), or None when
-    the held levels never bracket a crossing.
+    The holding source takes the threshold current less the copied sensed current, so its current
+    crosses zero where the loop settles. When the sensed current exceeds the threshold at every level,
+    the loop settles at its steering limit, below the lowest level, and the lowest level stands in with
+    more loop gain than the limit leaves. Returns (vfil, sensed current, d(sensed)/d(gate) in A/V), or
+    None when the sensed current stays under the threshold at every level, where the loop never closes.
     """
     levels = sorted(levels, key=lambda level: level.vfil)
-    for low, high in zip(levels, levels[1:]):
+    if len(levels) < 2:
+        raise MeasureError("the loop needs at least two held filter levels")
+    pairs = list(zip(levels, levels[1:]))
+    for low, high in pairs:
         if low.fil_a == 0 or (low.fil_a > 0) != (high.fil_a > 0):
             share = low.fil_a / (low.fil_a - high.fil_a) if low.fil_a != high.fil_a else 0.0
-            if high.gate_v == low.gate_v:
-                raise MeasureError(f"the driver's gate does not move between {low.vfil} and {high.vfil} V")
-            gain = (high.sensed_a - low.sensed_a) / (high.gate_v - low.gate_v)
             return (low.vfil + share * (high.vfil - low.vfil),
-                    low.sensed_a + share * (high.sensed_a - low.sensed_a), gain)
+                    low.sensed_a + share * (high.sensed_a - low.sensed_a), gain(low, high))
+    if all(level.fil_a < 0 for level in levels):
+        low, high = pairs[0]
+        return low.vfil, low.sensed_a, gain(low, high)
     return None
+
+
+def gain(low, high):
+    if high.gate_v == low.gate_v:
+        raise MeasureError(f"the driver's gate does not move between {low.vfil} and {high.vfil} V")
+    return (high.sensed_a - low.sensed_a) / (high.gate_v - low.gate_v)
 
 
 # LOOP
@@ -103,7 +115,19 @@ def deck(name, replace, folder, stem):
     return path
 
 
-def main():
+def trip():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    level = read_level(os.path.join(folder, "guard_rf.raw"), float("nan"))
+    if not level.threshold_a > 0:
+        raise MeasureError(f"threshold current is {level.threshold_a:.4g} A")
+    print(f"# steering held off: sensed {level.sensed_a * 1e6:.3f} uA, threshold {level.threshold_a * 1e6:.3f} uA")
+    print(f"trip_ratio = {level.sensed_a / level.threshold_a:.4f}")
+    return 0
+
+
+def loop():
     from model.bench import environment, simulate
 
     folder = environment("SIGNOFF_DIR")
@@ -118,14 +142,9 @@ def main():
     for level in levels:
         print(f"# filter held at {level.vfil:.2f} V: sensed {level.sensed_a * 1e6:.3f} uA, threshold "
               f"{level.threshold_a * 1e6:.3f} uA, driver's gate {level.gate_v:.4f} V")
-    off = max(levels, key=lambda level: level.vfil)
-    if not off.threshold_a > 0:
-        raise MeasureError(f"threshold current is {off.threshold_a:.4g} A")
-    print(f"trip_ratio = {off.sensed_a / off.threshold_a:.4f}")
-
     found = equilibrium(levels)
     if found is None:
-        print("# the held levels bracket no settling point, so the loop is not closed and has no margin")
+        print("# the sensed current stays under the threshold at every held level, so the loop never closes")
         print("phase_margin_deg = 0")
         return 0
     vfil, sensed, gain = found
@@ -141,9 +160,13 @@ def main():
     return 0
 
 
+BENCHES = {"trip": trip, "loop": loop}
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+            raise MeasureError(f"usage: python3 -m measure.guard {'|'.join(BENCHES)}")
+        sys.exit(BENCHES[sys.argv[1]]())
     except MeasureError as error:
         print(f"guard: {error}", file=sys.stderr)
         sys.exit(1)

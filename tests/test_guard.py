@@ -81,10 +81,24 @@ def test_equilibrium(order):
     assert gain == pytest.approx(3e-6, rel=1e-6)
 
 
-def test_no_equilibrium():
-    held = [Level(level.vfil, -1e-6 - level.vfil * 1e-6, level.sensed_a, level.threshold_a, level.gate_v)
+def test_loop_that_never_closes():
+    held = [Level(level.vfil, 1e-6 + level.vfil * 1e-6, level.sensed_a, level.threshold_a, level.gate_v)
             for level in levels()]
     assert equilibrium(held) is None
+
+
+def test_loop_at_its_steering_limit_takes_the_lowest_level():
+    held = [Level(level.vfil, -1e-6 - level.vfil * 1e-6, level.sensed_a, level.threshold_a, level.gate_v)
+            for level in levels(-1)]
+    vfil, sensed, gain = equilibrium(held)
+    assert vfil == 0.2
+    assert sensed == pytest.approx(1.06e-6, rel=1e-6)
+    assert gain == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_equilibrium_refuses_one_level():
+    with pytest.raises(MeasureError):
+        equilibrium(levels()[:1])
 
 
 def test_equilibrium_refuses_a_fixed_gate():
@@ -126,3 +140,35 @@ def test_read_level_refuses(tmp_path, drop):
 def test_read_level_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_level(tmp_path / "absent.raw", 0.45)
+
+
+# TRIP FIGURE
+
+def trip(folder, env=None):
+    import os
+    import subprocess
+    env = dict(os.environ, SIGNOFF_DIR=str(folder)) if env is None else env
+    return subprocess.run([sys.executable, "-m", "measure.guard", "trip"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, check=False)
+
+
+def test_trip_ratio(tmp_path):
+    record(tmp_path / "guard_rf.raw")
+    done = trip(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "trip_ratio = 4.0000" in done.stdout
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_threshold_vector", "no_folder"])
+def test_trip_refuses(tmp_path, damage):
+    import os
+    env = None
+    if damage == "missing":
+        pass
+    elif damage == "no_threshold_vector":
+        record(tmp_path / "guard_rf.raw", drop=("i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])",))
+    else:
+        record(tmp_path / "guard_rf.raw")
+        env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = trip(tmp_path, env)
+    assert done.returncode != 0 and "trip_ratio" not in done.stdout
