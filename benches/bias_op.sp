@@ -17,7 +17,8 @@ rsource_h rfin_h 0 50
 xdrv_h rfin_h drv_out_h vb_drv_h vb_drv_sw_h vcas_h 0 pa_driver
 xl_h drv_out_h vfeed_h coil l=5n
 vmeas_drv_h vbat_h vfeed_h 0
-xcore_h g1_h d3_h vbat_h vg1_h 0 stack_core
+vsns_h sns_h 0 dc 0.45                         ; stands in for the guard's input
+xcore_h g1_h d3_h vbat_h vg1_h sns_h 0 stack_core
 xlpa_h d3_h vfeed_pa_h coil l=5n
 vmeas_stack_h vbat_h vfeed_pa_h 0
 
@@ -33,7 +34,8 @@ rsource_l rfin_l 0 50
 xdrv_l rfin_l drv_out_l vb_drv_l vb_drv_sw_l vcas_l 0 pa_driver
 xl_l drv_out_l vfeed_l coil l=5n
 vmeas_drv_l vbat_l vfeed_l 0
-xcore_l g1_l d3_l vbat_l vg1_l 0 stack_core
+vsns_l sns_l 0 dc 0.45                         ; stands in for the guard's input
+xcore_l g1_l d3_l vbat_l vg1_l sns_l 0 stack_core
 xlpa_l d3_l vfeed_pa_l coil l=5n
 vmeas_stack_l vbat_l vfeed_pa_l 0
 
@@ -49,7 +51,8 @@ rsource_f rfin_f 0 50
 xdrv_f rfin_f drv_out_f vb_drv_f vb_drv_sw_f vcas_f 0 pa_driver
 xl_f drv_out_f vfeed_f coil l=5n
 vmeas_drv_f vbat_f vfeed_f 0
-xcore_f g1_f d3_f vbat_f vg1_f 0 stack_core
+vsns_f sns_f 0 dc 0.45                         ; stands in for the guard's input
+xcore_f g1_f d3_f vbat_f vg1_f sns_f 0 stack_core
 xlpa_f d3_f vfeed_pa_f coil l=5n
 vmeas_stack_f vbat_f vfeed_pa_f 0
 

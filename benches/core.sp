@@ -15,7 +15,8 @@ xist drv_out g1 vbat vss_pa pa_interstage
 xbias vbat range vb_drv vb_drv_sw vcas vg1 vss pa_bias
 
 * CORE AND LOAD
-xcore g1 d3 vbat vg1 vss_pa stack_core
+vsns sns vss_pa dc 0.45                        ; stands in for the guard's input
+xcore g1 d3 vbat vg1 sns vss_pa stack_core
 xout d3 rfout vbat_pa vss_pa pa_output_match
 rload rfout 0 50
 

@@ -28,7 +28,8 @@ xl drv_out vfeed coil l=5n
 vmeas_drv vbat vfeed 0
 
 * STACK
-xcore g1 d3 vbat vg1 0 stack_core
+vsns sns 0 dc 0.45                             ; stands in for the guard's input
+xcore g1 d3 vbat vg1 sns 0 stack_core
 xlpa d3 vfeed_pa coil l=5n
 vmeas_stack vbat vfeed_pa 0
 

@@ -99,7 +99,7 @@ def drawn(gds, top):
     if not boxes:
         raise LayoutError(f"{gds} holds no isolbox")
     extractor, diffusion = nets(layout, cell)
-    taps = region(cell, layout, ACTIV) & region(cell, layout, PSD)
+    taps = (region(cell, layout, ACTIV) & region(cell, layout, PSD)) - region(cell, layout, NWELL)
     every = db.Region()
     for box, _, _ in boxes:
         every.insert(box)

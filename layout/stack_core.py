@@ -16,18 +16,27 @@ LADDER_W, LADDER_L = "1u", "15u"                  # xrl1..xrl3
 RG1_W, RG1_L = "0.5u", "9.5u"
 RG3_W, RG3_L = "0.5u", "10u"
 RNR3_W, RNR3_L = "0.5u", "20u"
+M2_CREST_W = "2u"                                 # xd2, one finger
+CLAMP3_W, CLAMP3_NG = "100u", "10"                # xc31, xc32
+CLAMP2_W, CLAMP2_NG = "60u", "6"                  # xc21, xc22
+SENSOR_W, SENSOR_L = "8u", "0.45u"                # xs1..xs3
+UPPER_SIDE, LOWER_SIDE = 5.7, 9.2                 # cap_cmim, square, um: xct1..xct3 and xcb1..xcb3
+DIVIDER_W, UPPER_L, LOWER_L = "0.5u", "48u", "18.7u"   # rhigh: xrt1..xrt3 and xrb1..xrb3
 
 # PLACEMENT
 ISO_SIDE = 3.0        # gate escape beside a device, inside its isolbox
-CREST_ROOM = 4.0      # more on the right of M3's isolbox, for xd3 in M3's own p-well
-CREST_X = 3.0         # xd3's active area from M3's, to the right
+CREST_ROOM = 4.0      # more on the right of an upper isolbox, for its crest device in the p-well
+CREST_X = 3.0         # a crest device's active area from its stage's, to the right
 ISO_BELOW = 4.3       # source bus and p-well tie below a device
-ISO_ABOVE = 1.0
+ISO_ABOVE = 1.4       # room for the clamps' gate bars
 MIM_GAP = 1.6         # between xc2 and xc2b: their lower plates, each 0.6 beyond its MIM, stay 0.4 apart
 BUS_BELOW = (3.8, 1.3)  # source bus, below the active area
 DRAIN_GAP = 0.6         # drain bus starts this far above the active area
 STAGE_GAP = 2.5         # substrate N+ to the next isolbox's NWell
 ISO_GAP = 3.0           # NWell to NWell between the isolboxes (NBL.c)
+CLAMP_GAP = 1.6         # active to active between the diodes in a p-well
+CLAMP_DROP = 0.3        # a clamp's active area starts this far below its stage's
+SENSOR_TAP = 0.6        # a sensor's n+ tap from its active area
 
 # STRIPS
 # The strips are Metal1 over the device, and each takes Metal2 only near the bus it leaves by. Capacitance
@@ -48,7 +57,7 @@ top = layout.create_cell("stack_core")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
-    "Via4": (66, 0), "TopVia1": (125, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
+    "Via4": (66, 0), "TopVia1": (125, 0), "ThickGateOx": (44, 0), "pSD": (14, 0), "NWell": (31, 0),
 }
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -205,15 +214,149 @@ def mim(width, height, x, y):
     place("cmim", {"w": f"{width:g}u", "l": f"{height:g}u"}, x, y)
 
 
-# STACK
+def active_width(pcell, params):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    return max(box.right for box in boxes(cell, "Activ"))
 
+
+def to_top(x, y):
+    """A via stack from Metal1 to TopMetal1 centred at (x, y)."""
+    stack(x - 0.5, y - 0.5, x + 0.5, y + 0.5, "Metal1", "Metal5")
+    rect("Metal5", x - 0.7, y - 0.7, x + 0.7, y + 0.7)
+    cuts("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect("TopMetal1", x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+
+
+# DIODES IN A P-WELL
+
+def crest(stage, width):
+    """A one-finger diode from a stage's drain to its gate, right of the device in its p-well. Its source
+    strip runs down to the gate's escape on Metal1, and its gate is contacted above the active area and
+    joined to its drain, which rises on Metal2 to the drain plate. Returns its active area's right edge."""
+    x = snap(stage["x0"] + stage["width"] + CREST_X)
+    y = snap(stage["y0"] + 1.0)
+    cell = place("nmosHV", {"w": width, "l": CREST_L, "ng": "1"}, x, y)
+    poly = boxes(cell, "GatPoly")[0]
+    source, drain = boxes(cell, "Metal1")
+    top = max(box.top for box in boxes(cell, "Activ"))
+    rect("GatPoly", x + poly.left, y + poly.top - 0.1, x + poly.right, y + top + 1.0)
+    middle = x + poly.center().x
+    rect("Cont", middle - 0.08, y + top + 0.72, middle + 0.08, y + top + 0.88)
+    pad_right = x + drain.right + 0.29
+    rect("Metal1", middle - 0.15, y + top + 0.55, pad_right, y + top + 1.05)
+    rect("Metal1", x + drain.left, y + top - 0.1, x + drain.right, y + top + 0.6)
+    cuts("Via1", pad_right - 0.29, y + top + 0.65, pad_right - 0.05, y + top + 0.95)
+    rect("ThickGateOx", x - 0.27, y - 0.52, x + drain.right + 0.34, y + top + 1.3)
+    rect("Metal2", pad_right - 0.5, y + top + 0.55, pad_right, stage["drain_low"] + 1.0)
+    rect("Metal2", stage["right"] - 0.5, stage["drain_low"], pad_right, stage["drain_low"] + 1.0)
+    rect("Metal1", x + source.left, stage["gate_y"] - 0.15, x + source.right, y + 0.5)
+    rect("Metal1", stage["gate_right"] - 0.1, stage["gate_y"] - 0.15, x + source.right, stage["gate_y"] + 0.15)
+    return x + max(box.right for box in boxes(cell, "Activ"))
+
+
+def clamp(stage, x, width, count):
+    """A diode-connected nmosHV in a stage's p-well, its active area from x. The fingers meet in a poly
+    bar above the active area, which the drain strips join on Metal1, and the source strips run down to
+    a Metal1 bus level with the stage's gate escape. Returns the bar, the bus and the right edge."""
+    y = snap(stage["y0"] - CLAMP_DROP)
+    cell = place("nmosHV", {"w": width, "l": CREST_L, "ng": count}, x, y)
+    active = boxes(cell, "Activ")[0]
+    top, right = y + active.top, x + active.right
+    strips = boxes(cell, "Metal1")
+    fingers = boxes(cell, "GatPoly")
+    for finger in fingers:
+        rect("GatPoly", x + finger.left, top, x + finger.right, top + 1.0)
+        middle = x + finger.center().x
+        rect("Cont", middle - 0.08, top + 0.72, middle + 0.08, top + 0.88)
+    rect("GatPoly", x + fingers[0].left, top + 0.6, x + fingers[-1].right, top + 1.0)
+    bar = pya.DBox(x + fingers[0].center().x - 0.15, top + 0.55, x + fingers[-1].center().x + 0.15, top + 1.05)
+    bus = pya.DBox(x + strips[0].left, stage["gate_y"] - 0.15, x + strips[-1].right, stage["gate_y"] + 0.15)
+    for box in (bar, bus):
+        rect("Metal1", box.left, box.bottom, box.right, box.top)
+    for number, strip in enumerate(strips):
+        if number % 2:
+            rect("Metal1", x + strip.left, top - 0.1, x + strip.right, bar.bottom + 0.05)
+        else:
+            rect("Metal1", x + strip.left, bus.top - 0.05, x + strip.right, y + 0.1)
+    rect("ThickGateOx", x - 0.27, y - 0.52, right + 0.27, top + 1.3)
+    return {"bar": bar, "bus": bus, "right": right}
+
+
+def clamps(stage, left, width, count):
+    """Two clamps in series right of a crest device: the nearer from the middle node to the gate, whose
+    bus joins the gate's escape, the farther from the drain to the middle node. The middle node climbs
+    between them on Metal2, and the drain reaches the farther bar on a Metal3 strap from the drain plate.
+    The strap runs over the isolbox's ring rather than the p-well, which is the stage's source.
+    Returns the right edge and the strap's bottom and top."""
+    near = clamp(stage, snap(left + CLAMP_GAP), width, count)
+    far = clamp(stage, snap(near["right"] + CLAMP_GAP), width, count)
+    rect("Metal1", left - 1.0, stage["gate_y"] - 0.15, near["bus"].left + 0.1, stage["gate_y"] + 0.15)
+    middle = (near["right"] + far["bus"].left) / 2
+    rect("Metal1", near["bar"].right - 0.1, near["bar"].bottom, middle + 0.25, near["bar"].top)
+    rect("Metal1", middle - 0.25, far["bus"].bottom, far["bus"].left + 0.1, far["bus"].top)
+    rect("Metal2", middle - 0.25, far["bus"].bottom, middle + 0.25, near["bar"].top)
+    cuts("Via1", middle - 0.2, near["bar"].bottom + 0.05, middle + 0.2, near["bar"].top - 0.05)
+    cuts("Via1", middle - 0.2, far["bus"].bottom + 0.005, middle + 0.2, far["bus"].top - 0.005)
+    bar = far["bar"]
+    strap = (stage["y0"] + stage["height"] + ISO_ABOVE + 0.05, stage["y0"] + stage["height"] + ISO_ABOVE + 1.0)
+    stack(bar.right - 2.0, bar.bottom, bar.right, bar.top, "Metal1", "Metal3")
+    rect("Metal3", bar.right - 2.0, bar.bottom, bar.right, strap[1])
+    rect("Metal3", stage["right"] - 0.5, strap[0], bar.right, strap[1])
+    return far["right"], strap
+
+
+# SENSING
+
+def resistor(kind, width, length, x, y):
+    """A resistor lying along x, its body's lower left corner at (x, y). Returns its left and right pads."""
+    across = float(width[:-1])
+    transform = pya.DCplxTrans(1, 270, False, x, y + across)
+    cell = layout.create_cell(kind, "SG13_dev", {"w": width, "l": length})
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return sorted((transform * box for box in boxes(cell, "Metal1")), key=lambda box: box.left)
+
+
+def sensor(x, y):
+    """An upright pmosHV from (x, y) in an n-well of its own, its source on the left strip joined on
+    Metal1 to an n+ tap left of it. The gate is contacted below the active area and the drain is padded
+    above, each with a Via1. Returns the tap's Metal1, the gate and drain pads and the n-well's sides."""
+    cell = place("pmosHV", {"w": SENSOR_W, "l": SENSOR_L, "ng": "1"}, x, y)
+    source, drain = boxes(cell, "Metal1")
+    poly = boxes(cell, "GatPoly")[0]
+    width = max(box.right for box in boxes(cell, "Activ"))
+    height = max(box.top for box in boxes(cell, "Activ"))
+    tap_left, tap_right = x - SENSOR_TAP - 0.78, x - SENSOR_TAP
+    rect("Activ", tap_left, y, tap_right, y + height)
+    cuts("Cont", tap_left + 0.24, y + 0.2, tap_right - 0.24, y + height - 0.2)
+    tap = pya.DBox(tap_left + 0.14, y + 0.14, x + source.right, y + height - 0.14)
+    rect("Metal1", tap.left, tap.bottom, tap.right, tap.top)
+    rect("NWell", tap_left - 0.62, y - 0.62, x + width + 0.62, y + height + 0.62)
+    rect("ThickGateOx", tap_left - 0.62, y - 1.3, x + width + 0.62, y + height + 0.62)
+    rect("GatPoly", x + poly.left, y - 1.0, x + poly.right, y + poly.bottom + 0.1)
+    middle = x + poly.center().x
+    rect("Cont", middle - 0.08, y - 0.88, middle + 0.08, y - 0.72)
+    gate = pya.DBox(middle - 0.25, y - 1.05, middle + 0.25, y - 0.55)
+    rect("Metal1", gate.left, gate.bottom, gate.right, gate.top)
+    cuts("Via1", gate.left + 0.05, gate.bottom + 0.05, gate.right - 0.05, gate.top - 0.05)
+    pad = pya.DBox(x + drain.left, y + height + 0.3, x + drain.right + 0.2, y + height + 0.8)
+    rect("Metal1", x + drain.left, y + height - 0.1, x + drain.right, pad.top)
+    rect("Metal1", pad.left, pad.bottom, pad.right, pad.top)
+    cuts("Via1", pad.left + 0.05, pad.bottom + 0.05, pad.right - 0.05, pad.top - 0.05)
+    return {"tap": tap, "gate": gate, "drain": pad, "left": tap_left - 0.62, "right": x + width + 0.62}
+
+
+# STACK
+# The isolboxes of M2 and M3 are wider on the right for the crest device and the two clamps.
+
+clamp3_width = active_width("nmosHV", {"w": CLAMP3_W, "l": CREST_L, "ng": CLAMP3_NG})
+clamp2_width = active_width("nmosHV", {"w": CLAMP2_W, "l": CREST_L, "ng": CLAMP2_NG})
 m1 = device(0.0, 0.0, "left")
 y2 = snap(m1["y0"] + m1["height"] + STAGE_GAP + 1.05 + ISO_BELOW)
 m2 = device(0.0, y2, "left")
-iso2 = isolbox(m2)
+iso2 = isolbox(m2, CREST_ROOM + 2 * (CLAMP_GAP + clamp2_width))
 y3 = snap(iso2["outer_top"] + ISO_GAP + 1.05 + ISO_BELOW)
 m3 = device(0.0, y3, "right")
-iso3 = isolbox(m3, CREST_ROOM)
+iso3 = isolbox(m3, CREST_ROOM + 2 * (CLAMP_GAP + clamp3_width))
 
 # M3'S RING RESISTOR, LEFT OF ITS ISOLBOX
 
@@ -228,28 +371,12 @@ plate(m2, m2["drain_low"], m3["source"][0])                  # d2
 d3_top = d3_pad.top + 0.5
 plate(m3, m3["drain_low"], d3_top)                           # d3
 
-# CREST DEVICE
-# xd3 sits right of M3 in M3's p-well, so its bulk is d2 like M3's. Its source strip runs down to g3's
-# escape on Metal1; its gate is contacted above the active area and joined to its drain, which rises on
-# Metal2 to the d3 plate.
-crest_x = snap(m3["x0"] + m3["width"] + CREST_X)
-crest_y = snap(m3["y0"] + 1.0)
-crest = place("nmosHV", {"w": CREST_W, "l": CREST_L, "ng": "1"}, crest_x, crest_y)
-crest_poly = boxes(crest, "GatPoly")[0]
-crest_source, crest_drain = boxes(crest, "Metal1")
-crest_top = max(box.top for box in boxes(crest, "Activ"))
-rect("GatPoly", crest_x + crest_poly.left, crest_y + crest_poly.top - 0.1, crest_x + crest_poly.right, crest_y + crest_top + 1.0)
-gate_middle = crest_x + crest_poly.center().x
-rect("Cont", gate_middle - 0.08, crest_y + crest_top + 0.72, gate_middle + 0.08, crest_y + crest_top + 0.88)
-pad_right = crest_x + crest_drain.right + 0.29
-rect("Metal1", gate_middle - 0.15, crest_y + crest_top + 0.55, pad_right, crest_y + crest_top + 1.05)
-rect("Metal1", crest_x + crest_drain.left, crest_y + crest_top - 0.1, crest_x + crest_drain.right, crest_y + crest_top + 0.6)
-cuts("Via1", pad_right - 0.29, crest_y + crest_top + 0.65, pad_right - 0.05, crest_y + crest_top + 0.95)
-rect("ThickGateOx", crest_x - 0.27, crest_y - 0.52, crest_x + crest_drain.right + 0.34, crest_y + crest_top + 1.3)
-rect("Metal2", pad_right - 0.5, crest_y + crest_top + 0.55, pad_right, m3["drain_low"] + 1.0)
-rect("Metal2", m3["right"] - 0.5, m3["drain_low"], pad_right, m3["drain_low"] + 1.0)
-rect("Metal1", crest_x + crest_source.left, m3["gate_y"] - 0.15, crest_x + crest_source.right, crest_y + 0.5)
-rect("Metal1", m3["gate_right"] - 0.1, m3["gate_y"] - 0.15, crest_x + crest_source.right, m3["gate_y"] + 0.15)
+# CREST DEVICES AND CLAMPS
+# xd3 and xd2 sit right of M3 and M2 in their p-wells, so their bulks are d2 and d1 like the stages',
+# and each stage's two clamps follow its crest device.
+
+clamp3_right, strap3 = clamps(m3, crest(m3, CREST_W), CLAMP3_W, CLAMP3_NG)
+clamp2_right, strap2 = clamps(m2, crest(m2, M2_CREST_W), CLAMP2_W, CLAMP2_NG)
 
 # d3 reaches the resistor on Metal2
 rect("Metal2", d3_pad.left, d3_pad.bottom, m3["left"] + 1.0, d3_pad.top)
@@ -345,18 +472,117 @@ stack(gate3_x - 0.5, m3["gate_y"] - 0.5, gate3_x + 0.5, m3["gate_y"] + 0.5, "Met
 rect("Metal5", gate3_x - 0.7, m3["gate_y"] - 0.7, gate3_x + 0.7, m3["gate_y"] + 0.7)
 cuts("TopVia1", gate3_x - 0.21, m3["gate_y"] - 0.21, gate3_x + 0.21, m3["gate_y"] + 0.21)
 
-# xc3 sits right of M3's isolbox, and its lower plate reaches vbat along the top
-c3_left = max(riser_right, iso3["outer_right"] + 1.5) + 0.3
-c3_bottom = m3["gate_y"] - C3_SIDE / 2
+# xc3 sits over M3's crest device and clamps, and its lower plate meets M2's vbat riser
+c3_left = gate3_x + 1.8
+c3_bottom = m3["gate_y"] - 0.6
 mim(C3_SIDE, C3_SIDE, c3_left, c3_bottom)
 rect("TopMetal1", gate3_x - 0.9, m3["gate_y"] - 0.9, c3_left + 1.0, m3["gate_y"] + 0.9)
 
-rg3_x = c3_left + C3_SIDE + 2.5
+rg3_x = iso3["outer_right"] + 1.5
 rg3_y = m3["gate_y"] + 0.2
 rg3 = place("rppd", {"w": RG3_W, "l": RG3_L}, rg3_x, rg3_y)
 rg3_pads = [box.moved(pya.DVector(rg3_x, rg3_y)) for box in sorted(boxes(rg3, "Metal1"), key=lambda box: box.bottom)]
 rect("Metal4", gate3_x, m3["gate_y"] - 0.25, rg3_pads[0].right, m3["gate_y"] + 0.25)
 stack(rg3_pads[0].left, m3["gate_y"] - 0.5, rg3_pads[0].right, rg3_pads[0].top, "Metal1", "Metal4")
+
+# SWING SENSING
+# A column right of M3's isolbox holds each drain's divider at the drain's own height, with the three
+# sensors in a row between the d2 and d3 dividers. Each tap is where the two resistors meet, over its
+# capacitors' top plates. The upper resistors lie along the stack from under their drain plates: d3's
+# above M3's isolbox, d2's between the isolboxes and d1's between M1 and M2's isolbox.
+
+tap_x = rg3_x + 3.0
+spine = (tap_x + 19.4, tap_x + 21.4)                         # vss, Metal3 and Metal4
+upper_l = float(UPPER_L[:-1])
+lines = {                                                    # middle of each divider's resistors
+    "d3": snap(c3_bottom + C3_SIDE + 1.6),
+    "d2": snap((iso2["outer_top"] + iso3["outer_bottom"]) / 2),
+    "d1": snap((m1["y0"] + m1["height"] + 0.52 + iso2["outer_bottom"]) / 2),
+}
+straps = {"d3": strap3, "d2": strap2, "d1": (m1["drain_low"] - 1.1, m1["drain_low"] - 0.3)}
+upper_plates, drain_ends = {}, {}
+for node, middle in lines.items():
+    drain_end, upper_end = resistor("rhigh", DIVIDER_W, UPPER_L, tap_x - 0.9 - upper_l, middle - 0.25)
+    lower_end, vss_end = resistor("rhigh", DIVIDER_W, LOWER_L, tap_x + 0.9, middle - 0.25)
+
+    # drain end, up to the drain's plate on Metal2
+    rect("Metal1", drain_end.left - 0.05, middle - 0.3, drain_end.right + 0.05, middle + 0.3)
+    cuts("Via1", drain_end.left, middle - 0.25, drain_end.right, middle + 0.25)
+    rect("Metal2", drain_end.left - 0.1, middle - 0.35, drain_end.right + 0.1, middle + 0.35)
+    drain_ends[node] = drain_end
+
+    # tap, and the capacitors below it with their top plates joined on TopMetal1
+    rect("Metal1", upper_end.left, middle - 0.5, lower_end.right, middle + 0.5)
+    to_top(tap_x, middle)
+    cap_top = middle - 1.6
+    upper_x, lower_x = tap_x + 0.2, tap_x + 0.2 + UPPER_SIDE + 1.5
+    mim(UPPER_SIDE, UPPER_SIDE, upper_x, cap_top - UPPER_SIDE)
+    mim(LOWER_SIDE, LOWER_SIDE, lower_x, cap_top - LOWER_SIDE)
+    rect("TopMetal1", tap_x - 0.9, cap_top - 2.0, tap_x + 0.9, middle)
+    rect("TopMetal1", upper_x + UPPER_SIDE - 1.0, cap_top - 3.0, lower_x + 1.0, cap_top - 1.0)
+    upper_plates[node] = cap_top - UPPER_SIDE
+
+    # drain to the upper capacitor's lower plate, from the left
+    low, high = straps[node]
+    rect("Metal3", m1["right"] - 0.5, low, tap_x - 0.1, high)
+    rect("Metal5", tap_x - 1.2, low, upper_x, high)
+    stack(tap_x - 1.2, low, tap_x - 0.1, high, "Metal3", "Metal5")
+
+    # vss to the lower resistor and the lower capacitor's lower plate
+    stack(vss_end.left - 0.3, middle - 0.5, spine[0] + 1.1, middle + 0.5, "Metal1", "Metal4")
+    rect("Metal5", lower_x + LOWER_SIDE, cap_top - 2.0, spine[1] - 0.2, cap_top - 1.0)
+    stack(spine[0] + 0.2, cap_top - 2.0, spine[1] - 0.2, cap_top - 1.0, "Metal4", "Metal5")
+
+# d3's resistor ends above its plate, and d1's strap leaves its plate downward
+drain_end = drain_ends["d3"]
+rect("Metal2", drain_end.left - 0.1, m3["drain_low"] + 1.0, drain_end.right + 0.1, lines["d3"] + 0.35)
+rect("Metal3", m1["right"] - 0.5, straps["d1"][0], m1["right"] + 1.3, m1["drain_low"] + 0.5)
+
+# vss rises on the column's right from M1's source bus
+for name in ("Metal2", "Metal3"):
+    rect(name, m1["left"], m1["source"][0], spine[1], m1["source"][1])
+cuts("Via2", m1["right"] + 0.2, m1["source"][0] + 0.1, spine[1] - 0.1, m1["source"][1] - 0.1)
+for name in ("Metal3", "Metal4"):
+    rect(name, spine[0], m1["source"][0], spine[1], lines["d3"] + 0.5)
+cuts("Via3", spine[0] + 0.1, m1["source"][0] + 0.1, spine[1] - 0.1, m1["source"][1] - 0.1)
+
+# SENSORS
+# From left: xs3, xs2 and xs1. Each sensor's gate runs right on Metal2 to the next one's tap, which is
+# the same node, and xs1's to the vss spine. t3 comes down from the capacitors on TopMetal1, t2 from its
+# tap on Metal2 and t1 up the column's left side on Metal2 and across on Metal3.
+
+sensor_y = snap(lines["d2"] + 3.6)
+sensors = [sensor(snap(tap_x + 2.2 + 5.95 * number), sensor_y) for number in range(3)]
+link = (sensor_y - 1.0, sensor_y - 0.6)
+for number, one in enumerate(sensors):
+    end = sensors[number + 1]["tap"].left + 0.5 if number < 2 else spine[0] + 0.6
+    rect("Metal2", one["gate"].left, link[0], end, link[1])
+    if number < 2:
+        tap = sensors[number + 1]["tap"]
+        rect("Metal2", tap.left, link[0], tap.left + 0.5, sensor_y + 1.2)
+        cuts("Via1", tap.left + 0.05, sensor_y + 0.3, tap.left + 0.45, sensor_y + 1.15)
+cuts("Via2", spine[0] + 0.1, link[0] + 0.05, spine[0] + 0.55, link[1] - 0.05)
+
+tap = sensors[0]["tap"]
+to_top(tap.center().x, sensor_y + 4.0)
+rect("TopMetal1", tap.center().x - 0.9, sensor_y + 4.0, tap.center().x + 0.9, upper_plates["d3"] + 1.0)
+
+t2_x = (sensors[0]["right"] + sensors[1]["left"]) / 2
+rect("Metal2", tap_x - 0.2, lines["d2"], tap_x + 0.2, lines["d2"] + 1.6)
+rect("Metal2", tap_x - 0.2, lines["d2"] + 1.2, t2_x + 0.2, lines["d2"] + 1.6)
+rect("Metal2", t2_x - 0.2, lines["d2"] + 1.2, t2_x + 0.2, link[1])
+
+t1_x = (sensors[1]["right"] + sensors[2]["left"]) / 2
+riser = (tap_x - 1.6, tap_x - 1.2)
+rect("Metal2", riser[0], lines["d1"] - 0.2, tap_x, lines["d1"] + 0.2)
+rect("Metal2", riser[0], lines["d1"] - 0.2, riser[1], lines["d2"] + 2.2)
+rect("Metal3", riser[0], lines["d2"] + 1.8, t1_x + 0.2, lines["d2"] + 2.2)
+cuts("Via2", riser[0], lines["d2"] + 1.8, riser[1], lines["d2"] + 2.2)
+rect("Metal2", t1_x - 0.2, lines["d2"] + 1.8, t1_x + 0.2, link[1])
+cuts("Via2", t1_x - 0.2, lines["d2"] + 1.8, t1_x + 0.2, lines["d2"] + 2.2)
+
+sns = (sensors[0]["drain"].bottom, sensors[0]["drain"].top)
+rect("Metal2", sensors[0]["drain"].left, sns[0], spine[1] + 1.0, sns[1])
 
 # VBAT ALONG THE TOP
 
@@ -380,6 +606,7 @@ rect("Metal5", c2_left - 0.6, c2b_bottom + C2B_L, c2_right + 0.6, vbat_y + 2.0)
 label("Metal3", "vss", 16.0, (m1["source"][0] + m1["source"][1]) / 2)
 label("Metal3", "d3", 16.0, (m3["drain_low"] + d3_top) / 2)
 label("Metal5", "vbat", 0.0, vbat_y + 1.0)
+label("Metal2", "sns", spine[1] + 0.5, (sns[0] + sns[1]) / 2)
 
 # Inner nets are named too, so that the isolboxes' ties can be read back from the GDS.
 label("Metal3", "d1", 16.0, (m1["drain_low"] + m2["source"][0]) / 2)

@@ -1,6 +1,6 @@
 * Stack core: three HV nMOS in series, upper gates held by series MIM capacitors
 
-.subckt stack_core g1 d3 vbat vg1 vss
+.subckt stack_core g1 d3 vbat vg1 sns vss
 
 * DEVICES
 xm1 d1 g1 vss vss sg13_hv_nmos w=400u l=0.45u ng=40   ; 0.25 V knee at 30 mA peak, ss_hot
@@ -12,9 +12,9 @@ xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
 * d1 stays below VBAT at every corner. M3's n-region is fed from its own drain through xrnr3, so
 * at 2.45 GHz it follows d2 through the p-well capacitance and nothing couples d3 to d2. Tied
 * straight to d3, that capacitance gave the drain a negative conductance and K fell below zero.
-xiso2 d1 vbat vss isolbox w=41.6u l=17.4u      ; drawn size
-xiso3 d2 nr3 vss isolbox w=45.6u l=17.4u
-xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 70 times the p-well's reactance, RC 5 ns
+xiso2 d1 vbat vss isolbox w=59.36u l=17.8u     ; drawn size, with xd2 and M2's clamps
+xiso3 d2 nr3 vss isolbox w=66u l=17.8u         ; with xd3 and M3's clamps
+xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 100 times the p-well's reactance, RC 7 ns
 
 * GATE CAPACITORS
 xc2 g2 vss cap_cmim w=55u l=42u                ; 3.4 pF, and 4.5 pF with xc2b, holds d1 down so M2 gets its share at 3.6 V
@@ -26,9 +26,19 @@ xc3 g3 vbat cap_cmim w=17.6u l=17.6u           ; 0.47 pF, returned to VBAT. Towa
 * most of all when cold. xd3 conducts only while d3 stands a threshold above g3 and lifts g3 there,
 * so d2 follows. It is off at idle and at the trough, where C3 keeps g3 stiff for M3's knee.
 xd3 d3 d3 g3 d2 sg13_hv_nmos w=2u l=0.45u ng=1    ; in M3's p-well. Narrower leaves M3 over when slow and cold, wider puts M2 over when fast and cold
+xd2 d2 d2 g2 d1 sg13_hv_nmos w=2u l=0.45u ng=1    ; M2's, in M2's p-well
+
+* FAST LIMIT
+* Two diodes from each upper drain to its gate. They conduct only well above the normal swing into
+* 50 ohm, so the balance there hardly moves, and into a detuned load they lift g3 and g2 within a
+* cycle, long before the slow loop acts.
+xc31 d3 d3 c31 d2 sg13_hv_nmos w=100u l=0.45u ng=10   ; in M3's p-well
+xc32 c31 c31 g3 d2 sg13_hv_nmos w=100u l=0.45u ng=10
+xc21 d2 d2 c21 d1 sg13_hv_nmos w=60u l=0.45u ng=6     ; in M2's p-well
+xc22 c21 c21 g2 d1 sg13_hv_nmos w=60u l=0.45u ng=6
 
 * DRAIN-SOURCE COMPENSATION
-* None beyond xiso3's own p-well (0.44 pF from d3 to d2). Equation (19) of the frequency-dependent
+* None beyond xiso3's own p-well (0.66 pF from d3 to d2). Equation (19) of the frequency-dependent
 * design asks for about 0.3 pF across M2 and 0.6 pF across M3, but it has no transconductance delay,
 * and the HV device's y21 lags 25 degrees at 2.45 GHz. Every added MIM turned the stage further back.
 
@@ -43,5 +53,27 @@ xrep rep rep vss vss sg13_hv_nmos w=10u l=0.45u ng=1  ; 15 to 23 uA/um from 2.7 
 * GATE BIAS
 xrg1 vg1 g1 vss rppd w=0.5u l=9.5u             ; 5 kohm from the replica, RC 15 ns with 3 pF
 xrg3 vbat g3 vss rppd w=0.5u l=10u             ; 5 kohm, M3's gate DC at VBAT. RC about 5 ns with C3 and M3's gate, so g3 settles after a change of drive
+
+* SWING SENSING
+* Each drain has a divider of 0.28 to vss with its capacitors and resistors in the same ratio, so the
+* tap follows the drain at DC and at 2.45 GHz. d3 can peak near 12 V into a detuned load, and at 0.28
+* every sensor terminal stays under 3.3 V. Each pMOS sits in an n-well of its own tied to its source
+* and sees its stage's VDS times 0.28 from source to gate. Their drains meet at sns, which the guard
+* holds near 0.45 V outside the core. The taps are the capacitors' top plates.
+xct3 t3 d3 cap_cmim w=5.7u l=5.7u              ; 50 fF
+xcb3 t3 vss cap_cmim w=9.2u l=9.2u             ; 128 fF, tap at 0.28 of d3
+xrt3 d3 t3 vss rhigh w=0.5u l=48u              ; 130 kohm, the capacitors' ratio
+xrb3 t3 vss vss rhigh w=0.5u l=18.7u           ; 50 kohm
+xct2 t2 d2 cap_cmim w=5.7u l=5.7u
+xcb2 t2 vss cap_cmim w=9.2u l=9.2u
+xrt2 d2 t2 vss rhigh w=0.5u l=48u
+xrb2 t2 vss vss rhigh w=0.5u l=18.7u
+xct1 t1 d1 cap_cmim w=5.7u l=5.7u
+xcb1 t1 vss cap_cmim w=9.2u l=9.2u
+xrt1 d1 t1 vss rhigh w=0.5u l=48u
+xrb1 t1 vss vss rhigh w=0.5u l=18.7u
+xs3 sns t2 t3 t3 sg13_hv_pmos w=8u l=0.45u ng=1   ; M3's VDS
+xs2 sns t1 t2 t2 sg13_hv_pmos w=8u l=0.45u ng=1   ; M2's
+xs1 sns vss t1 t1 sg13_hv_pmos w=8u l=0.45u ng=1  ; M1's, its gate at vss
 
 .ends

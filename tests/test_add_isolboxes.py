@@ -92,6 +92,22 @@ def test_core_ring_on_source(tmp_path):
         add_isolboxes.drawn(str(core(tmp_path / "core.gds", ring3="d2")), "cell")
 
 
+def test_pmos_diffusion_is_no_substrate_tie(tmp_path):
+    """A pMOS's p+ diffusion in an n-well of its own, on a net of its own, beside the isolbox."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cell")
+    path = gds(tmp_path / "one.gds", layout=layout)
+    box(cell, layout, (31, 0), 18, 1, 22, 6)
+    box(cell, layout, (1, 0), 19, 2, 20, 5)
+    box(cell, layout, (14, 0), 18.8, 1.8, 20.2, 5.2)
+    box(cell, layout, (6, 0), 19.4, 3.4, 19.56, 3.56)
+    box(cell, layout, (8, 0), 19.3, 3.3, 19.7, 3.7)
+    label(cell, layout, 8, "t3", 19.5, 3.5)
+    layout.write(str(path))
+    assert add_isolboxes.drawn(str(path), "cell") == [("a", "b", "vss", 8.0, 12.0)]
+
+
 def test_ring_on_the_wrong_net(tmp_path):
     assert add_isolboxes.drawn(str(gds(tmp_path / "one.gds", ring_net="g")), "cell")[0][:2] == ("a", "g")
 
