@@ -242,3 +242,15 @@ The decks first passed `save` a backquoted command, `PYTHONPATH=... python3 -m m
 ## Settling read on a slow decay
 
 The first settling figure took the last period whose peak left a 0.05 V band around the settled window's peak. A test record decaying from 5 V with a time constant of 100 ns over 200 ns read settled at 180 ns, 0.28 V above where it was going, because it moved less than 0.05 V over the last 10 periods. The band must now hold for at least as long as the run took to enter it, or the run prints `settled = 0` and its length from the event.
+
+## Clamps' gate bars against the isolbox rings
+
+The first drawing of the clamps and the sensing column gave 30 markers of four rules in the kit's DRC deck (`signoff run signoff/stack_core.toml --only drc` on that drawing, which was not committed). The clamps' gate bars lie above their active areas, and their thick-oxide marker came within TGO.b's 0.27 um of the active area of the isolbox's contact ring (4 markers). The isolboxes of M2 and M3 are now 0.4 um taller above their devices (17.8 um), which costs no area because the vbat rail already lay above them. The vss spine of the column also carried a Via3 array over its whole height, which overlapped the via stacks at the lower resistors' vss ends (V3.a, V3.b and M4.c1, 26 markers). The spine's Via3 now sits only where it leaves M1's source bus.
+
+## Drain straps moved over the rings
+
+With the clamps drawn, the extracted wiring capacitance from d3 to d2 rose from 37.0 to 43.8 fF and from d2 to d1 from 36.0 to 41.4 fF (Magic's extraction from `make layout`, commit 76b8be8 against the first drawing). The Metal3 straps that take d3 and d2 to the far clamps first ran over the p-wells, which are the stages' sources. Moved over the isolbox rings, they took only 0.15 fF off d3 to d2. With the clamps' gate poly and contacts cut out of a copy of the GDS, d3 to d2 reads 38.1 fF, so most of the rise is the poly of xc31's diode-connected gates over M3's p-well, which the clamps need. The straps stay over the rings, and the core's balance row is met with 8.35% at ss_cold (`signoff run signoff/stack_core.toml` at commit 0b06252, extracted core).
+
+## Planted crest fault no longer caught
+
+With the fast limit in place, `tests/faults/crest_wide.patch` (xd3 drawn and netlisted at 8 um) no longer fails `core_vds_balance`. The row reads 13.30% at ff_cold and 11.18% at ff_hot against 15% (`signoff run signoff/stack_core.toml` at commit 0b06252, extracted core), where the same patch gave 18.82% at ff_cold at commit 76b8be8 (`signoff sim signoff/stack_core.toml core` on the patched layout). The fault plants a crest device that lifts g3 so far that M2 takes the excess swing, and xd2 with M2's clamps now lifts g2 at that crest. On a copy of the fault's extracted netlist without xd2, xc21 and xc22 the row reads 21.82% at ff_cold. The patch still applies and builds, and the configuration's run fails on it. This is not mended.
