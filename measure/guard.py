@@ -33,7 +33,7 @@ def read_level(path, vfil, periods=10):
     span = window(time, periods)
     return Level(vfil, mean(time, plot.vector("i(vfil)"), span),
                  mean(time, plot.vector("i(@n.xpa.xguard.xin.nsg13_hv_nmos[ids])"), span),
-                 -mean(time, plot.vector("i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])"), span),
+                 abs(mean(time, plot.vector("i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])"), span)),
                  mean(time, plot.node("xpa.xdrv.gb"), span))
 
 

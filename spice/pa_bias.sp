@@ -120,7 +120,7 @@ xcvtop vbat vcas cap_cmim w=23.7u l=23.7u                  ; 0.84 pF, with the d
 * at a fixed fraction of a pMOS VSG taken at its zero-temperature-coefficient density, so it follows the
 * sensors' threshold over temperature and process.
 xmz z nbias vss vss sg13_hv_nmos w=4u l=2u ng=1            ; 17 uA
-xpz z z vbat vbat sg13_hv_pmos w=1.7u l=0.45u ng=1         ; 10 uA/um, VSG 0.71 V from -20 to 85 C
+xpz z z vbat vbat sg13_hv_pmos w=1.7u l=0.45u ng=1         ; near its zero-temperature-coefficient density
 xry1 vbat y vss rhigh w=0.5u l=45.6u                       ; 0.62 of xpz's VSG
 xry2 y z vss rhigh w=0.5u l=28u
 xprep gc y vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1      ; replica sensor, a sixteenth of M2's and M3's sensors
