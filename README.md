@@ -2,7 +2,7 @@
 
 A power amplifier for the 2.45 GHz radio of a wearable patch. It runs straight from a lithium cell (2.7 to 3.6 V, 3.3 V typical) over -20 to 85 C and delivers at least 9 dBm into 50 ohm from 0 dBm of drive. A static range pin drops the output by about 9 dB. Nothing is trimmed.
 
-A common-source driver with an HV cascode takes the input from 50 ohm. A coil from VBAT and a series MIM hand its output to a stack of three HV nMOS devices, whose upper gates are held by series MIM capacitors. The upper two devices sit in the kit's isolbox with their bulks at their sources, and a ladder from VBAT to a VGS replica sets the middle gate. An L match with the choke as its shunt inductor drives 50 ohm. A constant-gm reference biases the driver and the bottom stack device, less a term that rises with the cell and falls with temperature, and the range pin switches five of the driver's seven units. The stack, the interstage and the output match return to a ground port of their own.
+A common-source driver with an HV cascode takes the input from 50 ohm. A coil from VBAT and a series MIM hand its output to a stack of three HV nMOS devices, whose upper gates are held by series MIM capacitors. The upper two devices sit in the kit's isolbox with their bulks at their sources, and a ladder from VBAT to a VGS replica sets the middle gate. An L match with the choke as its shunt inductor drives 50 ohm. A constant-gm reference biases the driver and the bottom stack device, less a term that rises with the cell and falls with temperature, and the range pin switches five of the driver's seven units. The stack, the interstage and the output match return to a ground port of their own. A swing guard senses the drain-source swing of each stacked device and of the driver's cascode and, above its threshold, steers part of the driver replica's current away. Diode clamps in M3's and M2's gate paths limit the stack's swing within RF cycles, before the guard's loop acts.
 
 The stack core is drawn by a klayout.db script (`layout/stack_core.py`), and every whole-amplifier bench simulates its extracted netlist at every corner.
 
@@ -11,12 +11,16 @@ The stack core is drawn by a klayout.db script (`layout/stack_core.py`), and eve
          │              │               │                  │           │
  rfin ──►│ pa_driver ───┴─ pa_interstage ─► stack_core ─────┴─ pa_output_match ──► rfout
          │ 7 units +    │  coil, MIM,     │  M1 M2 M3,             choke, MIM,      50 ohm
-         │ cascode      │  feed RC,       │  C2 C3, ladder         decoupling
-         │              │  decoupling     │
+         │ cascode      │  feed RC,       │  C2 C3, ladder,        decoupling
+         │    │ drv_out, cs               │  clamps, sensors
+         │    ▼         │                 │    │ sns
+         │ pa_guard ◄──────────────────────────┘
+         │ cascode sensor, detector, filter, steering
+         │    │ gth, glim ▲   ▼ vb_drv
          │  ▲ vb_drv, vb_drv_sw, vcas     │  ▲ vg1
  range ─►│ pa_bias ─────────────────────────┘
-         │ constant-gm reference, cell and temperature terms, replicas, range switch
- vss ────┴──────────── pa_driver, its termination, pa_bias
+         │ constant-gm reference, cell and temperature terms, replicas, range switch, guard threshold
+ vss ────┴──────────── pa_driver, its termination, pa_bias, pa_guard
  vss_pa ────────────── pa_interstage, stack_core, pa_output_match
 ```
 
@@ -104,10 +108,10 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: `pa_driver`, `pa_interstage`, `stack_core`, `pa_bias`, `pa_output_match`, `coil`, and the wiring `pa_top` |
+| `spice/` | one subcircuit a file: `pa_driver`, `pa_interstage`, `stack_core`, `pa_bias`, `pa_guard`, `pa_output_match`, `coil`, and the wiring `pa_top` |
 | `layout/` | the core's drawing script, the script that adds the drawn isolboxes to Magic's netlist, the CDL writer for the kit's LVS and the picture script |
-| `benches/` | ngspice decks, one a bench (`high`, `low`, `gain`, `stability`, `startup`, `powerup`, `coil`, `core`, and the operating-point benches `core_op`, `bias_op`, `stack_balance`), and the model bench's stepped block runs |
-| `measure/` | post-processing of the benches' raw files into figures |
+| `benches/` | ngspice decks, one a bench (`high`, `low`, `gain`, `stability`, `startup`, `powerup`, `coil`, `core`, the operating-point benches `core_op`, `bias_op`, `stack_balance`, and the guard's `detuned`, `guard_rf` and `guard_loop`), the antenna shared with the studies, and the model bench's stepped block runs |
+| `measure/` | post-processing of the benches' raw files into figures, and the guard's loop bench (`measure/guard.py`) |
 | `model/` | the behavioural model (`pa_model.sv`), its sweep top and testbench, and the model bench's fits, report and sweep check |
 | `design/` | gate-capacitor and compensation sizing (`stack_caps.py`), its typed-in operating point and its one-device decks |
 | `signoff/` | the locked limits, the project's two configurations and the pending list |
@@ -125,4 +129,6 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 - M2's isolbox n-region sits at VBAT and M3's is fed from its own drain through 10 kohm. Tied straight to the drains, the p-well capacitances across the common-gate devices gave the output a negative resistance.
 - A diode-connected HV nMOS from d3 to g3 (the crest device) lifts M3's gate at the drain's crest, so d2 follows and M3 does not take the excess swing when slow and cold. It is off at idle and at the trough, where C3 holds g3, so C3 can be large enough for the output and efficiency at 2.7 V and 85 C.
 - A quarter of C2 returns to VBAT rather than ground. At 2.45 GHz both are ground, and at power-up it lifts M2's gate with the cell while M3's gate follows the cell through C3.
+- The guard's sensors are pMOS in their own n-wells. Each sees 0.28 of its stage's drain-source voltage between source and gate, from compensated dividers on d3, d2 and d1 (0.22 on the cascode's drain), so every sensor terminal stays under 3.3 V with d3 near 12 V. Their crest currents are summed on `sns`, copied onto the filter node and compared there with a threshold current from a replica sensor in the bias block. The steering device takes at most `glim`'s three reference units from the driver's replica, so vb_drv never falls far enough to stress the mirror's pMOS, and pbias and vg1 are untouched.
+- The fast limit is two series diodes of 100 um from d3 to g3 and of 60 um from d2 to g2, with a 2 um crest device on M2. They conduct only above the normal swing at 50 ohm and lift the upper gates within a cycle when the load is detuned.
 - The core is signed off with Magic's extraction plus the drawn isolboxes, which `layout/add_isolboxes.py` reads back from the GDS, because Magic and netgen know no isolbox. Signoff's own LVS cannot read the isolbox in the schematic, so that item stays open with a `tool:` reason, and `make lvs-kit` runs the kit's KLayout LVS, which matches every device and fails only on the isolboxes' n-region terminals.

@@ -277,3 +277,11 @@ With the clamps drawn, the extracted wiring capacitance from d3 to d2 rose from 
 ## Planted crest fault no longer caught
 
 With the fast limit in place, `tests/faults/crest_wide.patch` (xd3 drawn and netlisted at 8 um) no longer fails `core_vds_balance`. The row reads 13.30% at ff_cold and 11.18% at ff_hot against 15% (`signoff run signoff/stack_core.toml` at commit 0b06252, extracted core), where the same patch gave 18.82% at ff_cold at commit 76b8be8 (`signoff sim signoff/stack_core.toml core` on the patched layout). The fault plants a crest device that lifts g3 so far that M2 takes the excess swing, and xd2 with M2's clamps now lifts g2 at that crest. On a copy of the fault's extracted netlist without xd2, xc21 and xc22 the row reads 21.82% at ff_cold. The patch still applies and builds, and the configuration's run fails on it. This is not mended.
+
+## Sensors conducted backwards on their troughs
+
+With the sensors' drains on sns, held near 0.45 V by the detector's diode, the meters on each sensor (scratch copy, tt, 3.6 V, VSWR 3 at 225 degrees) read -0.89 uA through M3's sensor and +0.48 uA through M2's: at the troughs the taps fall to about 0.1 V, under sns less a pMOS threshold, and the sensors conduct from sns into their taps. A blocking pMOS diode in each sensor's drain left -0.71 and -0.28 uA, through the diode's drain junction into its n-well. The HV nMOS diode cannot hold sns much lower, so the detector's net current at 225 degrees is only about 1.2 times the threshold at tt (the guard's trip row), and its change with the driver's bias is small. Not mended.
+
+## Guard loop slower than planned
+
+The guard's loop bench at tt and 3.6 V gives a phase margin of 138 degrees with the crossover at 60 kHz, so the loop settles in microseconds rather than the 2 us aimed at. The filter's capacitance is mostly the steering device's gate (60 um), and the detector's gain is low (previous entry). Not mended.

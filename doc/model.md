@@ -38,7 +38,7 @@ The residual of every stage at 0 dBm is under 0.29 dB (run A of the datasheet; t
 
 The model's AM-PM of 11 to 35 degrees up to compression (run A) is not a fitting artefact. In the fits made before the bias terms, at tt the driver's own phase moved from 101.6 degrees at -30 dBm to 122 degrees at -7 dBm and back to 110 degrees at 0 dBm, as the growing input capacitance of M1 tunes the interstage.
 
-The model describes the amplifier into 50 ohm at the locked corners. Each step's window must settle within 0.1 dB (row `settled_model`). Run A gives 0.062 to 0.089 dB, over the project's aim of 0.07 dB at four corners, because the low range's g1 still drifts after each upper step with the second ground port (design failures).
+The model describes the amplifier into 50 ohm at the locked corners, where the swing guard is idle: its steering takes under 1% of the driver's replica current there (row `guard_idle`), so the model has no guard. Each step's window must settle within 0.1 dB (row `settled_model`). Run A gives 0.062 to 0.089 dB, over the project's aim of 0.07 dB at four corners, because the low range's g1 still drifts after each upper step with the second ground port (design failures).
 
 ## Runs
 
