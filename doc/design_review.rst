@@ -361,8 +361,8 @@ Review of the work beyond the specification
 With every binding row met on the extracted core, the next steps were a bias that holds the gain over the
 corners, a guard against a detuned antenna, the driver drawn and a third range. That plan was reviewed from the
 specification, the architecture and the project's netlists, benches, configurations and recorded runs. Cases 30
-to 34 are its findings. Cases 30 to 32 and 34 belong to the guard, which is the next piece of work, and stand
-open until it is built.
+to 34 are its findings. Cases 30 to 32 and 34 belong to the swing guard, which is now built; what it leaves
+open is written in each row.
 
 .. list-table::
    :header-rows: 1
@@ -378,29 +378,31 @@ open until it is built.
        with d3 held at its normal peak M3 still reaches about 3.8 V, and a threshold low enough for M3 would
        act at 50 ohm. M2 and the driver's cascode are not seen at d3 at all.
      - serious
-     - Open: the guard must sense each device's own drain-source swing (M3, M2 and the cascode's drain)
-       through capacitive dividers, with each threshold inside a window between the normal peak and 3.3 V
-       shown at every corner, crossing and mismatch sample.
-     - To be covered by the guard's idle figure in ``high`` and the detuned-antenna study. Until then
-       ``rugged_vswr3`` stands in ``signoff/pending``.
+     - The guard senses the drain-source swings of M3, M2 and M1 in the core and of the cascode in
+       ``pa_guard``, through compensated dividers into pMOS sensors. One threshold does not lie in the
+       window at every corner: the sensors' crest conduction is soft and follows their threshold voltage, so
+       the guard only just trips at tt and ss_cold while it stays idle at ff_hot (design failures). Open.
+     - Row ``guard_idle`` (``high`` at every corner, 3.6 V) and row ``guard_trips`` (``guard_trip``); the
+       crossings and the mismatch samples were not run with the guard. ``rugged_vswr3`` stays in
+       ``signoff/pending``.
    * - 31
      - Pulling vb_drv low puts the cell less vb_drv across the driver's mirror pMOS, which hold the power-up
        row with little to spare, and acting on pbias or vg1 moves the reference, M1's replica and the range
        pull-ups.
      - serious
-     - Open: the guard must steer current away from the driver's replica through a device of its own, or
-       switch off driver units, and leave pbias and vg1 alone. The cell and temperature terms built here follow
-       the same rule: they take current from the replicas through their own mirror and are slowed behind the
-       reference's start, so they do not hold vb_drv low at power-up.
-     - ``powerup`` at every corner (row ``powerup_stress``, 3.21 V with the terms, see the design
-       failures); the guard's own tripped case is to come.
+     - The guard's steering pMOS takes at most three reference units (``glim``) from the driver's replica,
+       about half its mirror current, and pbias and vg1 only feed mirror gates in the guard. The cell and
+       temperature terms follow the same rule.
+     - ``powerup``, ``startup`` and ``bias_op`` with the guard in place, and ``bias_op`` tripped by 5 uA into
+       ``sns`` (rows ``guard_tripped_stress`` and ``guard_tripped_replica``).
    * - 32
      - A loop of about 1 MHz settles in microseconds, so a load-step row at every corner would take 25 to 35
        minutes a corner, where CI has about 5 minutes left under 30.
      - serious
-     - Open: the loop's stability is to be shown by a short AC loop-gain bench at its tripped point, and the
-       load step and the antenna cases are to be recorded make targets.
-     - CI wall time recorded in the README for each landing.
+     - The loop's stability is shown by ``guard_loop``: detector runs into the detuned antenna at three held
+       filter levels, then the loop gain in AC where the loop settles, with the detector's gain from those
+       runs. The load step and the antenna cases are ``make rugged``.
+     - Row ``guard_margin`` at every corner; the CI wall time in the README.
    * - 33
      - A remedy that sets the resistor's corner against the transistors', or a current that falls as the cell
        rises, rests on the locked corners' pairing. The crossings pair the process and the passives the other
@@ -419,6 +421,7 @@ open until it is built.
        high range into a detuned load, and the ruggedness study left out the slow corners at 3.6 V, where the
        normal stress is highest.
      - serious
-     - Open: a fast limit in M3's and M2's gate paths must hold every device under 4.5 V from the first RF
-       cycles, and the study must cover ss_cold and ss_hot at 3.6 V and the crossings.
-     - To be covered by the load-step and range-switch cases of the detuned-antenna study.
+     - Two-diode clamps from d3 to g3 (100 um) and from d2 to g2 (60 um) and a crest device on M2 lift the
+       upper gates within a cycle. ``make rugged`` covers ss_cold and ss_hot at 3.6 V and the crossings.
+     - Row ``guard_fast`` (``detuned``, a load step from 50 ohm to VSWR 3 at 225 degrees, first 20 ns) at
+       every corner; the study's step and range-switch cases were not run to the end (Studies outside CI).

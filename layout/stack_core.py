@@ -19,7 +19,8 @@ RNR3_W, RNR3_L = "0.5u", "20u"
 M2_CREST_W = "2u"                                 # xd2, one finger
 CLAMP3_W, CLAMP3_NG = "100u", "10"                # xc31, xc32
 CLAMP2_W, CLAMP2_NG = "60u", "6"                  # xc21, xc22
-SENSOR_W, SENSOR_L = "8u", "0.45u"                # xs1..xs3
+SENSOR_W, SENSOR_L = "8u", "0.45u"                # xs3, xs2
+M1_SENSOR_W = "2u"                                # xs1
 UPPER_SIDE, LOWER_SIDE = 5.7, 9.2                 # cap_cmim, square, um: xct1..xct3 and xcb1..xcb3
 DIVIDER_W, UPPER_L, LOWER_L = "0.5u", "48u", "18.7u"   # rhigh: xrt1..xrt3 and xrb1..xrb3
 
@@ -316,11 +317,12 @@ def resistor(kind, width, length, x, y):
     return sorted((transform * box for box in boxes(cell, "Metal1")), key=lambda box: box.left)
 
 
-def sensor(x, y):
+def sensor(x, y, width=SENSOR_W, reach=None):
     """An upright pmosHV from (x, y) in an n-well of its own, its source on the left strip joined on
     Metal1 to an n+ tap left of it. The gate is contacted below the active area and the drain is padded
-    above, each with a Via1. Returns the tap's Metal1, the gate and drain pads and the n-well's sides."""
-    cell = place("pmosHV", {"w": SENSOR_W, "l": SENSOR_L, "ng": "1"}, x, y)
+    above, each with a Via1, at reach above y when given, so that a narrower sensor's pad lines up with
+    the others'. Returns the tap's Metal1, the gate and drain pads and the n-well's sides."""
+    cell = place("pmosHV", {"w": width, "l": SENSOR_L, "ng": "1"}, x, y)
     source, drain = boxes(cell, "Metal1")
     poly = boxes(cell, "GatPoly")[0]
     width = max(box.right for box in boxes(cell, "Activ"))
@@ -338,7 +340,8 @@ def sensor(x, y):
     gate = pya.DBox(middle - 0.25, y - 1.05, middle + 0.25, y - 0.55)
     rect("Metal1", gate.left, gate.bottom, gate.right, gate.top)
     cuts("Via1", gate.left + 0.05, gate.bottom + 0.05, gate.right - 0.05, gate.top - 0.05)
-    pad = pya.DBox(x + drain.left, y + height + 0.3, x + drain.right + 0.2, y + height + 0.8)
+    top = y + (height if reach is None else reach)
+    pad = pya.DBox(x + drain.left, top + 0.3, x + drain.right + 0.2, top + 0.8)
     rect("Metal1", x + drain.left, y + height - 0.1, x + drain.right, pad.top)
     rect("Metal1", pad.left, pad.bottom, pad.right, pad.top)
     cuts("Via1", pad.left + 0.05, pad.bottom + 0.05, pad.right - 0.05, pad.top - 0.05)
@@ -552,7 +555,8 @@ cuts("Via3", spine[0] + 0.1, m1["source"][0] + 0.1, spine[1] - 0.1, m1["source"]
 # tap on Metal2 and t1 up the column's left side on Metal2 and across on Metal3.
 
 sensor_y = snap(lines["d2"] + 3.6)
-sensors = [sensor(snap(tap_x + 2.2 + 5.95 * number), sensor_y) for number in range(3)]
+sensors = [sensor(snap(tap_x + 2.2 + 5.95 * number), sensor_y) for number in range(2)]
+sensors.append(sensor(snap(tap_x + 2.2 + 5.95 * 2), sensor_y, M1_SENSOR_W, reach=sensors[0]["drain"].bottom - 0.3 - sensor_y))
 link = (sensor_y - 1.0, sensor_y - 0.6)
 for number, one in enumerate(sensors):
     end = sensors[number + 1]["tap"].left + 0.5 if number < 2 else spine[0] + 0.6

@@ -18,6 +18,10 @@ AC_DECK = "benches/guard_loop.sp"
 LEVELS = (0.2, 0.45, 0.7)   # filter levels of the detector runs, V
 
 
+class NoMargin(MeasureError):
+    """The loop gain has no crossover to read a margin at, or its feedback is positive."""
+
+
 # DETECTOR
 
 class Level:
@@ -81,10 +85,13 @@ def phase_margin(frequency, loop):
         raise MeasureError("loop gain needs at least two rising frequencies")
     magnitude = np.abs(loop)
     if not magnitude[0] > 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, under 1 at the lowest frequency")
+        raise NoMargin(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, under 1 at the lowest frequency")
+    if np.angle(loop[0]) > 0:
+        raise NoMargin(f"loop gain at {frequency[0]:.3g} Hz leads by {np.degrees(np.angle(loop[0])):.1f} degrees, "
+                       "so its feedback is positive")
     below = np.nonzero(magnitude <= 1)[0]
     if len(below) == 0:
-        raise MeasureError(f"loop gain stays over 1 up to {frequency[-1]:.3g} Hz")
+        raise NoMargin(f"loop gain stays over 1 up to {frequency[-1]:.3g} Hz")
     k = below[0]
     phase = np.degrees(np.unwrap(np.angle(loop)))
     share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
@@ -153,7 +160,12 @@ def loop():
     # loop in AC at that point
     path = deck(AC_DECK, [("vfil=0.5 isense=1u", f"vfil={vfil:.4f} isense={sensed:.4e}")], folder, "guard_loop")
     simulate([path], folder, header, netlist)
-    margin, crossing = phase_margin(*loop_gain(os.path.join(folder, "guard_loop.raw"), gain))
+    try:
+        margin, crossing = phase_margin(*loop_gain(os.path.join(folder, "guard_loop.raw"), gain))
+    except NoMargin as reason:
+        print(f"# {reason}, so the loop has no margin")
+        print("phase_margin_deg = 0")
+        return 0
     print(f"# crossover {crossing / 1e6:.3f} MHz")
     print(f"phase_margin_deg = {margin:.3f}")
     print(f"crossover_mhz = {crossing / 1e6:.4f}")

@@ -74,6 +74,6 @@ xrt1 d1 t1 vss rhigh w=0.5u l=48u
 xrb1 t1 vss vss rhigh w=0.5u l=18.7u
 xs3 sns t2 t3 t3 sg13_hv_pmos w=8u l=0.45u ng=1   ; M3's VDS
 xs2 sns t1 t2 t2 sg13_hv_pmos w=8u l=0.45u ng=1   ; M2's
-xs1 sns vss t1 t1 sg13_hv_pmos w=8u l=0.45u ng=1  ; M1's, its gate at vss
+xs1 sns vss t1 t1 sg13_hv_pmos w=2u l=0.45u ng=1  ; M1's, its gate at vss. M1's VDS idles at 1.5 to 2.4 V, so at 8 um this sensor alone tripped the guard at ff_hot
 
 .ends

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.guard import Level, equilibrium, phase_margin, read_level  # noqa: E402
+from measure.guard import Level, NoMargin, equilibrium, phase_margin, read_level  # noqa: E402
 from measure.raw import write_raw  # noqa: E402
 from measure.signal import PERIOD  # noqa: E402
 
@@ -40,9 +40,9 @@ def test_margin_follows_the_pole():
     assert narrow < 40 < wide
 
 
-def test_margin_of_a_positive_feedback_loop_is_not_90():
-    margin, _ = phase_margin(FREQUENCY, integrator(FREQUENCY, 1e6, 1e9, sign=-1.0))
-    assert abs(margin - 90) > 170 or margin < 0 or margin > 260
+def test_margin_refuses_positive_feedback():
+    with pytest.raises(NoMargin):
+        phase_margin(FREQUENCY, integrator(FREQUENCY, 1e6, 1e9, sign=-1.0))
 
 
 @pytest.mark.parametrize("damage", ["under_one", "never_crosses", "falling", "single"])
