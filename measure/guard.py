@@ -15,7 +15,7 @@ from .signal import mean, window
 
 RF_DECK = "benches/guard_rf.sp"
 AC_DECK = "benches/guard_loop.sp"
-LEVELS = (0.2, 0.45, 0.7)   # filter levels of the detector runs, V
+LEVELS = (0.2, 0.7)   # filter levels of the detector runs, V
 
 
 class NoMargin(MeasureError):
