@@ -9,16 +9,20 @@ The IP is the power amplifier of a 2.45 GHz radio for a wearable patch. It runs 
          │              │               │                  │           │
  rfin ──►│ pa_driver ───┴─ pa_interstage ─► stack_core ─────┴─ pa_output_match ──► rfout
          │ 7 units +    │  coil, MIM,     │  M1 M2 M3,             choke, MIM,      50 ohm
-         │ cascode      │  feed RC,       │  C2 C3, ladder         decoupling
-         │              │  decoupling     │
+         │ cascode      │  feed RC,       │  C2 C3, ladder,        decoupling
+         │    │ drv_out, cs               │  clamps, sensors
+         │    ▼         │                 │    │ sns
+         │ pa_guard ◄──────────────────────────┘
+         │ cascode sensor, detector, filter, steering
+         │    │ gth, glim ▲   ▼ vb_drv
          │  ▲ vb_drv, vb_drv_sw, vcas     │  ▲ vg1
  range ─►│ pa_bias ─────────────────────────┘
-         │ constant-gm reference, cell and temperature terms, replicas, range switch
- vss ────┴──────────── pa_driver, its termination, pa_bias
+         │ constant-gm reference, cell and temperature terms, replicas, range switch, guard threshold
+ vss ────┴──────────── pa_driver, its termination, pa_bias, pa_guard
  vss_pa ────────────── pa_interstage, stack_core, pa_output_match
 ```
 
-A common-source driver of seven units under one HV cascode takes the input from 50 ohm. A feed coil and a series MIM hand its output to the stack's gate, and the feed coil runs from VBAT through an RC of its own. M2 and M3 sit in the kit's isolbox with their bulks at their sources, their gates are held by series MIM capacitors (C2 to ground with a quarter of it to VBAT, C3 to VBAT), a diode-connected HV nMOS from the drain to M3's gate lifts that gate at the drain's crest, and a resistor ladder from VBAT to a VGS replica sets M2's gate DC. The choke to VBAT_PA is also the shunt inductor of the L match to 50 ohm. A constant-gm reference biases the driver and M1 through replicas, and a term taken from both replicas rises with the cell and falls with temperature, so the gain holds against both. The range pin switches five of the driver's seven units. The interstage, the stack and the output match return to `vss_pa`, a ground port of their own, and the driver and the bias to `vss`.
+A common-source driver of seven units under one HV cascode takes the input from 50 ohm. A feed coil and a series MIM hand its output to the stack's gate, and the feed coil runs from VBAT through an RC of its own. M2 and M3 sit in the kit's isolbox with their bulks at their sources, their gates are held by series MIM capacitors (C2 to ground with a quarter of it to VBAT, C3 to VBAT), a diode-connected HV nMOS from the drain to M3's gate lifts that gate at the drain's crest, and a resistor ladder from VBAT to a VGS replica sets M2's gate DC. The choke to VBAT_PA is also the shunt inductor of the L match to 50 ohm. A constant-gm reference biases the driver and M1 through replicas, and a term taken from both replicas rises with the cell and falls with temperature, so the gain holds against both. The range pin switches five of the driver's seven units. The interstage, the stack and the output match return to `vss_pa`, a ground port of their own, and the driver, the bias and the guard to `vss`. A swing guard (`pa_guard`, with its sensors and gate clamps in the core) protects the devices against a detuned antenna; it is described below with its open items.
 
 The stack core is drawn (`layout/stack_core.py`):
 

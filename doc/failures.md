@@ -285,3 +285,7 @@ With the sensors' drains on sns, held near 0.45 V by the detector's diode, the m
 ## Guard loop slower than planned
 
 The guard's loop bench at tt and 3.6 V gives a phase margin of 138 degrees with the crossover at 60 kHz, so the loop settles in microseconds rather than the 2 us aimed at. The filter's capacitance is mostly the steering device's gate (60 um), and the detector's gain is low (previous entry). Not mended.
+
+## M1's sensor tripped the guard at 50 ohm
+
+With M1's sensor at 8 um, as drawn first, the guard stood fully tripped at ff_hot into 50 ohm (row `guard_idle` 123%), and `range_ratio` read 0.3095 there against 0.300, since the bias_op bench's high range lost driver current to the steering (signoff run on a clean clone of 021545e). M1's drain idles at 1.5 to 2.4 V, so its sensor's gate-source voltage sits at 0.28 of that with no swing at all, and a hot fast pMOS conducts there. At 2 um the guard is idle at ff_hot (`guard_idle` 8e-6%) and `range_ratio` reads 0.29995 (signoff sim, ff_hot). The margin on `range_ratio` at ff_hot is thin.

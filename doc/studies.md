@@ -88,7 +88,24 @@ The decks save only the drain, gate and source nets of ngspice's listing, about 
 
 The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s. A 2 us run at tt therefore takes about 40 minutes, and the whole study about three and a half hours of wall time with `JOBS=5`.
 
-### First runs on this circuit
+### With the swing guard
+
+`make rugged` has not been run on the circuit with the guard. Its 2 us step and range-switch cases take about 40 minutes a run, and the whole study about three and a half hours, which did not fit with the CI run of the same commit. What was run instead:
+
+- CI's `detuned` bench, a load step from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, read over the 20 ns after the step, at the five corners (row `guard_fast`, at most 4.5 V; figures in the datasheet).
+- CI's `guard_trip` and `guard_loop` benches, which hold the guard's filter and read the detector into the same antenna (rows `guard_trips` and `guard_margin`).
+- Scratch runs used to size the guard, on a copy of the extracted core of commit 76b8be8 with the guard's core parts added as schematic, 3.6 V, 0 dBm, greatest VDS of M1, M2, M3 and the cascode. They are design runs, not the study, and the drawn core differs from them in its wiring:
+
+| Case (scratch) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| VSWR 3 at 225 degrees, no guard, last 10 ns of 45 | 5.54 V (M3) | | | |
+| the same with the fast limit alone | 3.55 V (M2) | 3.56 V (M2) | 3.32 V (M2) | 3.62 V (M1) |
+| step from 50 ohm to it, first 20 ns, no guard | 6.96 V (M3) | | | |
+| the same with the fast limit alone | 4.33 V (M3) | | | 4.59 V (M3) |
+
+The fast limit roughly balances the stack into the detuned load and moves the excess onto M1, which the architecture's plan did not sense. An earlier scratch version of the guard, with a fixed threshold current of 0.85 uA from the reference, tripped at tt and ff_cold and brought every device to 2.9 to 3.2 V within 250 ns, but it would not trip at ss_cold and tripped at 50 ohm at ff_hot once made more sensitive. The drawn guard trips only at tt and the fast corners (design failures), so no settled figure under 3.3 V stands for every corner.
+
+### First runs before the guard
 
 Commit 0658117, tt, 3.6 V, 225 degrees, 0 dBm, extracted core:
 
