@@ -30,44 +30,44 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 46f6b9f of 2026-12-22 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated), the run behind the datasheet (`doc/datasheet.md`). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit 25ebdde of 2026-12-23 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF FAIL on two items that the next commit mends: `range_ratio` read 0.3017 at ff_cold because the cascode sensor's dividers drew their DC through the driver's measured supply, and `range_drop` had become met under its pending row. Commit 9c60140 raises those dividers tenfold and removes the row. `signoff sim signoff/pa.toml bias_op` on it gives `range_ratio` 0.2925 at ff_cold and 0.2923 at ff_hot. CI was not run on 9c60140. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range (dBm) | at least 9 | 13.66 | 12.22 | 10.41 | 14.63 | 13.63 | +1.41 (ss_hot) | met |
-| Output power, low range (dBm) | at least 0 | 6.38 | 4.58 | 2.03 | 8.89 | 6.66 | +2.03 (ss_hot) | met |
-| Gain step at -20 dBm (dB) | 8 to 14 | 10.61 | 10.80 | 10.46 | 10.70 | 10.36 | +2.36 (ff_hot) | met |
-| High less low range at 0 dBm (dB) | 6 to 12 | 7.28 | 7.64 | 8.38 | 5.74 | 6.97 | -0.26 (ff_cold) | open |
-| Efficiency, stack supply (%) | at least 25 | 38.4 | 40.0 | 30.7 | 39.1 | 34.1 | +5.7 (ss_hot) | met |
-| Supply current at 3.3 V, 27 C (mA) | at most 25 | 21.7 | 21.0 | 21.0 | 22.1 | 22.1 | +2.9 (ff) | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.87 | 1.83 | 1.86 | 2.14 | 2.15 | +0.83 (ss_cold) | met |
-| Greatest \|delta\| | below 1 | 0.59 | 0.59 | 0.59 | 0.56 | 0.56 | +0.41 (tt) | met |
-| Stack swing spread at 3.6 V (%) | at most 15 | 8.1 | 13.5 | 12.5 | 5.8 | 3.2 | +1.5 (ss_cold) | met |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.97 | 2.93 | 2.89 | 3.08 | 3.01 | +0.22 (ff_cold) | met |
-| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.76 | 4.76 | 4.73 | 4.75 | 4.71 | +7.24 (tt) | met |
-| Bias start-up (us) | at most 10 | 0.11 | 0.11 | 0.11 | 0.10 | 0.09 | +9.89 (ss_hot) | met |
-| Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.18 | 3.16 | 3.15 | 3.21 | 3.20 | +0.09 (ff_cold) | met |
-| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 14.34 | 12.13 | 11.88 | 16.18 | 16.23 | -0.72 (ss_hot) | open |
-| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.66 | 12.22 | 10.41 | 14.63 | 13.63 | -1.63 (ff_cold) | open |
-| Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.61 | 7.52 | 7.52 | 9.74 | 9.74 | +0.26 (ff) | met |
-| Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.13 | 0.01 | 0.18 | 0.19 | 0.15 | +0.81 (ff_cold) | met |
-| AM-PM to 1 dB compression, model (deg) | aim 5 | 23.6 | 34.9 | 27.2 | 16.3 | 10.9 | | missed (stretch) |
-| Phase rotation, worst stage (deg) | aim 10 | 41.4 | 38.2 | 43.9 | 40.5 | 44.6 | | missed (stretch) |
-| Phase rotation across the stack (deg) | aim 30 | 47.0 | 45.4 | 49.6 | 44.5 | 45.0 | | missed (stretch) |
+| Output power, high range (dBm) | at least 9 | 13.29 | 11.84 | 9.81 | 14.23 | 13.15 | +0.81 (ss_hot) | met |
+| Output power, low range (dBm) | at least 0 | 4.91 | 2.93 | 0.42 | 7.86 | 5.52 | +0.42 (ss_hot) | met |
+| Gain step at -20 dBm (dB) | 8 to 14 | 10.63 | 10.88 | 10.49 | 10.70 | 10.32 | +2.32 (ff_hot) | met |
+| High less low range at 0 dBm (dB) | 6 to 12 | 8.38 | 8.91 | 9.39 | 6.38 | 7.63 | +0.38 (ff_cold) | met |
+| Efficiency, stack supply (%) | at least 25 | 32.9 | 35.3 | 25.9 | 31.0 | 27.7 | +0.9 (ss_hot) | met |
+| Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.0 | 21.7 | 21.7 | 24.2 | 24.2 | +0.8 (ff) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.63 | 1.63 | 1.65 | 1.70 | 1.70 | +0.63 (tt) | met |
+| Stack swing spread at 3.6 V (%) | at most 15 | 4.8 | 10.9 | 9.6 | 3.9 | 2.4 | +4.1 (ss_cold) | met |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.96 | 2.91 | 2.89 | 3.09 | 3.01 | +0.21 (ff_cold) | met |
+| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.79 | 4.77 | 4.71 | 4.82 | 4.74 | +7.18 (ff_cold) | met |
+| Bias start-up (us) | at most 10 | 0.11 | 0.07 | 0.10 | 0.10 | 0.09 | +9.89 (tt) | met |
+| Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.18 | 3.16 | 3.15 | 3.21 | 3.19 | +0.09 (ff_cold) | met |
+| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.79 | 10.32 | 9.97 | 14.99 | 15.00 | -2.63 (ss_hot) | open |
+| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.29 | 11.84 | 9.81 | 14.23 | 13.15 | -1.23 (ff_cold) | open |
+| Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.05 | 6.98 | 6.98 | 9.29 | 9.29 | +0.71 (ff) | met |
+| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | +1.0 | met |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.12 | 4.27 | 4.05 | 4.27 | 3.92 | +0.23 (ff_cold) | met |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.00 | 0.05 | 0.70 | 1.77 | 3.00 | -0.95 (ss_cold) | open |
+| Guard loop's phase margin (deg) | at least 45 | 0 | 0 | 0 | 0 | 0 | -45 | open |
+| Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.90 | 2.91 | 2.93 | 2.92 | 2.92 | +0.38 (ss_hot) | met |
+| Driver replica's current, guard tripped (uA) | at least 10 | 31.7 | 19.8 | 37.8 | 28.5 | 53.0 | +9.8 (ss_cold) | met |
+| Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.01 | 0.01 | 0.16 | 0.06 | 0.02 | +0.84 (ss_hot) | met |
 
-The first three rows from the gain window down are the project's own, as is the range step at 0 dBm. Ten mismatch samples at tt keep the gain step between 10.50 and 10.72 dB and the high range's small-signal gain between 13.69 and 15.18 dB, and at 3.6 V the swing spread between 7.85 and 8.62%. The power-up figure is the greatest peak over every device in the first 200 ns after the cell connects with a 1 ns edge, drive present.
-
-The gain at -20 dBm spans 4.35 dB over the corners, against 7.84 dB before the cell and temperature terms and the second ground port (`signoff run signoff/pa.toml` at commit 6f3b558). `make split` gives the share of each cause in `doc/studies.md`. The cell and the temperature now move it by a few tenths of a dB. The resistor's corner still moves every bias current and the capacitor's corner the interstage's tuning, so the window's lower bound and the output ceiling stay open, with their attempts in `doc/failures.md`.
+The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.6 dB at ss_hot and the low range 1.6 dB, and the small-signal gain 1.9 dB there. That is over the 0.2 dB the guard may cost, and it closes the margins of the output, the efficiency and the low range at ss_hot. The same loss closes the range step at ff_cold, which is now met. The guard trips only at tt and the fast corners, so its loop has no margin to read (design failures).
 
 The drawn core alone, from the same CI run's `signoff run signoff/stack_core.toml`, on its extracted netlist:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 6.9 | 11.7 | 11.1 | 5.9 | 2.3 | +3.3 (ss_cold) | met |
+| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 3.1 | 8.3 | 7.6 | 4.7 | 3.5 | +6.7 (ss_cold) | met |
 
-The core is 10,241 um2 with 373 fF of extracted wiring. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Five planted faults are caught: a range-pin inversion in the bias by the row `range_ratio`, the cell term's resistor returned to the cascode tap by `gain_window_high`, M3's contact ring tied to d2 in the layout by the isolbox read-back, a crest device drawn at 8 um where 2 um is meant by the core's row `core_vds_balance`, and the interstage slip by the model's row `model_pout`.
+The core is 12,022 um2 (signoff's area figure in the same CI run), 10,241 um2 before the guard's sensing and the fast limit were drawn. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Six planted faults are listed: a range-pin inversion in the bias (row `range_ratio`), the cell term's resistor returned to the cascode tap (`gain_window_high`), M3's contact ring tied to d2 in the layout (the isolbox read-back), the interstage slip (the model's row `model_pout`), the guard's replica sensor on the wrong end of its divider (`guard_trips`), and a crest device drawn at 8 um where 2 um is meant (`core_vds_balance`). The last is no longer caught, because the fast limit's clamps absorb the slip, and stands as a listed miss in `signoff/pending`.
 
-The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Under a detuned antenna (VSWR 3) M3 reached 4.5 to 5.0 V at the worst phase and 5.14 V with 3 dB of overdrive in the study before this circuit, over its 3.3 V rating and close to its 5.2 V breakdown, which is not mended. On this circuit the study's first runs at tt put M3 at 5.5 V once settled and at 7.05 V just after a load step from 50 ohm (Studies outside CI, Ruggedness).
+The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Without the guard the study's first runs at tt put M3 at 5.5 V once settled into VSWR 3 and at 7.05 V just after a load step from 50 ohm. With the guard's fast limit every device stays under 4.27 V over the 20 ns after the step at every corner (row above), but the slow loop does not bring them under 3.3 V at every corner, and `make rugged` has not been run to its end on this circuit.
 
 The behavioural model (`model/pa_model.sv`, described in `doc/model.md`) is fitted at every corner from stepped runs of the driver and the core on the extracted netlist, in the same run. Its output at 0 dBm agrees with the transistors within 0.19 dB at every corner (row `model_agreement`, limit 1 dB), and its AM-PM up to 1 dB compression is 11 to 35 degrees against the stretch aim of 5. A planted slip in the interstage (a tenth of the series MIM) takes the model's output under 9 dBm and is caught by the row `model_pout`. The sweeps from -30 to +6 dBm in both ranges are in `doc/model_sweeps.md`, and `doc/datasheet.md` collects every figure by corner.
 

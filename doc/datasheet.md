@@ -59,6 +59,7 @@ Every figure below names its source and its run:
 - **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 46f6b9f, 2026-12-22 (`build/signoff/pa`). Run B is the `signoff run signoff/stack_core.toml` of the same CI run. The studies ran on clean clones of commit c9a6136, whose circuits differ from 46f6b9f's in one comment.
 - **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run A at each corner from stepped block runs on the extracted core.
 - **Schematic**: no figure here is from the schematic core alone.
+- **Run C** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 25ebdde, 2026-12-23, the first with the swing guard. The tables under Electrical characteristics are still run A's, from before the guard. The README's results table gives run C's figure for every row, and the guard's own figures are in the section below. The guard costs 0.6 dB of the high range's output at ss_hot, 1.6 dB of the low range's and 1.9 dB of the small-signal gain there.
 
 The corners are the kit's process corners at the cell's extremes: tt (3.3 V, 27 C), ss_cold (2.7 V, -20 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V, 85 C), with the range pin at 1.2 V (1.08 V at ss_cold). Supply current is taken at 3.3 V and 27 C, and stress and balance at 3.6 V.
 
@@ -171,11 +172,29 @@ The pin drives the bias mirror's nMOS legs through two inverters, so the radio's
 
 An open pin is held low by its 550 kohm pull-down and selects the low range. A bench copy with the pin left on its pad capacitance alone draws exactly the low range's driver current to the printed precision (ratio 1.000) at every corner (row `range_open`, extracted, run A). An unknown level on the pin is not modelled: the model's outputs are then NaN.
 
+## Swing guard
+
+The guard protects the IP's devices against a detuned antenna. It has two parts.
+
+- **Fast limit.** Two series diode-connected HV nMOS of 100 um from d3 to g3 and of 60 um from d2 to g2, in M3's and M2's p-wells, with a 2 um crest device on M2. They conduct only above the normal swing into 50 ohm and lift the upper gates within an RF cycle, so the stack shares a detuned load's swing among its three devices.
+- **Slow loop.** Compensated dividers at 0.28 on d3, d2 and d1 feed pMOS sensors in the core, and one at 0.22 on the cascode's drain feeds a fourth in `pa_guard`. Their crest currents are summed on `sns`, copied onto a filter node and compared there with a threshold current from a replica sensor in the bias block. Above the threshold the filter falls and a steering pMOS takes up to three reference units (`glim`) from the driver's replica, which lowers the driver's bias.
+
+| Figure (run C, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Steering at 50 ohm, % of the replica's current | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Peak of any device over 20 ns after a step to VSWR 3 at 225 degrees (V) | at most 4.5 | 4.12 | 4.27 | 4.05 | 4.27 | 3.92 |
+| Sensed over threshold current into VSWR 3 at 225 degrees, steering off | at least 1 | 1.00 | 0.05 | 0.70 | 1.77 | 3.00 |
+| Loop's phase margin (deg) | at least 45 | 0 | 0 | 0 | 0 | 0 |
+| Peak stress with the guard tripped (V) | at most 3.3 | 2.90 | 2.91 | 2.93 | 2.92 | 2.92 |
+| Driver replica's current with the guard tripped (uA) | at least 10 | 31.7 | 19.8 | 37.8 | 28.5 | 53.0 |
+
+The guard stays idle at 50 ohm at every corner, and the fast limit holds every device under 4.5 V from the first cycles after a load step. The threshold does not hold over the corners: the sensed current only just reaches it at tt and stays under it at ss_cold and ss_hot, so the loop closes only at the fast corners, and where it does not close the loop bench reads no margin. With the drawn filter and steering the loop's crossover was 60 kHz at tt with 138 degrees of margin (three held levels, tree of 021545e), so even where it trips it settles in microseconds, not the 2 us aimed at. The window for each threshold between the normal peak and 3.3 V was not shown at the crossings or the mismatch samples. These items are open (design failures, `signoff/pending`).
+
 ## Power-up and ruggedness
 
 Power-up is simulated with the cell connected through its bond wires by a 1 ns edge at 3.6 V, with 0 dBm of drive present. The peak stress is 3.15 to 3.21 V over the corners (run A), under the 3.3 V rating. The reference starts within 0.11 us of the cell.
 
-Ruggedness at 3.6 V was last run before the bias terms and the second ground port (`make rugged`, run of 2026-12-22 on a clean clone of commit 38a4485, extracted core), and it has not been run on this circuit. The greatest peak VGS, VGD or VDS of any device:
+Ruggedness at 3.6 V was last run in full before the bias terms and the second ground port (`make rugged`, run of 2026-12-22 on a clean clone of commit 38a4485, extracted core), and it has not been run to its end with the guard. Without the guard, on the circuit of commit 0658117 at tt, M3 settled at 5.5 V into VSWR 3 at 225 degrees and reached 7.05 V after a step from 50 ohm (studies); with it, the step gives the guard's figures above. The greatest peak VGS, VGD or VDS of any device in the full run before the bias terms:
 
 | Case | tt | ff_cold | ff_hot |
 |---|---|---|---|
@@ -192,10 +211,12 @@ Every row below stands in `signoff/pending` with its best figure.
 
 | Item | Limit | Best figure | Where |
 |---|---|---|---|
-| High less low range at 0 dBm | 6 to 12 dB | 5.74 dB | ff_cold, extracted |
-| Small-signal gain window, lower bound | at least 12.6 dB | 11.88 dB | ss_hot, extracted |
-| Output at 0 dBm, ceiling | at most 13 dBm | 14.63 dBm | ff_cold, extracted; also tt and ff_hot |
-| Peak stress into a VSWR of 3 at 3.6 V | 3.3 V rating | 5.02 V at 0 dBm, 5.14 V at +3 dBm, M3 | ff_cold, extracted, before the bias terms (studies) |
+| Small-signal gain window, lower bound | at least 12.6 dB | 9.97 dB | ss_hot, extracted, run C |
+| Output at 0 dBm, ceiling | at most 13 dBm | 14.23 dBm | ff_cold, extracted, run C; also tt and ff_hot |
+| Peak stress into a VSWR of 3 at 3.6 V, settled | 3.3 V rating | not held at every corner: the guard trips only at tt and the fast corners | run C, extracted |
+| Guard's trip and loop margin | at least 1, at least 45 degrees | 0.05 at ss_cold, 0 degrees | run C, extracted |
+| Guard's cost at 50 ohm | 0.2 dB | 0.6 dB (high), 1.6 dB (low) at ss_hot | run C against run A, extracted |
+| Crest fault of the core | caught | no longer caught, the clamps absorb it | run C's core sign-off |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
 | Driver's layout and its configuration | | not drawn | the locked row of the drawn driver waits for it |
 

@@ -200,7 +200,7 @@ The range step at 0 dBm (`range_drop`) is set by large-signal behaviour. At ff_c
 2. A stronger cell term, xrv at 230 um (120 kohm): 6.43 dB at ff_cold and 1.35 dBm at ss_hot. At x_ff_cold_wcs (fast, 3.6 V, -20 C, worst-case passives) the term then takes most of M1's replica current, and the high range's small-signal gain falls to 3.4 dB (AC).
 3. As 2, with xmk at 3.4 um so that the knee moves up: 6.04 dB at ff_cold and 1.94 dBm at ss_hot, with 7.6 dB of gain at x_ff_cold_wcs (AC).
 
-A term strong enough to hold the step at ff_cold starves M1 at the fast cold crossing with worst-case passives, so the row stays open at 5.74 dB.
+A term strong enough to hold the step at ff_cold starves M1 at the fast cold crossing with worst-case passives, so the row stayed open at 5.74 dB. It is met with the guard in place (6.38 dB, last entry), because the guard's loading costs the high range more than the low range there.
 
 ## Output ceiling at the fast corners
 
@@ -289,3 +289,7 @@ The guard's loop bench at tt and 3.6 V gives a phase margin of 138 degrees with 
 ## M1's sensor tripped the guard at 50 ohm
 
 With M1's sensor at 8 um, as drawn first, the guard stood fully tripped at ff_hot into 50 ohm (row `guard_idle` 123%), and `range_ratio` read 0.3095 there against 0.300, since the bias_op bench's high range lost driver current to the steering (signoff run on a clean clone of 021545e). M1's drain idles at 1.5 to 2.4 V, so its sensor's gate-source voltage sits at 0.28 of that with no swing at all, and a hot fast pMOS conducts there. At 2 um the guard is idle at ff_hot (`guard_idle` 8e-6%) and `range_ratio` reads 0.29995 (signoff sim, ff_hot). The margin on `range_ratio` at ff_hot is thin.
+
+## Guard cost output at 50 ohm
+
+In the CI run of 25ebdde, the first with the guard, the high range's output at ss_hot fell from 10.41 to 9.81 dBm, the low range's from 2.03 to 0.42 dBm, the efficiency from 30.7 to 25.9% and the small-signal gain from 11.88 to 9.97 dB, against the CI run of 46f6b9f. The guard's steering takes nothing at 50 ohm (`guard_idle` 0.0%), so the loss is in the parts that load the RF path: the dividers on d3, d2, d1 and drv_out, the clamps' capacitance across M3's and M2's gates, and the larger isolboxes and their wiring. Scratch runs put 0.1 to 0.2 dB of it in the core's dividers and 0.1 dB in the clamps at tt. The guard may cost 0.2 dB. Not mended. The same loss brought the range step at 0 dBm to 6.38 dB at ff_cold, so `range_drop` is met there for the first time.
