@@ -102,7 +102,7 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 5686bd0 on a clean clone with an empty HOME, `.ci/run` took 27 min 12 s of wall time on 8 cores, of which `make test` took 1628 s, and ended in SIGNOFF OPEN for both configurations with every planted fault caught. Its figures equal those of the run of commit 46f6b9f (27 min 40 s) behind the results above, row for row. Commit fb924e3, before the bias terms, took 25 min 12 s. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, of which `make test` took 4842 s, and the two-core time has not been measured since. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 25ebdde on a clean clone with an empty HOME, the first with the swing guard, `.ci/run` took 48 min 15 s of wall time on 8 cores, over the 30 minutes that CI may take. It ended in SIGNOFF OPEN for the core and SIGNOFF FAIL for the amplifier, on `range_ratio` (mended in 9c60140), on the stale pending row of `range_drop` (removed in 9c60140), and on two faults that could catch nothing because their rows failed without them: `range_inverted` on that same `range_ratio`, and the guard's fault on `guard_trips`, which fails at ss_cold and ss_hot and is now listed in `signoff/pending`. CI was not run again on 9c60140. The run of commit 5686bd0, before the guard, took 27 min 12 s (`make test` 1628 s), and commit fb924e3, before the bias terms, 25 min 12 s. With the guard the amplifier's spec stage took 1802 s against 988 s: every bench simulates the larger core (the clamps' 32 fingers, the dividers and the sensors) and the guard, and the guard's three benches add about 1250 processor-seconds. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
 
 ## Layout of the repository
 
