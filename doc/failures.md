@@ -293,3 +293,7 @@ With M1's sensor at 8 um, as drawn first, the guard stood fully tripped at ff_ho
 ## Guard cost output at 50 ohm
 
 In the CI run of 25ebdde, the first with the guard, the high range's output at ss_hot fell from 10.41 to 9.81 dBm, the low range's from 2.03 to 0.42 dBm, the efficiency from 30.7 to 25.9% and the small-signal gain from 11.88 to 9.97 dB, against the CI run of 46f6b9f. The guard's steering takes nothing at 50 ohm (`guard_idle` 0.0%), so the loss is in the parts that load the RF path: the dividers on d3, d2, d1 and drv_out, the clamps' capacitance across M3's and M2's gates, and the larger isolboxes and their wiring. Scratch runs put 0.1 to 0.2 dB of it in the core's dividers and 0.1 dB in the clamps at tt. The guard may cost 0.2 dB. Not mended. The same loss brought the range step at 0 dBm to 6.38 dB at ff_cold, so `range_drop` is met there for the first time.
+
+## CI over 30 minutes with the guard
+
+`.ci/run` on a clean clone of 25ebdde took 48 min 15 s on 8 cores, against 27 min 12 s before the guard. The amplifier's spec stage went from 988 to 1802 s and its faults from 434 to 762 s. The high bench's 25 runs took 875 s of wall time against 540 s and the low bench's 1444 s against 987 s, so most of the rise is in every bench's simulation of the larger core and the guard, and the guard's three benches add about 1250 processor-seconds. Nothing was cut in this run. Not mended.
