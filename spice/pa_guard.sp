@@ -9,10 +9,10 @@
 * large as the core's on drv_out, detuned the interstage and cost up to 1 dB at 50 ohm.
 xctc drv_out tc cap_cmim w=2.6u l=2.6u         ; 11 fF
 xcbc tc vss cap_cmim w=5.1u l=5.1u             ; 40 fF with the sensor's n-well, tap at about 0.22
-xrtc drv_out tc vss rhigh w=0.5u l=480u        ; 1.3 Mohm, the capacitors' ratio. The driver's supply current carries both dividers' DC, so they are high
-xrbc tc vss vss rhigh w=0.5u l=135u
-xrtd cs td vss rhigh w=0.5u l=480u             ; the same ratio of the source's DC level
-xrbd td vss vss rhigh w=0.5u l=135u
+xrtc drv_out tc vss rhigh w=0.5u l=48u         ; 130 kohm, the capacitors' ratio
+xrbc tc vss vss rhigh w=0.5u l=13.5u
+xrtd cs td vss rhigh w=0.5u l=48u              ; the same ratio of the source's DC level
+xrbd td vss vss rhigh w=0.5u l=13.5u
 xcbd td vss cap_cmim w=8u l=8u                 ; 97 fF, holds td at DC
 xsc sns td tc tc sg13_hv_pmos w=2u l=0.45u ng=1    ; own n-well at its source, as the core's sensors
 

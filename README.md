@@ -30,7 +30,7 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 25ebdde of 2026-12-23 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF FAIL on two items that the next commit mends: `range_ratio` read 0.3017 at ff_cold because the cascode sensor's dividers drew their DC through the driver's measured supply, and `range_drop` had become met under its pending row. Commit 9c60140 raises those dividers tenfold and removes the row. `signoff sim signoff/pa.toml bias_op` on it gives `range_ratio` 0.2925 at ff_cold and 0.2923 at ff_hot. CI was not run on 9c60140. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit 25ebdde of 2026-12-23 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF FAIL. `range_drop` had become met under its pending row, which is removed. `range_ratio` read 0.3017 at ff_cold because the cascode sensor's dividers draw their DC through the driver's measured supply, and it is listed in `signoff/pending`, with the range-pin fault that it can no longer catch. Dividers ten times higher restored `range_ratio` but took the low range at ss_hot to -1.05 dBm (`signoff sim`), so the circuit is the one of 25ebdde. CI was not run again on the final commit, which differs from 25ebdde in `signoff/pending` and the documents. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -38,6 +38,7 @@ Figures from `.ci/run` on a clean clone of commit 25ebdde of 2026-12-23 (kit cor
 | Output power, low range (dBm) | at least 0 | 4.91 | 2.93 | 0.42 | 7.86 | 5.52 | +0.42 (ss_hot) | met |
 | Gain step at -20 dBm (dB) | 8 to 14 | 10.63 | 10.88 | 10.49 | 10.70 | 10.32 | +2.32 (ff_hot) | met |
 | High less low range at 0 dBm (dB) | 6 to 12 | 8.38 | 8.91 | 9.39 | 6.38 | 7.63 | +0.38 (ff_cold) | met |
+| Low range's share of the driver current | 0.271 to 0.300 | 0.2989 | 0.2975 | 0.2971 | 0.3017 | 0.2999 | -0.0017 (ff_cold) | open |
 | Efficiency, stack supply (%) | at least 25 | 32.9 | 35.3 | 25.9 | 31.0 | 27.7 | +0.9 (ss_hot) | met |
 | Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.0 | 21.7 | 21.7 | 24.2 | 24.2 | +0.8 (ff) | met |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 1.63 | 1.63 | 1.65 | 1.70 | 1.70 | +0.63 (tt) | met |
@@ -102,7 +103,7 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 25ebdde on a clean clone with an empty HOME, the first with the swing guard, `.ci/run` took 48 min 15 s of wall time on 8 cores, over the 30 minutes that CI may take. It ended in SIGNOFF OPEN for the core and SIGNOFF FAIL for the amplifier, on `range_ratio` (mended in 9c60140), on the stale pending row of `range_drop` (removed in 9c60140), and on two faults that could catch nothing because their rows failed without them: `range_inverted` on that same `range_ratio`, and the guard's fault on `guard_trips`, which fails at ss_cold and ss_hot and is now listed in `signoff/pending`. CI was not run again on 9c60140. The run of commit 5686bd0, before the guard, took 27 min 12 s (`make test` 1628 s), and commit fb924e3, before the bias terms, 25 min 12 s. With the guard the amplifier's spec stage took 1802 s against 988 s: every bench simulates the larger core (the clamps' 32 fingers, the dividers and the sensors) and the guard, and the guard's three benches add about 1250 processor-seconds. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 25ebdde on a clean clone with an empty HOME, the first with the swing guard, `.ci/run` took 48 min 15 s of wall time on 8 cores, over the 30 minutes that CI may take. It ended in SIGNOFF OPEN for the core and SIGNOFF FAIL for the amplifier, on `range_ratio`, on the stale pending row of `range_drop`, and on two faults that could catch nothing because their rows failed without them (`range_inverted` on `range_ratio`, the guard's fault on `guard_trips`). The row is removed and the other three are now listed in `signoff/pending`. CI was not run again on the final commit. The run of commit 5686bd0, before the guard, took 27 min 12 s (`make test` 1628 s), and commit fb924e3, before the bias terms, 25 min 12 s. With the guard the amplifier's spec stage took 1802 s against 988 s: every bench simulates the larger core (the clamps' 32 fingers, the dividers and the sensors) and the guard, and the guard's three benches add about 1250 processor-seconds. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
 
 ## Layout of the repository
 

@@ -297,3 +297,7 @@ In the CI run of 25ebdde, the first with the guard, the high range's output at s
 ## CI over 30 minutes with the guard
 
 `.ci/run` on a clean clone of 25ebdde took 48 min 15 s on 8 cores, against 27 min 12 s before the guard. The amplifier's spec stage went from 988 to 1802 s and its faults from 434 to 762 s. The high bench's 25 runs took 875 s of wall time against 540 s and the low bench's 1444 s against 987 s, so most of the rise is in every bench's simulation of the larger core and the guard, and the guard's three benches add about 1250 processor-seconds. Nothing was cut in this run. Not mended.
+
+## Cascode sensor's dividers and the range ratio
+
+The cascode sensor's dividers on drv_out and cs draw about 30 uA of DC in both ranges, and the bias_op bench counts it as driver current, so `range_ratio` read 0.3017 at ff_cold in the CI run of 25ebdde (at most 0.300). The same dividers at ten times the resistance gave 0.2925 at ff_cold and 0.2923 at ff_hot, but `signoff sim signoff/pa.toml low --corner ss_hot` then gave the low range -1.05 dBm, against 0.42 dBm in the CI run, and the high range 9.45 against 9.81 dBm. The cause was not found in the time left, so the dividers are as in 25ebdde and the row stands open.
