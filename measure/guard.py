@@ -123,10 +123,9 @@ def deck(name, replace, folder, stem):
 
 
 def trip():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    level = read_level(os.path.join(folder, "guard_rf.raw"), float("nan"))
+    from .__main__ import run_file
+
+    level = read_level(run_file("guard_rf.raw"), float("nan"))
     if not level.threshold_a > 0:
         raise MeasureError(f"threshold current is {level.threshold_a:.4g} A")
     print(f"# steering held off: sensed {level.sensed_a * 1e6:.3f} uA, threshold {level.threshold_a * 1e6:.3f} uA")

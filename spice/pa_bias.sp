@@ -116,9 +116,10 @@ xcvtop vbat vcas cap_cmim w=23.7u l=23.7u                  ; 0.84 pF, with the d
 
 * GUARD THRESHOLD
 * The guard's sensors are pMOS that conduct near their crests, so the swing at which they pass a fixed
-* current falls 0.5 V from -20 to 85 C. The threshold current instead comes from a replica sensor held
-* at a fixed fraction of a pMOS VSG taken at its zero-temperature-coefficient density, so it follows the
-* sensors' threshold over temperature and process.
+* current falls about 0.57 V from -20 to 85 C. The threshold current instead comes from a replica
+* sensor held at a fixed fraction of a pMOS VSG taken near its zero-temperature-coefficient density,
+* to follow the sensors' threshold. It follows them only in part: the guard trips into a detuned
+* antenna at tt and the fast corners, not at ss_cold or ss_hot.
 xmz z nbias vss vss sg13_hv_nmos w=4u l=2u ng=1            ; 17 uA
 xpz z z vbat vbat sg13_hv_pmos w=1.7u l=0.45u ng=1         ; near its zero-temperature-coefficient density
 xry1 vbat y vss rhigh w=0.5u l=45.6u                       ; 0.62 of xpz's VSG

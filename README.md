@@ -30,7 +30,7 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 25ebdde of 2026-12-23 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF FAIL. `range_drop` had become met under its pending row, which is removed. `range_ratio` read 0.3017 at ff_cold because the cascode sensor's dividers draw their DC through the driver's measured supply, and it is listed in `signoff/pending`, with the range-pin fault that it can no longer catch. Dividers ten times higher restored `range_ratio` but took the low range at ss_hot to -1.05 dBm (`signoff sim`), so the circuit is the one of 25ebdde. CI was not run again on the final commit, which differs from 25ebdde in `signoff/pending` and the documents. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit 25ebdde of 2026-12-23 (kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF FAIL. `range_drop` had become met under its pending row, which is removed. `range_ratio` read 0.3017 at ff_cold because the cascode sensor's dividers draw their DC through the driver's measured supply, and it is listed in `signoff/pending`, with the range-pin fault that it can no longer catch. Dividers ten times higher restored `range_ratio` but took the low range at ss_hot to -1.05 dBm (`signoff sim`), so the circuit is the one of 25ebdde. CI was not run again on the final commit, which differs from 25ebdde in `signoff/pending`, the documents, comments in the bias and guard blocks and the guard's fault patch re-cut to them, and `measure.guard trip` reading its run folder through the package's own `run_file`. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
