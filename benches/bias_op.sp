@@ -18,8 +18,8 @@ lsup_h wire_h vbat_h 1n
 vrange_h range_src_h 0 dc {vrange} pwl(0 {vrange} 12u {vrange} 22u 0)
 rrange_h range_src_h range_h 1k
 vmeas_bias_h vbat_h bias_h 0
-xbias_h bias_h range_h vb_drv_h vb_drv_sw_h vcas_h vg1_h gth_h glim_h 0 pa_bias
-xguard_h drv_out_h cs_h sns_h gth_h glim_h vb_drv_h bias_h 0 pa_guard
+xbias_h bias_h range_h vb_drv_h vb_drv_sw_h vcas_h vg1_h gth_h gdet_h glim_h 0 pa_bias
+xguard_h drv_out_h cs_h sns_h gth_h gdet_h glim_h vb_drv_h bias_h 0 pa_guard
 isense_h 0 sns_h dc {isense}
 rsource_h rfin_h 0 50
 xdrv_h rfin_h drv_out_h vb_drv_h vb_drv_sw_h vcas_h cs_h 0 pa_driver
@@ -36,8 +36,8 @@ lsup_l wire_l vbat_l 1n
 vrange_l range_src_l 0 0
 rrange_l range_src_l range_l 1k
 vmeas_bias_l vbat_l bias_l 0
-xbias_l bias_l range_l vb_drv_l vb_drv_sw_l vcas_l vg1_l gth_l glim_l 0 pa_bias
-xguard_l drv_out_l cs_l sns_l gth_l glim_l vb_drv_l bias_l 0 pa_guard
+xbias_l bias_l range_l vb_drv_l vb_drv_sw_l vcas_l vg1_l gth_l gdet_l glim_l 0 pa_bias
+xguard_l drv_out_l cs_l sns_l gth_l gdet_l glim_l vb_drv_l bias_l 0 pa_guard
 isense_l 0 sns_l dc {isense}
 rsource_l rfin_l 0 50
 xdrv_l rfin_l drv_out_l vb_drv_l vb_drv_sw_l vcas_l cs_l 0 pa_driver
@@ -54,8 +54,8 @@ rsup_f sup_f wire_f 0.1
 lsup_f wire_f vbat_f 1n
 xpad_f range_f 0 cparasitic c=300f                  ; bond pad
 vmeas_bias_f vbat_f bias_f 0
-xbias_f bias_f range_f vb_drv_f vb_drv_sw_f vcas_f vg1_f gth_f glim_f 0 pa_bias
-xguard_f drv_out_f cs_f sns_f gth_f glim_f vb_drv_f bias_f 0 pa_guard
+xbias_f bias_f range_f vb_drv_f vb_drv_sw_f vcas_f vg1_f gth_f gdet_f glim_f 0 pa_bias
+xguard_f drv_out_f cs_f sns_f gth_f gdet_f glim_f vb_drv_f bias_f 0 pa_guard
 isense_f 0 sns_f dc {isense}
 rsource_f rfin_f 0 50
 xdrv_f rfin_f drv_out_f vb_drv_f vb_drv_sw_f vcas_f cs_f 0 pa_driver
@@ -72,7 +72,7 @@ option method=gear reltol=1e-4
 op
 let vstress_max_v = 0
 foreach range h l
-  foreach dev xmn1 xmn2a xmn2b xmn2c xmn2d xms1 xms2 xrepa xinv1 xcl1 xcl2 xinv2 xcl3 xcl4 xcl5 xpass xsw xrepc xmk xmv xmvs1 xmvs2 xmvs3 xmvs4 xmvd1 xmvd2 xmvd3 xmz xmg1 xmg2 xmg3
+  foreach dev xmn1 xmn2a xmn2b xmn2c xmn2d xms1 xms2 xrepa xinv1 xcl1 xcl2 xinv2 xcl3 xcl4 xcl5 xpass xsw xrepc xmk xmv xmvs1 xmvs2 xmvs3 xmvs4 xmvd1 xmvd2 xmvd3 xmg1 xmg2 xmg3
     let vds = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_nmos[vds])
     let vgs = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_nmos[vgs])
     let vgd = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_nmos[vgs] - @n.xbias_{$range}.{$dev}.nsg13_hv_nmos[vds])
@@ -89,7 +89,7 @@ foreach range h l
       set stress_at = "vgd of {$dev}, {$range}"
     end
   end
-  foreach dev xmp1 xmp2 xmpa1 xmpa2 xmpa3 xmpa4 xmpa5 xmpa6 xmpu1 xmpu2 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xpz xprep xprepc
+  foreach dev xmp1 xmp2 xmpa1 xmpa2 xmpa3 xmpa4 xmpa5 xmpa6 xmpu1 xmpu2 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xprep xprepc xprepd xprepdc
     let vds = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vds])
     let vgs = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vgs])
     let vgd = abs(@n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vgs] - @n.xbias_{$range}.{$dev}.nsg13_hv_pmos[vds])
@@ -106,7 +106,7 @@ foreach range h l
       set stress_at = "vgd of {$dev}, {$range}"
     end
   end
-  foreach dev xin xout xcl1 xcl2
+  foreach dev xcgr xcg xcl1 xcl2 xcl3 xst
     let vds = abs(@n.xguard_{$range}.{$dev}.nsg13_hv_nmos[vds])
     let vgs = abs(@n.xguard_{$range}.{$dev}.nsg13_hv_nmos[vgs])
     let vgd = abs(@n.xguard_{$range}.{$dev}.nsg13_hv_nmos[vgs] - @n.xguard_{$range}.{$dev}.nsg13_hv_nmos[vds])
@@ -123,7 +123,7 @@ foreach range h l
       set stress_at = "vgd of {$dev}, {$range}"
     end
   end
-  foreach dev xst xsc
+  foreach dev xsc
     let vds = abs(@n.xguard_{$range}.{$dev}.nsg13_hv_pmos[vds])
     let vgs = abs(@n.xguard_{$range}.{$dev}.nsg13_hv_pmos[vgs])
     let vgd = abs(@n.xguard_{$range}.{$dev}.nsg13_hv_pmos[vgs] - @n.xguard_{$range}.{$dev}.nsg13_hv_pmos[vds])

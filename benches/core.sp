@@ -12,7 +12,7 @@ stack core alone at 2.45 GHz, driven at g1 to its 0 dBm level, output match into
 idrv vbat drv_out dc 0 sin(0 {drive} 2.45g)
 rdrv drv_out vbat 2k
 xist drv_out g1 vbat vss_pa pa_interstage
-xbias vbat range vb_drv vb_drv_sw vcas vg1 gth glim vss pa_bias
+xbias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim vss pa_bias
 
 * CORE AND LOAD
 vsns sns vss_pa dc 0.45                        ; stands in for the guard's input

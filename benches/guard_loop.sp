@@ -11,15 +11,16 @@ rload rfout 0 50
 xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 * TRIPPED OPERATING POINT
-* The filter sits where the detector runs show the loop settling, and the detector carries the
-* current it carries there. The filter is held through a choke, so it is held at DC and free in AC.
-.param vfil=0.5 isense=1u
-vfil hold 0 {vfil}
-lhold hold xpa.xguard.fil 1g
+* det sits where the detector runs show the loop settling, and the detector carries the
+* current it carries there. det is held through a choke, so it is held at DC and free in AC. With
+* det's 30 fF the choke resonates near 30 Hz, far under the sweep.
+.param vdet=1.2 isense=5u
+vdet hold 0 {vdet}
+lhold hold xpa.gdet 1e9
 isense 0 xpa.sns dc {isense} ac 1
 
 .control
-ac dec 40 1k 1g
-write guard_loop.raw v(xpa.xdrv.gb) v(xpa.xguard.fil) v(xpa.sns)
+ac dec 40 10k 1g
+write guard_loop.raw v(xpa.xdrv.gb) v(xpa.gdet) v(xpa.sns)
 .endc
 .end

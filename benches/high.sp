@@ -12,7 +12,7 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 .control
 listing e > listing.txt
-save all @n.xpa.xguard.xst.nsg13_hv_pmos[ids] @n.xpa.xbias.xrepa.nsg13_hv_nmos[ids]
+save all @n.xpa.xguard.xst.nsg13_hv_nmos[ids] @n.xpa.xbias.xrepa.nsg13_hv_nmos[ids]
 tran 2p 45n 35.2n 2p
 write high.raw
 .endc

@@ -11,7 +11,7 @@ stack core with stepped drive at g1, loaded by the output match into 50 ohm
 bdrv vbat drv_out i = {drive} * v(lev) * sin(2 * 3.14159265 * 2.45g * time)
 rdrv drv_out vbat 2k
 xist drv_out g1 vbat vss_pa pa_interstage
-xbias vbat range vb_drv vb_drv_sw vcas vg1 gth glim vss pa_bias
+xbias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim vss pa_bias
 
 * CORE AND LOAD
 vsns sns vss_pa dc 0.45                        ; stands in for the guard's input

@@ -20,8 +20,8 @@ vrange range_src 0 {vrange}
 rrange range_src range 1k
 
 * BIAS AND GUARD
-xbias vbat range vb_drv vb_drv_sw vcas vg1 gth glim 0 pa_bias
-xguard drv_out cs sns gth glim vb_drv vbat 0 pa_guard
+xbias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim 0 pa_bias
+xguard drv_out cs sns gth gdet glim vb_drv vbat 0 pa_guard
 
 * DRIVER
 rsource rfin 0 50

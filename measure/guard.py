@@ -1,7 +1,7 @@
 """The guard's benches into a detuned antenna.
 
 `trip` reads one detector run with the steering held off (a post, in $SIGNOFF_DIR). `loop` is a command
-bench: detector runs at held filter levels, then the loop's phase margin in AC where it settles.
+bench: detector runs at held integrator levels, then the loop's phase margin in AC where it settles.
 """
 import math
 import os
@@ -15,7 +15,7 @@ from .signal import mean, window
 
 RF_DECK = "benches/guard_rf.sp"
 AC_DECK = "benches/guard_loop.sp"
-LEVELS = (0.2, 0.7)   # filter levels of the detector runs, V
+LEVELS = (0.8, 1.3)   # integrator levels of the detector runs, rising steering, V
 
 
 class NoMargin(MeasureError):
@@ -25,49 +25,55 @@ class NoMargin(MeasureError):
 # DETECTOR
 
 class Level:
-    """One detector run: the filter held at vfil."""
+    """One detector run with the integrator held at vdet."""
 
-    def __init__(self, vfil, fil_a, sensed_a, threshold_a, gate_v):
-        self.vfil, self.fil_a, self.sensed_a, self.threshold_a, self.gate_v = vfil, fil_a, sensed_a, threshold_a, gate_v
+    def __init__(self, vdet, sensed_a, threshold_a, gate_v):
+        self.vdet, self.sensed_a, self.threshold_a, self.gate_v = vdet, sensed_a, threshold_a, gate_v
+
+    @property
+    def spare_a(self):
+        """Threshold less sensed current, positive while the guard would stand idle."""
+        return self.threshold_a - self.sensed_a
 
 
-def read_level(path, vfil, periods=10):
+def read_level(path, vdet, periods=10):
+    """sns is held, so the sensors' current is vsns's less the common gate's."""
     plot = read_raw(path)
     time = plot.vector("time")
     span = window(time, periods)
-    return Level(vfil, mean(time, plot.vector("i(vfil)"), span),
-                 mean(time, plot.vector("i(@n.xpa.xguard.xin.nsg13_hv_nmos[ids])"), span),
-                 abs(mean(time, plot.vector("i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])"), span)),
+    sensed = (mean(time, plot.vector("i(vsns)"), span)
+              - mean(time, plot.vector("i(@n.xpa.xguard.xcg.nsg13_hv_nmos[ids])"), span))
+    return Level(vdet, sensed, abs(mean(time, plot.vector("i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])"), span)),
                  mean(time, plot.node("xpa.xdrv.gb"), span))
 
 
 def equilibrium(levels):
-    """Where the held filter needs no current, and the detector's gain there.
+    """Where the sensed current meets the threshold, and the detector's gain there.
 
-    The holding source takes the threshold current less the copied sensed current, so its current
-    crosses zero where the loop settles. When the sensed current exceeds the threshold at every level,
-    the loop settles at its steering limit, below the lowest level, and the lowest level stands in with
-    more loop gain than the limit leaves. Returns (vfil, sensed current, d(sensed)/d(gate) in A/V), or
-    None when the sensed current stays under the threshold at every level, where the loop never closes.
+    The steering rises with the held level. When the sensed current exceeds the threshold at every
+    level, the loop settles at its steering limit, where its gain is small, and the lowest level stands
+    in, where the steering still acts and the loop gain is higher. Returns (vdet, sensed current,
+    d(sensed)/d(gate) in A/V), or None when the sensed current stays under the threshold at every
+    level, where the loop settles under the lowest level and cannot be placed.
     """
-    levels = sorted(levels, key=lambda level: level.vfil)
+    levels = sorted(levels, key=lambda level: level.vdet)
     if len(levels) < 2:
-        raise MeasureError("the loop needs at least two held filter levels")
+        raise MeasureError("the loop needs at least two held integrator levels")
     pairs = list(zip(levels, levels[1:]))
     for low, high in pairs:
-        if low.fil_a == 0 or (low.fil_a > 0) != (high.fil_a > 0):
-            share = low.fil_a / (low.fil_a - high.fil_a) if low.fil_a != high.fil_a else 0.0
-            return (low.vfil + share * (high.vfil - low.vfil),
+        if low.spare_a == 0 or (low.spare_a > 0) != (high.spare_a > 0):
+            share = low.spare_a / (low.spare_a - high.spare_a) if low.spare_a != high.spare_a else 0.0
+            return (low.vdet + share * (high.vdet - low.vdet),
                     low.sensed_a + share * (high.sensed_a - low.sensed_a), gain(low, high))
-    if all(level.fil_a < 0 for level in levels):
+    if all(level.spare_a < 0 for level in levels):
         low, high = pairs[0]
-        return low.vfil, low.sensed_a, gain(low, high)
+        return low.vdet, low.sensed_a, gain(low, high)
     return None
 
 
 def gain(low, high):
     if high.gate_v == low.gate_v:
-        raise MeasureError(f"the driver's gate does not move between {low.vfil} and {high.vfil} V")
+        raise MeasureError(f"the driver's gate does not move between {low.vdet} and {high.vdet} V")
     return (high.sensed_a - low.sensed_a) / (high.gate_v - low.gate_v)
 
 
@@ -141,23 +147,23 @@ def loop():
     netlist = environment("SIGNOFF_NETLIST")
 
     # detector runs, side by side
-    decks = [deck(RF_DECK, [("vfil=1.2", f"vfil={vfil}"), ("guard_rf.raw", f"guard_rf_{index}.raw")],
-                  folder, f"guard_rf_{index}") for index, vfil in enumerate(LEVELS)]
+    decks = [deck(RF_DECK, [("vdet=0", f"vdet={vdet}"), ("guard_rf.raw", f"guard_rf_{index}.raw")],
+                  folder, f"guard_rf_{index}") for index, vdet in enumerate(LEVELS)]
     simulate(decks, folder, header, netlist)
-    levels = [read_level(os.path.join(folder, f"guard_rf_{index}.raw"), vfil) for index, vfil in enumerate(LEVELS)]
+    levels = [read_level(os.path.join(folder, f"guard_rf_{index}.raw"), vdet) for index, vdet in enumerate(LEVELS)]
     for level in levels:
-        print(f"# filter held at {level.vfil:.2f} V: sensed {level.sensed_a * 1e6:.3f} uA, threshold "
+        print(f"# det held at {level.vdet:.2f} V: sensed {level.sensed_a * 1e6:.3f} uA, threshold "
               f"{level.threshold_a * 1e6:.3f} uA, driver's gate {level.gate_v:.4f} V")
     found = equilibrium(levels)
     if found is None:
-        print("# the sensed current stays under the threshold at every held level, so the loop never closes")
+        print("# the sensed current stays under the threshold at every held level, so the loop settles under them")
         print("phase_margin_deg = 0")
         return 0
-    vfil, sensed, gain = found
-    print(f"# settles with the filter at {vfil:.3f} V, sensed {sensed * 1e6:.3f} uA, detector {gain * 1e6:.2f} uA/V")
+    vdet, sensed, gain = found
+    print(f"# settles with det at {vdet:.3f} V, sensed {sensed * 1e6:.3f} uA, detector {gain * 1e6:.2f} uA/V")
 
     # loop in AC at that point
-    path = deck(AC_DECK, [("vfil=0.5 isense=1u", f"vfil={vfil:.4f} isense={sensed:.4e}")], folder, "guard_loop")
+    path = deck(AC_DECK, [("vdet=1.2 isense=5u", f"vdet={vdet:.4f} isense={sensed:.4e}")], folder, "guard_loop")
     simulate([path], folder, header, netlist)
     try:
         margin, crossing = phase_margin(*loop_gain(os.path.join(folder, "guard_loop.raw"), gain))

@@ -1,6 +1,6 @@
 * Bias: constant-gm reference, replicas of the driver unit and of M1, range switch, cascode divider
 
-.subckt pa_bias vbat range vb_drv vb_drv_sw vcas vg1 gth glim vss
+.subckt pa_bias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim vss
 
 * CONSTANT-GM CORE
 * Long channels hold the core current within 4% from 2.7 to 3.6 V, where 0.45 um channels let it move 20%.
@@ -115,17 +115,20 @@ xrb7 b6 vss vss rppd w=1u l=24u
 xcvtop vbat vcas cap_cmim w=23.7u l=23.7u                  ; 0.84 pF, with the driver's 0.16 pF
 
 * GUARD THRESHOLD
-* The guard's sensors are pMOS that conduct near their crests, so the swing at which they pass a fixed
-* current falls about 0.57 V from -20 to 85 C. The threshold current instead comes from a replica
-* sensor held at a fixed fraction of a pMOS VSG taken near its zero-temperature-coefficient density,
-* to follow the sensors' threshold. It follows them only in part: the guard trips into a detuned
-* antenna at tt and the fast corners, not at ss_cold or ss_hot.
-xmz z nbias vss vss sg13_hv_nmos w=4u l=2u ng=1            ; 17 uA
-xpz z z vbat vbat sg13_hv_pmos w=1.7u l=0.45u ng=1         ; near its zero-temperature-coefficient density
-xry1 vbat y vss rhigh w=0.5u l=45.6u                       ; 0.62 of xpz's VSG
-xry2 y z vss rhigh w=0.5u l=28u
-xprep gc y vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1      ; replica sensor, a sixteenth of M2's and M3's sensors
-xprepc gth b2 gc vbat sg13_hv_pmos w=1u l=1u ng=1          ; cascode from the divider, keeps xprep under 3.3 V when fil is low
+* The threshold currents come from replicas of the guard's sensors held at a fixed fraction of the
+* cell, the share of the cell that a sensor sees at 3.2 V of VDS at 3.6 V. Replica and sensors share
+* their threshold voltage, so the trip follows the swing and not the process. A replica biased near a
+* pMOS's zero-temperature-coefficient point put that threshold voltage in the trip, and the trip ratio
+* into a detuned antenna then ran from 0.05 to 3 over the corners. At 2.7 V the threshold falls with
+* the cell, as the normal swing does.
+xry1 vbat y vss rhigh w=0.5u l=45.6u                       ; 0.25 of the cell, 0.9 V at 3.6 V
+xry2 y vss vss rhigh w=0.5u l=136.8u                       ; three times xry1, 7 uA
+xcy1 vbat y cap_cmim w=10u l=10u                           ; y follows a cell step at once, in the divider's ratio with xcy2 and the gates
+xcy2 y vss cap_cmim w=5.6u l=5.6u
+xprep gc y vbat vbat sg13_hv_pmos w=0.8u l=0.45u ng=1      ; a tenth of M2's and M3's sensors, sets the trip
+xprepc gth b4 gc vbat sg13_hv_pmos w=1u l=1u ng=1          ; cascodes at 0.32 of the cell, det may sit at ground as the cell steps up
+xprepd gd y vbat vbat sg13_hv_pmos w=0.8u l=0.45u ng=1     ; the same current into the guard's integrator
+xprepdc gdet b4 gd vbat sg13_hv_pmos w=1u l=1u ng=1
 
 * GUARD STEERING LIMIT
 * The most the guard can take from the driver's replica, about half of its mirror's current.

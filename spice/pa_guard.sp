@@ -1,6 +1,6 @@
 * Swing guard: backs the driver's bias off while a stacked device or the driver's cascode swings too far
 
-.subckt pa_guard drv_out cs sns gth glim vb_drv vbat vss
+.subckt pa_guard drv_out cs sns gth det glim vb_drv vbat vss
 
 * CASCODE SENSING
 * The core senses M1, M2 and M3 on sns. The cascode is sensed here from its drain, with its source's
@@ -18,25 +18,30 @@ xcbd td vss cap_cmim w=8u l=8u                 ; 97 fF, holds td at DC
 xsc sns td tc tc sg13_hv_pmos w=2u l=0.45u ng=1    ; own n-well at its source, as the core's sensors
 
 * DETECTOR
-* The sensors conduct near their crests, and the sensed current is copied onto the filter. sns is held
-* as low as an HV diode allows, but the taps still fall under it on their troughs, so the sensors also
-* conduct backwards there and the net sensed current is small.
-xcs sns vss cap_cmim w=26u l=26u               ; 1 pF, returns the sensors' RF current
-xin sns sns vss vss sg13_hv_nmos w=10u l=1u ng=1   ; sns near 0.45 V
-xout fil sns vss vss sg13_hv_nmos w=10u l=1u ng=1
+* xrs holds sns near 0.1 V, low enough that no sensor conducts backwards into a tap on its troughs. At
+* 0.5 V, as behind a diode, that backward current took up to three quarters of the forward one. xcg is
+* a common gate from sns to det, biased by its replica xcgr on two units of xrs. When the sensed current
+* equals the threshold, sns sits at the threshold current times xr0 and xcg carries the threshold
+* current, which is det's feed from the bias block. Above it xcg carries less, so det integrates the
+* excess.
+xcs sns vss cap_cmim w=26u l=26u                   ; 1 pF, returns the sensors' RF current
+xrs sns vss vss rppd w=0.5u l=24u                  ; 12.5 kohm, sns near 0.14 V at the threshold when fast and hot
+xcgr gth gth r0 vss sg13_hv_nmos w=2u l=1u ng=1
+xr0a r0 r0b vss rppd w=0.5u l=24u                  ; two units of xrs, the ratio sets the trip at one threshold
+xr0b r0b vss vss rppd w=0.5u l=24u
+xcg det gth sns vss sg13_hv_nmos w=2u l=1u ng=1
 
 * FILTER
-* The bias block's threshold current charges fil and the copied sensor current discharges it, so fil
-* integrates the excess. The capacitor returns to VBAT so fil starts high with the cell and the guard
-* stays idle through power-up.
-xrf gth fil vss rppd w=0.5u l=1u
-xcf vbat fil cap_cmim w=8u l=8u
-xcl1 fil fil cl vss sg13_hv_nmos w=1u l=1u ng=1    ; holds fil under two VGS when idle
-xcl2 cl cl vss vss sg13_hv_nmos w=1u l=1u ng=1
+* det's capacitance sets the loop's crossover, 0.6 to 4.7 MHz over the corners. At 24 fF the margin
+* fell to 36 degrees at ff_cold. More delays the trip, since det must first charge to xst's threshold.
+xcf det vss cap_cmim w=8u l=8u                     ; 95 fF
+xcl1 det det cl1 vss sg13_hv_nmos w=1u l=1u ng=1  ; holds det under three VGS, xcg's VDS under 3.3 V
+xcl2 cl1 cl1 cl2 vss sg13_hv_nmos w=1u l=1u ng=1   ; two leaked 0.8 uA from det at 1.4 V when fast and hot
+xcl3 cl2 cl2 vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * STEERING
-* As fil falls the steering device takes up to glim's current from the driver's replica. glim is a sink
-* in the bias block smaller than the replica's mirror, so vb_drv never falls far enough to stress the
-* mirror's pMOS, and pbias and vg1 are never touched.
-xst glim fil vb_drv vb_drv sg13_hv_pmos w=60u l=0.45u ng=6
+* As det rises the steering device takes up to glim's current from the driver's replica. glim is a
+* sink in the bias block smaller than the replica's mirror, so vb_drv never falls far enough to stress
+* the mirror's pMOS, and pbias and vg1 are never touched.
+xst vb_drv det glim vss sg13_hv_nmos w=10u l=0.45u ng=1   ; takes all of glim with det at 1.3 V
 .ends

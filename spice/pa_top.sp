@@ -4,8 +4,8 @@
 
 * DRIVER GROUND
 xdrv rfin drv_out vb_drv vb_drv_sw vcas cs vss pa_driver
-xbias vbat range vb_drv vb_drv_sw vcas vg1 gth glim vss pa_bias
-xguard drv_out cs sns gth glim vb_drv vbat vss pa_guard
+xbias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim vss pa_bias
+xguard drv_out cs sns gth gdet glim vb_drv vbat vss pa_guard
 
 * STACK GROUND
 * The load's return current bounces vss_pa, so the stack and the output match keep it off the

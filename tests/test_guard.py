@@ -62,38 +62,41 @@ def test_margin_refuses(damage):
 
 
 # EQUILIBRIUM
-# The held filter's current is 2 uA less 4 uA per volt of filter; the sensed current rises 3 uA per
-# volt of the driver's gate, which rises 0.1 V per volt of filter. The loop settles at 0.5 V.
+# The threshold is 2 uA. The driver's gate falls 0.1 V per volt of det, and the sensed current rises
+# 5 uA per volt of gate from 2.5 uA at 0.8 V of det, so the loop settles at 1.8 V of det with the
+# detector's gain 5 uA/V.
 
-def levels(order=1):
+def levels(order=1, threshold=2e-6):
     out = []
-    for vfil in (0.2, 0.45, 0.7, 1.2)[::order]:
-        gate = 0.8 + 0.1 * vfil
-        out.append(Level(vfil, 2e-6 - 4e-6 * vfil, 1e-6 + 3e-6 * (gate - 0.8), 0.5e-6, gate))
+    for vdet in (0.8, 1.2, 1.6, 2.0)[::order]:
+        gate = 0.9 - 0.1 * vdet
+        out.append(Level(vdet, 2.5e-6 + 5e-6 * (gate - 0.82), threshold, gate))
     return out
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_equilibrium(order):
-    vfil, sensed, gain = equilibrium(levels(order))
-    assert vfil == pytest.approx(0.5, abs=1e-9)
-    assert sensed == pytest.approx(1.15e-6, rel=1e-6)
-    assert gain == pytest.approx(3e-6, rel=1e-6)
+    vdet, sensed, gain = equilibrium(levels(order))
+    assert vdet == pytest.approx(1.8, abs=1e-9)
+    assert sensed == pytest.approx(2e-6, rel=1e-6)
+    assert gain == pytest.approx(5e-6, rel=1e-6)
 
 
-def test_loop_that_never_closes():
-    held = [Level(level.vfil, 1e-6 + level.vfil * 1e-6, level.sensed_a, level.threshold_a, level.gate_v)
-            for level in levels()]
-    assert equilibrium(held) is None
+def test_spare_current():
+    level = Level(1.0, 3e-6, 2e-6, 0.8)
+    assert level.spare_a == pytest.approx(-1e-6)
 
 
-def test_loop_at_its_steering_limit_takes_the_lowest_level():
-    held = [Level(level.vfil, -1e-6 - level.vfil * 1e-6, level.sensed_a, level.threshold_a, level.gate_v)
-            for level in levels(-1)]
-    vfil, sensed, gain = equilibrium(held)
-    assert vfil == 0.2
-    assert sensed == pytest.approx(1.06e-6, rel=1e-6)
-    assert gain == pytest.approx(3e-6, rel=1e-6)
+def test_loop_that_never_trips_cannot_be_placed():
+    assert equilibrium(levels(threshold=3e-6)) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_at_its_steering_limit_takes_the_lowest_level(order):
+    vdet, sensed, gain = equilibrium(levels(order, threshold=1e-6))
+    assert vdet == 0.8
+    assert sensed == pytest.approx(2.5e-6, rel=1e-6)
+    assert gain == pytest.approx(5e-6, rel=1e-6)
 
 
 def test_equilibrium_refuses_one_level():
@@ -102,18 +105,20 @@ def test_equilibrium_refuses_one_level():
 
 
 def test_equilibrium_refuses_a_fixed_gate():
-    held = [Level(level.vfil, level.fil_a, level.sensed_a, level.threshold_a, 0.9) for level in levels()]
+    held = [Level(level.vdet, level.sensed_a + 1e-6 * index, level.threshold_a, 0.9)
+            for index, level in enumerate(levels(threshold=1e-6))]
     with pytest.raises(MeasureError):
         equilibrium(held)
 
 
 # DETECTOR RECORD
+# vsns takes 3 uA, of which 1 uA is xcg's, so the sensors give 2 uA against a 0.5 uA threshold.
 
 def record(path, drop=()):
     time = np.arange(0, 25 * PERIOD, PERIOD / 40)
     ripple = np.sin(2 * math.pi * time / PERIOD)
-    vectors = {"time": time, "i(vfil)": -1e-6 + 1e-7 * ripple,
-               "i(@n.xpa.xguard.xin.nsg13_hv_nmos[ids])": 2e-6 + 1e-6 * ripple,
+    vectors = {"time": time, "i(vsns)": 3e-6 + 1e-6 * ripple,
+               "i(@n.xpa.xguard.xcg.nsg13_hv_nmos[ids])": 1e-6 + 1e-7 * ripple,
                "i(@n.xpa.xbias.xprepc.nsg13_hv_pmos[ids])": np.full_like(time, -0.5e-6),
                "v(xpa.xdrv.gb)": 0.85 + 0.01 * ripple}
     for name in drop:
@@ -124,13 +129,13 @@ def record(path, drop=()):
 def test_read_level(tmp_path):
     record(tmp_path / "rf.raw")
     level = read_level(tmp_path / "rf.raw", 0.45)
-    assert level.fil_a == pytest.approx(-1e-6, rel=1e-3)
     assert level.sensed_a == pytest.approx(2e-6, rel=1e-3)
     assert level.threshold_a == pytest.approx(0.5e-6, rel=1e-3)
+    assert level.spare_a == pytest.approx(-1.5e-6, rel=1e-3)
     assert level.gate_v == pytest.approx(0.85, rel=1e-4)
 
 
-@pytest.mark.parametrize("drop", ["i(vfil)", "v(xpa.xdrv.gb)", "i(@n.xpa.xguard.xin.nsg13_hv_nmos[ids])"])
+@pytest.mark.parametrize("drop", ["i(vsns)", "v(xpa.xdrv.gb)", "i(@n.xpa.xguard.xcg.nsg13_hv_nmos[ids])"])
 def test_read_level_refuses(tmp_path, drop):
     record(tmp_path / "rf.raw", drop=(drop,))
     with pytest.raises(MeasureError):
