@@ -379,9 +379,10 @@ open is written in each row.
        act at 50 ohm. M2 and the driver's cascode are not seen at d3 at all.
      - serious
      - The guard senses the drain-source swings of M3, M2 and M1 in the core and of the cascode in
-       ``pa_guard``, through compensated dividers into pMOS sensors. One threshold does not lie in the
-       window at every corner: the sensors' crest conduction is soft and follows their threshold voltage, so
-       the guard only just trips at tt and ss_cold while it stays idle at ff_hot (design failures). Open.
+       ``pa_guard``, through compensated dividers into pMOS sensors whose drains are held near 0.1 V. The
+       threshold comes from replicas of the sensors at a quarter of the cell, so it shares their threshold
+       voltage. Into VSWR 3 at 225 degrees the sensed current is 1.9 to 2.0 times the threshold at every
+       corner, and at 50 ohm the guard is idle. Once settled, ss_cold stays at 3.35 V (design failures).
      - Row ``guard_idle`` (``high`` at every corner, 3.6 V) and row ``guard_trips`` (``guard_trip``); the
        crossings and the mismatch samples were not run with the guard. ``rugged_vswr3`` stays in
        ``signoff/pending``.
@@ -390,18 +391,19 @@ open is written in each row.
        row with little to spare, and acting on pbias or vg1 moves the reference, M1's replica and the range
        pull-ups.
      - serious
-     - The guard's steering pMOS takes at most three reference units (``glim``) from the driver's replica,
-       about half its mirror current, and pbias and vg1 only feed mirror gates in the guard. The cell and
-       temperature terms follow the same rule.
-     - ``powerup``, ``startup`` and ``bias_op`` with the guard in place, and ``bias_op`` tripped by 5 uA into
-       ``sns`` (rows ``guard_tripped_stress`` and ``guard_tripped_replica``).
+     - The guard's steering nMOS takes at most three reference units (``glim``) from the driver's replica,
+       about half its mirror current. pbias and vg1 do not reach the guard, whose threshold currents come
+       from replicas on a divider of the cell. The cell and temperature terms follow the same rule.
+     - ``powerup``, ``startup`` and ``bias_op`` with the guard in place, and ``bias_op`` tripped by 20 uA
+       into ``sns`` (rows ``guard_tripped_stress`` and ``guard_tripped_replica``).
    * - 32
      - A loop of about 1 MHz settles in microseconds, so a load-step row at every corner would take 25 to 35
        minutes a corner, where CI has about 5 minutes left under 30.
      - serious
-     - The loop's stability is shown by ``guard_loop``: detector runs into the detuned antenna at three held
-       filter levels, then the loop gain in AC where the loop settles, with the detector's gain from those
-       runs. The load step and the antenna cases are ``make rugged``.
+     - The loop's stability is shown by ``guard_loop``: detector runs into the detuned antenna at two held
+       levels of the integrator, then the loop gain in AC where the loop settles, with the detector's gain
+       from those runs. The crossover is 0.6 to 4.7 MHz, and the loop settles within 450 ns of a load step.
+       The load step and the antenna cases are ``make rugged``.
      - Row ``guard_margin`` at every corner; the CI wall time in the README.
    * - 33
      - A remedy that sets the resistor's corner against the transistors', or a current that falls as the cell

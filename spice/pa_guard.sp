@@ -7,10 +7,12 @@
 * DC level on the sensor's gate, at 0.22 rather than the core's 0.28, because its normal peak at 3.6 V
 * is the highest of the four and its sensor set the guard's idle current at ff_hot. Its source swings
 * little, and a capacitive divider on it, or one as large as the core's on drv_out, detuned the
-* interstage and cost up to 1 dB at 50 ohm. Both dividers' DC is drawn through the driver's supply.
+* interstage and cost up to 1 dB at 50 ohm. The drain's divider takes its DC from VBAT, drv_out's own
+* DC level through the feed coil. From drv_out its 21 uA counted as driver current in both ranges and
+* took the low range's share of it over 0.300 at ff_cold.
 xctc drv_out tc cap_cmim w=2.6u l=2.6u         ; 11 fF
 xcbc tc vss cap_cmim w=5.1u l=5.1u             ; 40 fF with the sensor's n-well, tap at about 0.22
-xrtc drv_out tc vss rhigh w=0.5u l=48u         ; 130 kohm, the capacitors' ratio
+xrtc vbat tc vss rhigh w=0.5u l=48u            ; 130 kohm, the capacitors' ratio
 xrbc tc vss vss rhigh w=0.5u l=13.5u
 xrtd cs td vss rhigh w=0.5u l=48u              ; the same ratio of the source's DC level
 xrbd td vss vss rhigh w=0.5u l=13.5u

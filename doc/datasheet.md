@@ -13,8 +13,8 @@ The IP is the power amplifier of a 2.45 GHz radio for a wearable patch. It runs 
          │    │ drv_out, cs               │  clamps, sensors
          │    ▼         │                 │    │ sns
          │ pa_guard ◄──────────────────────────┘
-         │ cascode sensor, detector, filter, steering
-         │    │ gth, glim ▲   ▼ vb_drv
+         │ cascode sensor, detector, integrator, steering
+         │    │ gth gdet glim ▲ ▼ vb_drv
          │  ▲ vb_drv, vb_drv_sw, vcas     │  ▲ vg1
  range ─►│ pa_bias ─────────────────────────┘
          │ constant-gm reference, cell and temperature terms, replicas, range switch, guard threshold

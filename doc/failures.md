@@ -264,7 +264,9 @@ The sensors are pMOS that conduct near the crest of their share of the swing, so
 2. A threshold current from a replica sensor held at 0.62 of a pMOS VSG taken at its zero-temperature-coefficient density (in the circuit): idle at 50 ohm at every corner tried, tripping at tt, ff_cold and ss_hot, and at ss_cold only slowly with M2 at 3.54 V.
 3. The same replica at half width, which halves the threshold: the guard tripped at 50 ohm at ff_hot.
 
-The sensors' crest conduction is soft, about a decade of current for 0.35 V of swing, so one threshold cannot lie between the normal peak and 3.3 V at every corner.
+The sensors' crest conduction is soft, about a decade of current for 0.35 V of swing, so one threshold cannot lie between the normal peak and 3.3 V at every corner while the threshold itself moves with the process.
+
+The cause of the spread was in the second attempt itself. A VSG taken from a pMOS near its zero-temperature-coefficient point carries that pMOS's threshold voltage, so at ss the replica sat further above its threshold than the sensors at the same swing, and at ff less. The threshold now comes from replica sensors held at a quarter of the cell, a fixed voltage that carries no threshold of its own, so replica and sensors share their threshold voltage and only the crest's shape is left between them. With the detector of the next entry, the sensed current over the threshold into VSWR 3 at 225 degrees reads 1.87 to 2.04 over the corners at 3.6 V (`signoff sim` of `guard_trip` on the tree of commit 390c2d5), and the steering stays under 0.03% at 50 ohm (`signoff sim` of `high`, ff_hot and ss_hot). Mended.
 
 ## Clamps' gate bars against the isolbox rings
 
@@ -280,11 +282,27 @@ With the fast limit in place, `tests/faults/crest_wide.patch` (xd3 drawn and net
 
 ## Sensors conducted backwards on their troughs
 
-With the sensors' drains on sns, held near 0.45 V by the detector's diode, the meters on each sensor (scratch copy, tt, 3.6 V, VSWR 3 at 225 degrees) read -0.89 uA through M3's sensor and +0.48 uA through M2's: at the troughs the taps fall to about 0.1 V, under sns less a pMOS threshold, and the sensors conduct from sns into their taps. A blocking pMOS diode in each sensor's drain left -0.71 and -0.28 uA, through the diode's drain junction into its n-well. The HV nMOS diode cannot hold sns much lower, so the detector's net current at 225 degrees is only about 1.2 times the threshold at tt (the guard's trip row), and its change with the driver's bias is small. Not mended.
+With the sensors' drains on sns, held near 0.45 V by the detector's diode, the meters on each sensor (scratch copy, tt, 3.6 V, VSWR 3 at 225 degrees) read -0.89 uA through M3's sensor and +0.48 uA through M2's: at the troughs the taps fall to about 0.1 V, under sns less a pMOS threshold, and the sensors conduct from sns into their taps. A blocking pMOS diode in each sensor's drain left -0.71 and -0.28 uA, through the diode's drain junction into its n-well. The HV nMOS diode cannot hold sns much lower, so the detector's net current at 225 degrees is only about 1.2 times the threshold at tt (the guard's trip row), and its change with the driver's bias is small.
+
+With sns held by a voltage source (scratch copy, 3.6 V, VSWR 3 at 225 degrees), the sensors' net current was the same at 0.1 V and at 0.25 V, 5.85 and 5.81 uA at tt, and within 2% of the sum of the four sensors' drain currents. The detector now holds sns at the threshold current times two units of rppd, 0.04 to 0.14 V over the corners, through a common-gate nMOS biased by a replica on the same resistors, and det integrates the excess. Mended.
 
 ## Guard loop slower than planned
 
-The guard's loop bench at tt and 3.6 V gives a phase margin of 138 degrees with the crossover at 60 kHz, so the loop settles in microseconds rather than the 2 us aimed at. The filter's capacitance is mostly the steering device's gate (60 um), and the detector's gain is low (previous entry). Not mended.
+The guard's loop bench at tt and 3.6 V gives a phase margin of 138 degrees with the crossover at 60 kHz, so the loop settles in microseconds rather than the 2 us aimed at. The filter's capacitance is mostly the steering device's gate (60 um), and the detector's gain is low (previous entry).
+
+With the integrator on det and an nMOS steering device of 10 um, det's capacitance is about 0.13 pF. At 24 fF on det the crossover reached 9.8 MHz at ff_cold with 36 degrees of margin. At 95 fF the loop bench gives 64 to 102 degrees with the crossover at 0.6 to 4.7 MHz (`signoff sim` of `guard_loop` on the tree of commit 390c2d5). The loop bench first read no margin at four corners, for two reasons. Its two held levels of det, 0.8 and 1.3 V, lay both under the settling point there, because the loop settles at its steering limit (next entry). The bench took the upper level as the stand-in, where the steering is saturated and the loop gain stays under 1. It now takes the lower level, where the steering still acts. Mended.
+
+## Guard settles at its steering limit
+
+Into VSWR 3 at 225 degrees at tt and the fast corners, the sensed current stays over the threshold with all of glim taken from the driver's replica, so det rises to its clamp and the loop settles at its limit. Every device is under 3.3 V there (next entry), so the limit was not raised. Three reference units are the most that leave the replica its 10 uA at ss_cold (row `guard_tripped_replica`, 19.7 uA). The first clamp, two diodes, leaked 0.8 uA from det at 1.4 V at ff_hot and stopped det there. It now has three.
+
+## Guard settled over 3.3 V at ss_cold
+
+A scratch deck stepped the load from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, for 500 ns on the tree of commit 390c2d5 with the extracted core. The greatest VDS of any device over the last 50 ns was 3.21 V at tt, 3.35 V at ss_cold, 3.15 V at ss_hot, 3.21 V at ff_cold and 3.14 V at ff_hot. At ss_cold the steering starts only about 200 ns after the step and the loop settles near 450 ns, because the threshold current there is 1.7 uA and the excess that charges det is small. The three attempts on the threshold are those of the entry on its temperature, and the last of them is the circuit. The case stays in `signoff/pending` as `rugged_vswr3`.
+
+## Power-up overstressed the integrator's feed
+
+With the second replica feeding det, the power-up bench put 3.43 V across that replica's cascode at ss_hot and 3.32 V at ff_cold (`signoff sim` of `powerup` at 3.6 V). The replicas' gate node y lagged its 0.5 Mohm divider by about 200 ns, so the replicas ran hard while det still sat at ground. Their cascode gate also took b2, at 0.53 of the cell. y now has capacitors to the cell and to ground in the divider's ratio, and both cascodes take b4, at 0.32 of the cell. The peak stress is then 3.16 to 3.22 V over tt, ss_cold, ss_hot and ff_cold, and the worst device is a mirror pMOS of the driver's replica, as before the guard.
 
 ## M1's sensor tripped the guard at 50 ohm
 
@@ -301,3 +319,7 @@ In the CI run of 25ebdde, the first with the guard, the high range's output at s
 ## Cascode sensor's dividers and the range ratio
 
 The cascode sensor's dividers on drv_out and cs draw about 30 uA of DC in both ranges, and the bias_op bench counts it as driver current, so `range_ratio` read 0.3017 at ff_cold in the CI run of 25ebdde (at most 0.300). The same dividers at ten times the resistance gave 0.2925 at ff_cold and 0.2923 at ff_hot, but `signoff sim signoff/pa.toml low --corner ss_hot` then gave the low range -1.05 dBm, against 0.42 dBm in the CI run, and the high range 9.45 against 9.81 dBm. The cause was not found in the time left, so the dividers are as in 25ebdde and the row stands open.
+
+## Cascode sensor's divider counted as driver current
+
+In the CI runs of 25ebdde and 390c2d5 `range_ratio` read 0.3017 at ff_cold against 0.300. The cascode sensor's resistive divider hung from drv_out, whose DC comes through the feed coil that the bias bench meters as the driver's current, so its 21 uA was counted in both ranges. Dividers ten times higher restored 0.2925 but took the low range at ss_hot to -1.05 dBm. The divider's upper resistor now returns to VBAT, which is drv_out's DC level, while the capacitors still set the tap at 2.45 GHz. `range_ratio` then reads 0.2952 at ff_cold and 0.2945 at ff_hot, and the output at ss_hot rises from 9.81 to 9.85 dBm in the high range and from 0.42 to 0.59 dBm in the low range (`signoff sim` on the tree of 390c2d5 with the change). Mended.
