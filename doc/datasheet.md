@@ -59,6 +59,7 @@ Every figure below names its source and its run:
 - **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 46f6b9f, 2026-12-22 (`build/signoff/pa`). Run B is the `signoff run signoff/stack_core.toml` of the same CI run. The studies ran on clean clones of commit c9a6136, whose circuits differ from 46f6b9f's in one comment.
 - **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run A at each corner from stepped block runs on the extracted core.
 - **Schematic**: no figure here is from the schematic core alone.
+- **Run D** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit c05bf0d, 2026-12-23, with the present detector; the guard figures below and the README's results table are run D's.
 - **Run C** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 25ebdde, 2026-12-23, the first with the swing guard. The tables under Electrical characteristics are still run A's, from before the guard. The README's results table gives run C's figure for every row, and the guard's own figures are in the section below. The guard costs 0.6 dB of the high range's output at ss_hot, 1.6 dB of the low range's and 1.9 dB of the small-signal gain there.
 
 The corners are the kit's process corners at the cell's extremes: tt (3.3 V, 27 C), ss_cold (2.7 V, -20 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V, 85 C), with the range pin at 1.2 V (1.08 V at ss_cold). Supply current is taken at 3.3 V and 27 C, and stress and balance at 3.6 V.
@@ -177,18 +178,31 @@ An open pin is held low by its 550 kohm pull-down and selects the low range. A b
 The guard protects the IP's devices against a detuned antenna. It has two parts.
 
 - **Fast limit.** Two series diode-connected HV nMOS of 100 um from d3 to g3 and of 60 um from d2 to g2, in M3's and M2's p-wells, with a 2 um crest device on M2. They conduct only above the normal swing into 50 ohm and lift the upper gates within an RF cycle, so the stack shares a detuned load's swing among its three devices.
-- **Slow loop.** Compensated dividers at 0.28 on d3, d2 and d1 feed pMOS sensors in the core, and one at 0.22 on the cascode's drain feeds a fourth in `pa_guard`. Their crest currents are summed on `sns`, copied onto a filter node and compared there with a threshold current from a replica sensor in the bias block. Above the threshold the filter falls and a steering pMOS takes up to three reference units (`glim`) from the driver's replica, which lowers the driver's bias.
+- **Slow loop.** Compensated dividers at 0.28 on d3, d2 and d1 feed pMOS sensors in the core, and one at 0.22 on the cascode's drain feeds a fourth in `pa_guard`. Their crest currents meet on `sns`, which a common-gate nMOS holds at 0.04 to 0.14 V so that no sensor conducts backwards on its troughs. Two replicas of the sensors in the bias block, held at a quarter of the cell, give the threshold current. One biases the common gate, and the other feeds the integrator node `det`. Above the threshold the common gate carries less than that feed, det rises, and an nMOS steering device takes up to three reference units (`glim`) from the driver's replica, which lowers the driver's bias.
 
-| Figure (run C, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+The threshold stands for about 3.2 V of a device's VDS at 3.6 V. Replica and sensors share their threshold voltage, so it follows the swing and not the process, and at 2.7 V it falls with the cell, as the normal swing does. Its dividers and replicas draw about 50 uA from the cell at 3.6 V, reckoned from their resistances and run D's threshold currents, and glim takes nothing while the guard is idle.
+
+| Figure (run D, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Steering at 50 ohm, % of the replica's current | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| Peak of any device over 20 ns after a step to VSWR 3 at 225 degrees (V) | at most 4.5 | 4.12 | 4.27 | 4.05 | 4.27 | 3.92 |
-| Sensed over threshold current into VSWR 3 at 225 degrees, steering off | at least 1 | 1.00 | 0.05 | 0.70 | 1.77 | 3.00 |
-| Loop's phase margin (deg) | at least 45 | 0 | 0 | 0 | 0 | 0 |
-| Peak stress with the guard tripped (V) | at most 3.3 | 2.90 | 2.91 | 2.93 | 2.92 | 2.92 |
-| Driver replica's current with the guard tripped (uA) | at least 10 | 31.7 | 19.8 | 37.8 | 28.5 | 53.0 |
+| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.04 |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.13 | 4.29 | 4.07 | 4.29 | 3.93 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.95 | 1.99 | 1.95 | 2.04 | 2.15 |
+| Guard loop's phase margin (deg) | at least 45 | 78 | 106 | 86 | 64 | 81 |
+| Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 |
+| Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 |
 
-The guard stays idle at 50 ohm at every corner, and the fast limit holds every device under 4.5 V from the first cycles after a load step. The threshold does not hold over the corners: the sensed current only just reaches it at tt and stays under it at ss_cold and ss_hot, so the loop closes only at the fast corners, and where it does not close the loop bench reads no margin. With the drawn filter and steering the loop's crossover was 60 kHz at tt with 138 degrees of margin (three held levels, tree of 021545e), so even where it trips it settles in microseconds, not the 2 us aimed at. The window for each threshold between the normal peak and 3.3 V was not shown at the crossings or the mismatch samples. These items are open (design failures, `signoff/pending`).
+Into VSWR 3 at 225 degrees the sensed current is about twice the threshold at every corner with the steering held off, and at 50 ohm the steering takes under 0.05% of the replica's current. The loop's crossover is 0.6 to 4.7 MHz. At tt and the fast corners the loop settles at its steering limit, with every device under 3.3 V, and at the slow corners it settles on the threshold.
+
+A scratch deck stepped the load from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, and ran 500 ns on the tree of commit 390c2d5, extracted core (the circuit of run D but for the cascode sensor's DC return). The greatest VDS of M3, M2, M1 and the cascode, in V:
+
+| Window | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 to 15 ns, 50 ohm | 3.06 | 3.17 | 3.10 | 3.10 | 3.05 |
+| 15 to 35 ns, after the step | 4.11 | 4.26 | 4.03 | 4.26 | 3.90 |
+| 100 to 150 ns | 3.61 | 3.73 | 3.51 | 3.30 | 3.20 |
+| 450 to 500 ns | 3.21 | 3.35 | 3.15 | 3.21 | 3.14 |
+
+At ss_cold the steering begins about 200 ns after the step and the loop settles near 450 ns, since the threshold current is smallest there and the excess that charges det is small. That corner stays 0.05 V over the 3.3 V rating once settled (`signoff/pending`). The window for each threshold between the normal peak and 3.3 V was not shown at the crossings or the mismatch samples.
 
 ## Power-up and ruggedness
 
@@ -213,8 +227,7 @@ Every row below stands in `signoff/pending` with its best figure.
 |---|---|---|---|
 | Small-signal gain window, lower bound | at least 12.6 dB | 9.97 dB | ss_hot, extracted, run C |
 | Output at 0 dBm, ceiling | at most 13 dBm | 14.23 dBm | ff_cold, extracted, run C; also tt and ff_hot |
-| Peak stress into a VSWR of 3 at 3.6 V, settled | 3.3 V rating | not held at every corner: the guard trips only at tt and the fast corners | run C, extracted |
-| Guard's trip and loop margin | at least 1, at least 45 degrees | 0.05 at ss_cold, 0 degrees | run C, extracted |
+| Peak stress into a VSWR of 3 at 3.6 V, settled | 3.3 V rating | 3.35 V at ss_cold | scratch 500 ns run on the tree of 390c2d5, extracted |
 | Guard's cost at 50 ohm | 0.2 dB | 0.6 dB (high), 1.6 dB (low) at ss_hot | run C against run A, extracted |
 | Crest fault of the core | caught | no longer caught, the clamps absorb it | run C's core sign-off |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
