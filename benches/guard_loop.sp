@@ -13,7 +13,7 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 * TRIPPED OPERATING POINT
 * det sits where the detector runs show the loop settling, and the detector carries the
 * current it carries there. det is held through a choke, so it is held at DC and free in AC. With
-* det's 30 fF the choke resonates near 30 Hz, far under the sweep.
+* det's 0.13 pF the choke resonates near 14 Hz, far under the sweep.
 .param vdet=1.2 isense=5u
 vdet hold 0 {vdet}
 lhold hold xpa.gdet 1e9

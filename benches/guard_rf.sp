@@ -1,4 +1,4 @@
-pa guard detector: sensed current against the filter's level, 0 dBm into a detuned antenna
+pa guard detector: sensed current against the integrator's level, 0 dBm into a detuned antenna
 
 .include spice/pa_top.sp
 .include benches/package.inc
