@@ -13,11 +13,15 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, and the make fails if either did.
+# The core's configuration keeps about three cores busy, so it runs beside the amplifier's and its
+# log is printed after it. The make fails if either failed.
 signoff:
+	mkdir -p build
+	$(SIGNOFF) run signoff/stack_core.toml > build/stack_core.log 2>&1 & core=$$!; \
 	status=0; \
-	$(SIGNOFF) run signoff/stack_core.toml || status=1; \
 	$(SIGNOFF) run signoff/pa.toml || status=1; \
+	wait $$core || status=1; \
+	echo; cat build/stack_core.log; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -33,16 +37,17 @@ caps:
 # signoff sim fails a run on a missed row as well as on a crash, so the log tells which it was.
 
 # Ruggedness at 3.6 V: VSWR 3 at eight phases at 0 and +3 dBm, overdrive into 50 ohm, and the load
-# step and the range switch into the worst phase, at the corners and the crossings. Each case is one
+# step and the range switch into the worst phase, run to 600 ns after the event, which is past the
+# slowest corner's settling (ss_cold, about 450 ns), at the corners and the crossings. Each case is one
 # signoff sim over every corner. build/rugged.log holds what signoff printed and then every run's
 # figures and notes, a line each, led by the case and the run's folder. A run without a settling
 # figure is a failed one.
 RUGGED_NS ?= 45
-RUGGED_STEP_NS ?= 2000
+RUGGED_STEP_NS ?= 650
 RUGGED_WORST ?= 225
 RUGGED_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 RUGGED_CROSSINGS ?= x_ss_cold_bcs x_ss_cold_3v6 x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
-JOBS ?= 5
+JOBS ?= 8
 
 comma := ,
 empty :=
@@ -92,7 +97,7 @@ sweep-check: layout
 	$(PYTHON) -m model.check build/sweep-check build/sweeps/spec/model/tt/sweep_high.txt
 
 CROSSINGS = x_ss_cold_bcs,x_ss_cold_3v6,x_ff_hot_2v7,x_ss_hot_bcs,x_ff_cold_wcs
-CROSSING_BENCHES = bias_op startup core_op gain stability low high
+CROSSING_BENCHES = bias_op startup core_op gain stability low high guard_trip guard_loop detuned
 
 crossings:
 	mkdir -p build

@@ -12,12 +12,12 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 .control
 save v(rfout) @n.xpa.xdrv.xcas.nsg13_hv_nmos[ids]
-tran 2p 30n 20.2n 2p
+tran 3p 30n 20.2n 3p
 let idrv = @n.xpa.xdrv.xcas.nsg13_hv_nmos[ids]
 settype notype idrv
 write gain_high.raw v(rfout) idrv
 alter vrange dc=0
-tran 2p 30n 20.2n 2p
+tran 3p 30n 20.2n 3p
 let idrv = @n.xpa.xdrv.xcas.nsg13_hv_nmos[ids]
 settype notype idrv
 write gain_low.raw v(rfout) idrv

@@ -12,10 +12,10 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 .control
 save v(rfout) i(vmeas_pa) i(vmeas_bat)
-tran 2p 45n 35.2n 2p
+tran 3p 45n 35.2n 3p
 write low_high.raw v(rfout)
 alter vrange dc=0
-tran 2p 45n 35.2n 2p
+tran 3p 45n 35.2n 3p
 write low.raw v(rfout) i(vmeas_pa) i(vmeas_bat)
 .endc
 .end

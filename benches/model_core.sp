@@ -21,7 +21,7 @@ rload rfout 0 50
 
 .control
 save v(g1) v(xcore.d1) v(xcore.d2) v(d3) v(vss_pa) v(rfout) v(sup_pa) i(vmeas_pa) v(lev)
-tran 2p 106n 0 2p
+tran 3p 106n 0 3p
 write core.raw
 .endc
 .end

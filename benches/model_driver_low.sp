@@ -18,7 +18,7 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 .control
 save v(src) v(xpa.g1) v(vss_pa) v(sup_bat) i(vmeas_bat) v(lev)
 alter vrange dc=0
-tran 2p 106n 0 2p
+tran 3p 106n 0 3p
 write driver_low.raw
 .endc
 .end

@@ -13,7 +13,7 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 .control
 listing e > listing.txt
-tran 2p 45n 35.2n 2p
+tran 3p 45n 35.2n 3p
 write high.raw
 .endc
 .end
