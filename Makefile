@@ -39,34 +39,42 @@ caps:
 # Ruggedness at 3.6 V: VSWR 3 at eight phases at 0 and +3 dBm, overdrive into 50 ohm, and the load
 # step and the range switch into the worst phase, run to 600 ns after the event, which is past the
 # slowest corner's settling (ss_cold, about 450 ns), at the corners and the crossings. Each case is one
-# signoff sim over every corner. build/rugged.log holds what signoff printed and then every run's
-# figures and notes, a line each, led by the case and the run's folder. A run without a settling
-# figure is a failed one.
+# signoff sim over every corner, with its own number of parallel runs. The four cases run side by side,
+# so that every long run starts at once and none is left alone at the end. build/rugged.log holds what
+# signoff printed for each case and then every run's figures and notes, a line each, led by the case
+# and the run's folder. A run without a settling figure is a failed one.
 RUGGED_NS ?= 45
 RUGGED_STEP_NS ?= 650
 RUGGED_WORST ?= 225
 RUGGED_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 RUGGED_CROSSINGS ?= x_ss_cold_bcs x_ss_cold_3v6 x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
 JOBS ?= 8
+LONG_JOBS ?= 10
 
 comma := ,
 empty :=
 space := $(empty) $(empty)
 RUGGED_AT = $(subst $(space),$(comma),$(strip $(RUGGED_CORNERS) $(RUGGED_CROSSINGS)))
 RUGGED_CASES = \
-	"vswr rugged --at gmag=0.5 --at gdeg=0,45,90,135,180,225,270,315 --at pin_dbm=0,3 --at tstop=$(RUGGED_NS)n" \
-	"overdrive rugged --at resistive=1 --at pin_dbm=3,6 --at tstop=$(RUGGED_NS)n" \
-	"step rugged_step --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n" \
-	"range rugged_range --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n"
+	"vswr $(JOBS) rugged --at gmag=0.5 --at gdeg=0,45,90,135,180,225,270,315 --at pin_dbm=0,3 --at tstop=$(RUGGED_NS)n" \
+	"overdrive $(JOBS) rugged --at resistive=1 --at pin_dbm=3,6 --at tstop=$(RUGGED_NS)n" \
+	"step $(LONG_JOBS) rugged_step --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n" \
+	"range $(LONG_JOBS) rugged_range --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n"
 
 rugged:
-	mkdir -p build/rugged
+	rm -rf build/rugged && mkdir -p build/rugged
 	: > build/rugged.log
+	for case in $(RUGGED_CASES); do \
+	  name=$${case%% *}; rest=$${case#* }; jobs=$${rest%% *}; \
+	  { $(SIGNOFF) sim study/rugged.toml $${rest#* } --corner $(RUGGED_AT) --samples 0 --at vdd=3.6 -j $$jobs \
+	      --out build/rugged/$$name > build/rugged/$$name.log 2>&1 || touch build/rugged/$$name.failed; } & \
+	done; \
+	wait; \
 	set --; \
 	for case in $(RUGGED_CASES); do \
 	  name=$${case%% *}; \
-	  $(SIGNOFF) sim study/rugged.toml $${case#* } --corner $(RUGGED_AT) --samples 0 --at vdd=3.6 -j $(JOBS) \
-	    --out build/rugged/$$name >> build/rugged.log 2>&1 || set -- "$$@" "$$name (signoff sim)"; \
+	  cat build/rugged/$$name.log >> build/rugged.log; \
+	  test ! -e build/rugged/$$name.failed || set -- "$$@" "$$name (signoff sim)"; \
 	  for run in build/rugged/$$name/spec/*/*; do \
 	    test -d $$run || continue; \
 	    if grep -q '^settle_ns = ' $$run/post.log 2> /dev/null; then \

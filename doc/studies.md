@@ -20,7 +20,7 @@ The cell and the temperature now move the gain by at most 0.32 dB. The terms are
 
 ## Corner crossings
 
-`make crossings` runs the amplifier's benches at five corners that the specification's ranges allow beyond the locked five. The passives sit at the opposite corner from the transistors. The run of 2026-12-22 on a clean clone of commit c9a6136 (`make crossings CROSSING_BENCHES="gain stability low high"`, `build/crossings.log`) ran the four benches that the bias terms and the second ground port move most. A second run on the same clone with `bias_op`, `startup` and `core_op` met every row of those benches: the range ratio is 0.2915 to 0.2929, the open pin selects the low range, start-up takes at most 0.13 us, and the ladder ratio is 2.02 to 2.22.
+`make crossings` runs the amplifier's benches at five corners that the specification's ranges allow beyond the locked five. The passives sit at the opposite corner from the transistors.
 
 | Corner | Process | Cell (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -30,28 +30,36 @@ The cell and the temperature now move the gain by at most 0.32 dB. The terms are
 | x_ss_hot_bcs | ss | 2.7 | 85 | bcs |
 | x_ff_cold_wcs | ff | 3.6 | -20 | wcs |
 
+The last run is that of 2026-12-23 on a clean clone of commit a9fde7a, the circuit with the swing guard, extracted core (`make crossings`, `build/crossings.log`, 764 s on 8 cores). It ran every bench of CI at the crossings but the model, the coil and the small-signal balance: `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low`, `high`, `guard_trip`, `guard_loop` and `detuned`.
+
 | Figure | Limit | x_ss_cold_bcs | x_ss_cold_3v6 | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Output, high range (dBm) | at least 9 | 11.78 | 14.63 | 10.79 | 10.23 | 14.80 |
-| Efficiency (%) | at least 25 | 37.2 | 40.2 | 32.1 | 29.2 | 40.6 |
-| Output, low range (dBm) | at least 0 | 7.29 | 9.41 | 1.57 | 4.89 | 5.86 |
-| High less low at 0 dBm (dB) | 6 to 12 | **4.49** | **5.22** | 9.23 | **5.34** | 8.95 |
-| Small-signal gain, high range (dB) | 12.6 to 16.6 | 16.51 | **16.94** | **11.27** | 15.63 | **11.09** |
-| Gain step at -20 dBm (dB) | 8 to 14 | 10.44 | 10.64 | 10.52 | 10.03 | 11.10 |
-| Least K | above 1 | 2.09 | 2.01 | 1.94 | 2.17 | 1.88 |
-| Swing spread at 3.6 V (%) | at most 15 | 13.4 | 13.4 | 1.3 | **15.2** | 4.2 |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.98 | 2.98 | 3.03 | 3.06 | 3.09 |
-| Low range current at 3.3 V, 27 C (mA) | at most 10 | **10.29** | **10.29** | 7.07 | **10.29** | 7.07 |
+| Output, high range (dBm) | at least 9 | 11.54 | **14.39** | 10.22 | 9.86 | **14.22** |
+| Efficiency (%) | at least 25 | 33.3 | 34.6 | 27.0 | 25.5 | 33.1 |
+| Output, low range (dBm) | at least 0 | 6.40 | 8.47 | 0.13 | 3.98 | 4.29 |
+| High less low at 0 dBm (dB) | 6 to 12 | **5.15** | **5.92** | 10.09 | **5.88** | 9.93 |
+| Small-signal gain, high range (dB) | 12.6 to 16.6 | 15.47 | 15.86 | **9.47** | 14.47 | **9.27** |
+| Gain step at -20 dBm (dB) | 8 to 14 | 10.43 | 10.63 | 10.54 | 9.99 | 11.26 |
+| Least K | above 1 | 1.66 | 1.62 | 1.62 | 1.69 | 1.60 |
+| Swing spread at 3.6 V (%) | at most 15 | 10.3 | 10.3 | 2.3 | 10.6 | 2.3 |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.00 | 3.00 | 3.02 | 3.08 | 3.07 |
+| Low range current at 3.3 V, 27 C (mA) | at most 10 | 9.86 | 9.86 | 6.72 | 9.86 | 6.72 |
+| Range ratio of the driver current | 0.271 to 0.300 | 0.2939 | 0.2948 | 0.2936 | 0.2947 | 0.2948 |
+| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.02 | 0.00 | 0.00 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 3.46 | 3.46 | 1.45 | 2.96 | 1.23 |
+| Guard loop's phase margin (deg) | at least 45 | 92 | 92 | 101 | 101 | **0** |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | **4.54** | **4.54** | 3.65 | 4.37 | 3.89 |
 
-The figures at 3.6 V and at 3.3 V and 27 C keep each crossing's process and passives, so two crossings that differ only in cell and temperature share them. Figures in bold miss their row.
+The output row is also held under the project's ceiling of 13 dBm, which the two crossings at 3.6 V miss. The figures at 3.6 V and at 3.3 V and 27 C keep each crossing's process and passives, so two crossings that differ only in cell and temperature share them. Figures in bold miss their row. Start-up takes at most 0.13 us, the open range pin selects the low range, the ladder ratio is 2.02 to 2.22, and with the guard tripped by 20 uA the bias block's peak stress is at most 2.96 V.
 
-- The efficiency and the peak stress, which missed at the slow crossings with best-case passives before (22.6% and 3.44 V on the driver's cascode), are met with margin. The output network no longer has a damping resistor, and the bias terms lower the driver's current at 3.6 V.
-- K is at least 1.88, against 1.08 before.
-- The small-signal gain spreads 5.86 dB, against the project's aim of 5 dB, from 11.09 dB at x_ff_cold_wcs to 16.94 dB at x_ss_cold_3v6. These two set the resistor's corner against the cell and the temperature, and the terms follow the resistor less than the reference does (the gain split above).
-- The range step at 0 dBm misses at the three slow crossings with best-case passives (4.49 to 5.34 dB), where the low range gains most. It was 5.14 to 6.36 dB there before.
-- The swing spread at 3.6 V reaches 15.2% at x_ss_hot_bcs, just over the 15% that the locked corners meet with 13.5% at most, and the low range's current at 3.3 V with slow devices and best-case passives is 10.29 mA against the project's 10 mA.
+- The low range's current at 3.3 V and the swing spread at 3.6 V, which missed at the slow crossings with best-case passives in the run before the guard (10.29 mA and 15.2%, clean clone of c9a6136), are met. The guard's sensing loads the stack and lowers its swing there.
+- The output at x_ss_hot_bcs is 9.86 dBm and the efficiency 25.5%, so both hold their rows by less than a point. The low range at x_ff_hot_2v7 holds 0 dBm by 0.13 dB. All three were 0.4 to 1.6 dB or points higher before the guard.
+- The small-signal gain spreads 6.59 dB, from 9.27 dB at x_ff_cold_wcs to 15.86 dB at x_ss_cold_3v6, against 5.86 dB before the guard. These crossings set the resistor's corner against the cell and the temperature (the gain split above).
+- The range step at 0 dBm misses at the three slow crossings with best-case passives (5.15 to 5.92 dB), where the low range gains most. It was 4.49 to 5.34 dB there before the guard.
+- The guard trips into VSWR 3 at every crossing with the steering held off, by 1.23 times the threshold at x_ff_cold_wcs at least. There the sensed current falls under the threshold before the lowest held level of `guard_loop` (0.8 V on det), so the bench cannot place the loop and prints no margin. The loop settles below that level, where the steering device is just turning on, and its margin there was not read.
+- The fast limit lets M3 reach 4.54 V in the 20 ns after the step at the slow cold crossing with best-case passives at 3.6 V, 0.04 V over the project's 4.5 V, against 4.29 V at ss_cold. The locked slow corners have worst-case passives, and the cause of the difference was not split.
 
-Each miss stands in `signoff/pending` with its figure. None is mended here.
+The guard's threshold over mismatch was read by `signoff sim signoff/pa.toml guard_trip --corner tt --samples 10 --at vdd=3.6` on the same clone: the sensed current into VSWR 3 is 1.64 to 2.30 times the threshold over the ten samples (1.95 without mismatch), and the high bench's own ten samples at 3.6 V in CI keep the steering at 50 ohm under 0.001% of the replica. Each miss stands in `signoff/pending` with its figure. None is mended here.
 
 ## Ruggedness
 
