@@ -22,7 +22,7 @@ rload rfout 0 50
 
 .control
 save v(g1) v(xcore.d1) v(xcore.d2) v(d3) v(vss_pa) v(rfout) v(drv_out)
-tran 2p 45n 35.2n 2p
+tran 3p 45n 35.2n 3p
 write core.raw
 .endc
 .end

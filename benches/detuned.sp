@@ -12,12 +12,13 @@ rsrc src rfin 50
 xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 * LOAD STEP
-* At 15 ns the output is handed from 50 ohm to VSWR 3 at the phase where M3 is worst. The slow loop
-* has no time to act in 20 ns, so the peaks are the fast limit's.
+* At 50 ns the output is handed from 50 ohm to VSWR 3 at the phase where M3 is worst, as in the
+* ruggedness study. A step at 15 ns came before the stack had settled at 50 ohm and read M3 0.3 V low.
+* The slow loop has no time to act in 20 ns, so the peaks are the fast limit's.
 rdc rfout 0 100k                  ; DC path for the pin, which the series C leaves floating
 vmeas_out rfout load 0
-vto_antenna to_antenna 0 pwl(0 0 15n 0 15.01n 1)
-vto_plain to_plain 0 pwl(0 1 15n 1 15.01n 0)
+vto_antenna to_antenna 0 pwl(0 0 50n 0 50.01n 1)
+vto_plain to_plain 0 pwl(0 1 50n 1 50.01n 0)
 splain load plain to_plain 0 load_switch
 rplain plain 0 50
 santenna load ant to_antenna 0 load_switch
@@ -28,7 +29,7 @@ listing e > listing.txt
 save v(rfout) i(vmeas_out) i(vmeas_pa) i(vmeas_bat)
 shell PYTHONPATH=$ROOT python3 -m measure.saves listing.txt saves.txt
 save `cat saves.txt`
-tran 2.5p 40n 15n 2.5p
+tran 2.5p 75n 50n 2.5p
 write rugged.raw
 .endc
 .end

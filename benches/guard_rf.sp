@@ -24,7 +24,7 @@ vsns xpa.sns 0 0
 .control
 listing e > listing.txt
 save v(rfout) v(xpa.vb_drv) v(xpa.xdrv.gb) i(vsns) @n.xpa.xguard.xcg.nsg13_hv_nmos[ids] @n.xpa.xbias.xprepc.nsg13_hv_pmos[ids]
-tran 2.5p 25n 15n 2.5p
+tran 3p 25n 15n 3p
 write guard_rf.raw
 .endc
 .end

@@ -12,7 +12,7 @@ xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
 * RUN
 * A 3 ps maximum step reads the output 0.01 to 0.05 dB and the efficiency 0.04 points under a 2 ps
-* step, in 0.55 of the time with KLU. The RF decks of the amplifier share it.
+* step, in 0.7 of the time. The amplifier's RF decks share it, but for the detuned load's peaks.
 .control
 listing e > listing.txt
 save all @n.xpa.xguard.xst.nsg13_hv_nmos[ids] @n.xpa.xbias.xrepa.nsg13_hv_nmos[ids]

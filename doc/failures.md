@@ -323,3 +323,23 @@ The cascode sensor's dividers on drv_out and cs draw about 30 uA of DC in both r
 ## Cascode sensor's divider counted as driver current
 
 In the CI runs of 25ebdde and 390c2d5 `range_ratio` read 0.3017 at ff_cold against 0.300. The cascode sensor's resistive divider hung from drv_out, whose DC comes through the feed coil that the bias bench meters as the driver's current, so its 21 uA was counted in both ranges. Dividers ten times higher restored 0.2925 but took the low range at ss_hot to -1.05 dBm. The divider's upper resistor now returns to VBAT, which is drv_out's DC level, while the capacitors still set the tap at 2.45 GHz. `range_ratio` then reads 0.2952 at ff_cold and 0.2945 at ff_hot, and the output at ss_hot rises from 9.81 to 9.85 dBm in the high range and from 0.42 to 0.59 dBm in the low range (`signoff sim` on the tree of 390c2d5 with the change). Mended.
+
+## Ruggedness study took three and a half hours
+
+With the load step and the range switch run to 2 us, one run of the whole amplifier at 2.5 ps took about 40 minutes, and the cases ran one after the other, so `make rugged` needed about three and a half hours and was never run to its end on the guard. The loop settles within about 450 ns at ss_cold, the slowest corner, so both cases now run to 600 ns after the event. The four cases run side by side, and every run of the two long cases starts at once, so that no long run is left alone on the machine at the end. The steady cases stay at 45 ns.
+
+## Fast limit at the slow cold crossing
+
+`make crossings` on a clean clone of a9fde7a put M3 at 4.54 V over the 20 ns after the step to VSWR 3 at x_ss_cold_bcs at 3.6 V (the `detuned` bench, row `guard_fast`, at most 4.5 V), where the locked corners give 4.29 V at most. That crossing has slow devices with best-case passives, and the cause of the difference was not split. Not mended. It stands in `signoff/pending` as `crossing_guard_fast`.
+
+## Guard loop not placed at the fast cold crossing
+
+At x_ff_cold_wcs at 3.6 V the sensed current into VSWR 3 is 1.23 times the threshold with the steering held off, but already under it at 0.8 V on det, the lower of the two levels that `guard_loop` holds. The bench then reads the loop as settling under its levels and prints no margin (0 degrees, in the same crossings run). The loop settles where the steering device is just turning on, and its margin there was not read. Not mended. It stands in `signoff/pending` as `crossing_guard_margin`.
+
+## Load-step bench stepped before the stack settled
+
+CI's `detuned` bench handed the output to VSWR 3 at 15 ns, before g3's and d2's means had settled at 50 ohm, and read M3 at 4.13 V at tt and 4.29 V at ss_cold over the 20 ns after the step (row `guard_fast`, at most 4.5 V). `make rugged`'s load step at 50 ns read 4.45 V at tt, 4.60 V at ss_cold and 4.50 V at ff_cold on the same circuit. The bench now steps at 50 ns as the study does, and `signoff sim` of it at ss_cold reads 4.60 V. The fast limit is not resized here, so the row stands in `signoff/pending` with its figure.
+
+## KLU stopped two ruggedness runs
+
+With `klu` among the [spice] options, two of the 200 runs of `make rugged` on a clean clone of 7fb5bfc (VSWR 3 at 0 degrees at tt and at 135 degrees at x_ss_hot_bcs, 0 dBm) stopped at their first time step ("Timestep too small", node vbat) after a singular matrix in the operating point. The same decks ran with Sparse. Every other run gave the same figures with either solver to five digits and KLU saved about a tenth of the time, which is not worth a deck that may not start, so the project runs Sparse. The two runs' figures in the studies come from the decks run again with Sparse.
