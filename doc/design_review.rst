@@ -383,8 +383,9 @@ open is written in each row.
        threshold comes from replicas of the sensors at a quarter of the cell, so it shares their threshold
        voltage. Into VSWR 3 at 225 degrees the sensed current is 1.9 to 2.0 times the threshold at every
        corner, and at 50 ohm the guard is idle. Once settled, ss_cold stays at 3.35 V (design failures).
-     - Row ``guard_idle`` (``high`` at every corner, 3.6 V) and row ``guard_trips`` (``guard_trip``); the
-       crossings and the mismatch samples were not run with the guard. ``rugged_vswr3`` stays in
+     - Row ``guard_idle`` (``high`` at every corner, 3.6 V) and row ``guard_trips`` (``guard_trip``);
+       ``make crossings`` with the guard's benches (trip ratio 1.23 to 3.46) and ``guard_trip`` over ten
+       mismatch samples at tt (1.64 to 2.30), in the studies. ``rugged_vswr3`` stays in
        ``signoff/pending``.
    * - 31
      - Pulling vb_drv low puts the cell less vb_drv across the driver's mirror pMOS, which hold the power-up
@@ -425,5 +426,7 @@ open is written in each row.
      - serious
      - Two-diode clamps from d3 to g3 (100 um) and from d2 to g2 (60 um) and a crest device on M2 lift the
        upper gates within a cycle. ``make rugged`` covers ss_cold and ss_hot at 3.6 V and the crossings.
-     - Row ``guard_fast`` (``detuned``, a load step from 50 ohm to VSWR 3 at 225 degrees, first 20 ns) at
-       every corner; the study's step and range-switch cases were not run to the end (Studies outside CI).
+     - Row ``guard_fast`` (``detuned``, a load step from 50 ohm to VSWR 3 at 225 degrees at 50 ns, first
+       20 ns) at every corner, open at ss_cold; ``make rugged`` with the step and range-switch cases run to
+       600 ns after the event (Studies outside CI). M3 reaches 4.56 to 4.92 V at ss_cold and the slow cold
+       crossing, and M2 stays at 3.35 to 3.61 V there after 600 ns, so the case is still open.

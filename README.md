@@ -30,45 +30,45 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit c05bf0d of 2026-12-23 (run D; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on both configurations. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit 768a041 of 2026-12-23 (run E; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on both configurations. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range (dBm) | at least 9 | 13.32 | 11.87 | 9.85 | 14.26 | 13.19 | +0.85 (ss_hot) | met |
-| Output power, low range (dBm) | at least 0 | 5.14 | 3.16 | 0.59 | 8.03 | 5.69 | +0.59 (ss_hot) | met |
-| Gain step at -20 dBm (dB) | 8 to 14 | 10.64 | 10.89 | 10.49 | 10.71 | 10.32 | +2.32 (ff_hot) | met |
-| High less low range at 0 dBm (dB) | 6 to 12 | 8.18 | 8.72 | 9.25 | 6.23 | 7.49 | +0.23 (ff_cold) | met |
+| Output power, high range (dBm) | at least 9 | 13.31 | 11.87 | 9.84 | 14.26 | 13.18 | +0.84 (ss_hot) | met |
+| Output power, low range (dBm) | at least 0 | 5.09 | 3.11 | 0.56 | 8.00 | 5.66 | +0.56 (ss_hot) | met |
+| Gain step at -20 dBm (dB) | 8 to 14 | 10.63 | 10.89 | 10.49 | 10.70 | 10.31 | +2.31 (ff_hot) | met |
+| High less low range at 0 dBm (dB) | 6 to 12 | 8.22 | 8.76 | 9.28 | 6.26 | 7.52 | +0.26 (ff_cold) | met |
 | Low range's share of the driver current | 0.271 to 0.300 | 0.2941 | 0.2936 | 0.2937 | 0.2952 | 0.2945 | +0.0048 (ff_cold) | met |
-| Efficiency, stack supply (%) | at least 25 | 33.0 | 35.4 | 26.0 | 31.0 | 27.8 | +1.01 (ss_hot) | met |
-| Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.1 | 21.9 | 21.9 | 24.3 | 24.3 | +0.67 (ff_cold) | met |
+| Efficiency, stack supply (%) | at least 25 | 33.0 | 35.4 | 26.0 | 31.0 | 27.7 | +1.0 (ss_hot) | met |
+| Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.1 | 21.8 | 21.8 | 24.3 | 24.3 | +0.7 (ff_cold) | met |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 1.59 | 1.60 | 1.61 | 1.63 | 1.63 | +0.59 (tt) | met |
-| Stack swing spread at 3.6 V (%) | at most 15 | 4.6 | 10.8 | 9.4 | 4.0 | 2.5 | +4.24 (ss_cold) | met |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.96 | 2.91 | 2.90 | 3.09 | 3.01 | +0.21 (ff_cold) | met |
-| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.80 | 4.79 | 4.73 | 4.84 | 4.76 | +7.16 (ff_cold) | met |
+| Stack swing spread at 3.6 V (%) | at most 15 | 4.7 | 10.8 | 9.4 | 4.0 | 2.5 | +4.2 (ss_cold) | met |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.90 | 3.09 | 3.01 | +0.21 (ff_cold) | met |
+| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.80 | 4.78 | 4.73 | 4.83 | 4.75 | +7.17 (ff_cold) | met |
 | Bias start-up (us) | at most 10 | 0.11 | 0.08 | 0.11 | 0.10 | 0.09 | +9.89 (tt) | met |
 | Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.19 | 3.17 | 3.16 | 3.22 | 3.21 | +0.08 (ff_cold) | met |
-| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.91 | 10.44 | 10.09 | 15.14 | 15.13 | -2.51 (ss_hot) | open |
-| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.32 | 11.87 | 9.85 | 14.26 | 13.19 | -1.26 (ff_cold) | open |
-| Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.19 | 7.10 | 7.10 | 9.44 | 9.44 | +0.56 (ff_cold) | met |
+| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.88 | 10.41 | 10.06 | 15.10 | 15.09 | -2.54 (ss_hot) | open |
+| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.31 | 11.87 | 9.84 | 14.26 | 13.18 | -1.26 (ff_cold) | open |
+| Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.16 | 7.07 | 7.07 | 9.41 | 9.41 | +0.59 (ff_cold) | met |
 | Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.04 | +0.96 (ff_hot) | met |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.13 | 4.29 | 4.07 | 4.29 | 3.93 | +0.21 (ff_cold) | met |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.95 | 1.99 | 1.95 | 2.04 | 2.15 | +0.95 (tt) | met |
-| Guard loop's phase margin (deg) | at least 45 | 78 | 106 | 86 | 64 | 81 | +18.62 (ff_cold) | met |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.45 | 4.60 | 4.19 | 4.50 | 4.14 | -0.10 (ss_cold) | open |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.94 | 1.97 | 1.92 | 2.04 | 2.14 | +0.92 (ss_hot) | met |
+| Guard loop's phase margin (deg) | at least 45 | 77 | 97 | 88 | 63 | 82 | +18 (ff_cold) | met |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 | +0.38 (ff_hot) | met |
-| Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 | +9.73 (ss_cold) | met |
+| Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 | +9.7 (ss_cold) | met |
 | Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.02 | 0.02 | 0.16 | 0.05 | 0.03 | +0.84 (ss_hot) | met |
 
-The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.56 dB at ss_hot and the low range 1.44 dB, and the small-signal gain 1.8 dB there. That is over the 0.2 dB the guard may cost, and it closes the margins of the output, the efficiency and the low range at ss_hot. The loss is in the sensing dividers, the clamps and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Into VSWR 3 at 225 degrees the guard's sensed current is about twice its threshold at every corner, and its loop has 64 degrees of margin or more.
+The benches now run with a maximum step of 3 ps where they ran at 2 ps, which reads the output 0.01 to 0.05 dB lower, so run E's figures sit that much under run D's on the same circuit. The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.57 dB at ss_hot and the low range 1.47 dB, and the small-signal gain 1.8 dB there. That is over the 0.2 dB the guard may cost, and it closes the margins of the output, the efficiency and the low range at ss_hot. The loss is in the sensing dividers, the clamps and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Into VSWR 3 at 225 degrees the guard's sensed current is about twice its threshold at every corner, and its loop has 63 degrees of margin or more. The load-step bench now steps at 50 ns, once the stack has settled at 50 ohm, and M3 then reaches 4.60 V at ss_cold in the 20 ns after the step, over the project's 4.5 V, where the earlier step at 15 ns read 4.29 V.
 
 The drawn core alone, from the same CI run's `signoff run signoff/stack_core.toml`, on its extracted netlist:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 3.0 | 8.5 | 7.8 | 4.8 | 3.5 | +6.5 (ss_cold) | met |
+| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 3.0 | 8.7 | 7.9 | 4.8 | 3.5 | +6.3 (ss_cold) | met |
 
 The core is 12,022 um2 (signoff's area figure in the same CI run), 10,241 um2 before the guard's sensing and the fast limit were drawn. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Six planted faults are listed: a range-pin inversion in the bias (row `range_ratio`), the cell term's resistor returned to the cascode tap (`gain_window_high`), M3's contact ring tied to d2 in the layout (the isolbox read-back), the interstage slip (the model's row `model_pout`), the guard's threshold divider with its lower resistor a third short (`guard_trips`), and a crest device drawn at 8 um where 2 um is meant (`core_vds_balance`). The last is no longer caught, because the fast limit's clamps absorb the slip, and stands as a listed miss in `signoff/pending`.
 
-The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Without the guard the study's first runs at tt put M3 at 5.5 V once settled into VSWR 3 and at 7.05 V just after a load step from 50 ohm. With the guard every device stays under 4.29 V over the 20 ns after the step at every corner (row above). Once the loop settles, a scratch run of 500 ns puts every device at 3.14 to 3.21 V at tt, ss_hot and the fast corners and at 3.35 V at ss_cold, where the loop is slowest (datasheet).
+The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Without the guard the study's first runs at tt put M3 at 5.5 V once settled into VSWR 3 and at 7.05 V just after a load step from 50 ohm. With the guard, `make rugged` on a clean clone of 7fb5bfc holds every device under 4.5 V over the 20 ns after a load step at every corner but ss_cold (4.60 V) and the slow cold crossing (4.92 V). 600 ns after the step every device is at 3.15 to 3.23 V at tt, ss_hot and the fast corners, and M2 at 3.35 V at ss_cold and up to 3.61 V at the slow crossings with best-case passives, where the loop is slowest. These cases stand in `signoff/pending`.
 
 The behavioural model (`model/pa_model.sv`, described in `doc/model.md`) is fitted at every corner from stepped runs of the driver and the core on the extracted netlist, in the same run. Its output at 0 dBm agrees with the transistors within 0.19 dB at every corner (row `model_agreement`, limit 1 dB), and its AM-PM up to 1 dB compression is 11 to 35 degrees against the stretch aim of 5. A planted slip in the interstage (a tenth of the series MIM) takes the model's output under 9 dBm and is caught by the row `model_pout`. The sweeps from -30 to +6 dBm in both ranges are in `doc/model_sweeps.md`, and `doc/datasheet.md` collects every figure by corner.
 
@@ -103,7 +103,7 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit c05bf0d on a clean clone with an empty HOME (run D), `.ci/run` took 37 min 46 s of wall time on 8 cores (`make test` 2262 s), still over the 30 minutes that CI may take, and ended in SIGNOFF OPEN on both configurations. The run of commit 25ebdde, the first with the guard, took 48 min 15 s. The run of commit 5686bd0, before the guard, took 27 min 12 s (`make test` 1628 s), and commit fb924e3, before the bias terms, 25 min 12 s. With the guard the amplifier's spec stage took 1802 s against 988 s: every bench simulates the larger core (the clamps' 32 fingers, the dividers and the sensors) and the guard, and the guard's three benches add about 1250 processor-seconds. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since. The model bench and its planted fault take about half of its processor time, because each fits the model from four transistor runs at all five corners.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 768a041 on a clean clone with an empty HOME (run E), `.ci/run` took 28 min 2 s of wall time on 8 cores (`make test` 1679 s) and ended in SIGNOFF OPEN on both configurations. The amplifier's spec stage took 1251 s and its faults 401 s, against 1581 and 619 s in a `signoff run signoff/pa.toml` of 1b8e681 on the same machine with other simulations beside it (36 min 40 s for that configuration alone). Two changes brought it back under 30 minutes: the amplifier's RF decks run with a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
 
 ## Layout of the repository
 

@@ -59,8 +59,9 @@ Every figure below names its source and its run:
 - **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 46f6b9f, 2026-12-22 (`build/signoff/pa`). Run B is the `signoff run signoff/stack_core.toml` of the same CI run. The studies ran on clean clones of commit c9a6136, whose circuits differ from 46f6b9f's in one comment.
 - **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run A at each corner from stepped block runs on the extracted core.
 - **Schematic**: no figure here is from the schematic core alone.
-- **Run D** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit c05bf0d, 2026-12-23, with the present detector; the guard figures below and the README's results table are run D's.
-- **Run C** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 25ebdde, 2026-12-23, the first with the swing guard. The tables under Electrical characteristics are still run A's, from before the guard. The README's results table gives run C's figure for every row, and the guard's own figures are in the section below. The guard costs 0.6 dB of the high range's output at ss_hot, 1.6 dB of the low range's and 1.9 dB of the small-signal gain there.
+- **Run E** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 768a041, 2026-12-23, with the present detector and the benches at a 3 ps maximum step, which reads the output 0.01 to 0.05 dB under the 2 ps of the earlier runs; the guard figures below and the README's results table are run E's.
+- **Run D** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit c05bf0d, 2026-12-23, the first with the present detector.
+- **Run C** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 25ebdde, 2026-12-23, the first with the swing guard. The tables under Electrical characteristics are still run A's, from before the guard. The guard costs 0.6 dB of the high range's output at ss_hot, 1.6 dB of the low range's and 1.9 dB of the small-signal gain there.
 
 The corners are the kit's process corners at the cell's extremes: tt (3.3 V, 27 C), ss_cold (2.7 V, -20 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V, 85 C), with the range pin at 1.2 V (1.08 V at ss_cold). Supply current is taken at 3.3 V and 27 C, and stress and balance at 3.6 V.
 
@@ -182,54 +183,58 @@ The guard protects the IP's devices against a detuned antenna. It has two parts.
 
 The threshold stands for about 3.2 V of a device's VDS at 3.6 V. Replica and sensors share their threshold voltage, so it follows the swing and not the process, and at 2.7 V it falls with the cell, as the normal swing does. Its dividers and replicas draw about 50 uA from the cell at 3.6 V, reckoned from their resistances and run D's threshold currents, and glim takes nothing while the guard is idle.
 
-| Figure (run D, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (run E, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
+| Normal peak VGS, VGD or VDS at 50 ohm, 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.90 | 3.09 | 3.01 |
 | Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.04 |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.13 | 4.29 | 4.07 | 4.29 | 3.93 |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.95 | 1.99 | 1.95 | 2.04 | 2.15 |
-| Guard loop's phase margin (deg) | at least 45 | 78 | 106 | 86 | 64 | 81 |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.45 | **4.60** | 4.19 | 4.50 | 4.14 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.94 | 1.97 | 1.92 | 2.04 | 2.14 |
+| Guard loop's phase margin (deg) | at least 45 | 77 | 97 | 88 | 63 | 82 |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 |
 | Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 |
 
-Into VSWR 3 at 225 degrees the sensed current is about twice the threshold at every corner with the steering held off, and at 50 ohm the steering takes under 0.05% of the replica's current. The loop's crossover is 0.6 to 4.7 MHz. At tt and the fast corners the loop settles at its steering limit, with every device under 3.3 V, and at the slow corners it settles on the threshold.
+The first row is the normal peak that each threshold must stay above, and the threshold stands for about 3.2 V of a device's VDS. Into VSWR 3 at 225 degrees the sensed current is about twice the threshold at every corner with the steering held off, and at 50 ohm the steering takes under 0.05% of the replica's current. The load step of the third row comes at 50 ns, once the stack has settled at 50 ohm, and the fast limit lets M3 reach 4.60 V at ss_cold (in bold, over the project's 4.5 V). The loop's crossover is 0.6 to 4.7 MHz. At tt and the fast corners the loop settles at its steering limit, with every device under 3.3 V, and at the slow corners it settles on the threshold.
 
-A scratch deck stepped the load from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, and ran 500 ns on the tree of commit 390c2d5, extracted core (the circuit of run D but for the cascode sensor's DC return). The greatest VDS of M3, M2, M1 and the cascode, in V:
+`make rugged` stepped the load from 50 ohm to VSWR 3 at 225 degrees at 50 ns, 0 dBm, 3.6 V, and ran 600 ns past the step on a clean clone of commit 7fb5bfc, extracted core (the circuit of run E). The greatest peak VGS, VGD or VDS of any device, in V:
 
 | Window | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 to 15 ns, 50 ohm | 3.06 | 3.17 | 3.10 | 3.10 | 3.05 |
-| 15 to 35 ns, after the step | 4.11 | 4.26 | 4.03 | 4.26 | 3.90 |
-| 100 to 150 ns | 3.61 | 3.73 | 3.51 | 3.30 | 3.20 |
-| 450 to 500 ns | 3.21 | 3.35 | 3.15 | 3.21 | 3.14 |
+| 20 ns after the step | 4.45 | 4.60 | 4.19 | 4.50 | 4.14 |
+| 550 to 600 ns after the step | 3.23 | 3.35 | 3.15 | 3.23 | 3.18 |
 
-At ss_cold the steering begins about 200 ns after the step and the loop settles near 450 ns, since the threshold current is smallest there and the excess that charges det is small. That corner stays 0.05 V over the 3.3 V rating once settled (`signoff/pending`). The window for each threshold between the normal peak and 3.3 V was not shown at the crossings or the mismatch samples.
+At ss_cold the loop is slowest, since the threshold current is smallest there and the excess that charges det is small, and M2 stays 0.05 V over the 3.3 V rating 600 ns after the step. At the slow cold crossing with best-case passives it stays at 3.61 V (studies). The window for each threshold, between the normal peak at 3.6 V and 3.3 V, holds at every corner and crossing and over ten mismatch samples at tt: the guard is idle at 50 ohm everywhere (under 0.02% of the replica at the crossings) and trips into VSWR 3 by 1.23 to 3.46 times the threshold at the crossings and 1.64 to 2.30 times over the samples (studies).
 
 ## Power-up and ruggedness
 
 Power-up is simulated with the cell connected through its bond wires by a 1 ns edge at 3.6 V, with 0 dBm of drive present. The peak stress is 3.15 to 3.21 V over the corners (run A), under the 3.3 V rating. The reference starts within 0.11 us of the cell.
 
-Ruggedness at 3.6 V was last run in full before the bias terms and the second ground port (`make rugged`, run of 2026-12-22 on a clean clone of commit 38a4485, extracted core), and it has not been run to its end with the guard. Without the guard, on the circuit of commit 0658117 at tt, M3 settled at 5.5 V into VSWR 3 at 225 degrees and reached 7.05 V after a step from 50 ohm (studies); with it, the step gives the guard's figures above. The greatest peak VGS, VGD or VDS of any device in the full run before the bias terms:
+Ruggedness at 3.6 V was run with the guard by `make rugged` on a clean clone of commit 7fb5bfc (extracted core, studies note), and before the guard and the bias terms on a clean clone of commit 38a4485. The greatest peak VGS, VGD or VDS of any device, in V:
 
-| Case | tt | ff_cold | ff_hot |
-|---|---|---|---|
-| 50 ohm, +3 dBm | 3.45 V | 3.95 V | 3.47 V |
-| 50 ohm, +6 dBm | 3.83 V | 4.14 V | 3.82 V |
-| VSWR 3, 0 dBm, worst of eight phases | 4.92 V | 5.02 V | 4.45 V |
-| VSWR 3, +3 dBm, worst of four phases | 5.04 V | 5.14 V | 4.52 V |
+| Case | Window | tt before | tt with the guard | ff_cold before | ff_cold with the guard | ff_hot before | ff_hot with the guard | worst of ten, with the guard |
+|---|---|---|---|---|---|---|---|---|
+| 50 ohm, +3 dBm | settled | 3.45 | 2.98 | 3.95 | 3.18 | 3.47 | 3.03 | 3.33 (x_ss_hot_bcs) |
+| 50 ohm, +6 dBm | settled | 3.83 | 3.22 | 4.14 | 3.46 | 3.82 | 3.25 | 3.59 (x_ss_hot_bcs) |
+| VSWR 3, 0 dBm, worst phase | settled | 4.92 | 3.70 | 5.02 | 3.70 | 4.45 | 3.49 | 4.07 (x_ss_cold_bcs) |
+| VSWR 3, +3 dBm, worst phase | settled | 5.04 | 3.92 | 5.14 | 3.88 | 4.52 | 3.70 | 4.26 (x_ss_cold_bcs) |
+| Load step to VSWR 3, 0 dBm | 20 ns after the step | | 4.45 | | 4.50 | | 4.14 | 4.92 (x_ss_cold_bcs) |
+| Load step to VSWR 3, 0 dBm | 600 ns after the step | | 3.23 | | 3.23 | | 3.18 | 3.61 (x_ss_cold_bcs) |
 
-The worst device under a detuned antenna was M3. Its VDS stayed under the isolated device's 5.2 V minimum BVDSS, by 0.06 V at ff_cold with 3 dB of overdrive, but far over the 3.3 V rating. The IP must not be operated into a VSWR of 3 at 3.6 V without a protection outside it. The crossings of the corner ranges are recorded in the studies note.
+Before the guard the windows were the last 24 periods of 45 ns and four phases at +3 dBm, and with it the last 10 periods of 45 ns and eight phases. The settled figures of the 45 ns runs show the fast limit alone, because the loop acts over hundreds of nanoseconds. With the guard M3 stays well under the isolated device's 5.2 V minimum BVDSS in every case, but it passes the 4.5 V aim in the first 20 ns at ss_cold and the slow cold crossing, and M2 stays over its 3.3 V rating 600 ns after a load step there (3.35 V at ss_cold). Those cases stand in `signoff/pending`.
 
 ## Open items
 
-Every row below stands in `signoff/pending` with its best figure.
+Every row below stands in `signoff/pending` with its best figure, but the guard's cost, which is a budget of the architecture and not a row.
 
 | Item | Limit | Best figure | Where |
 |---|---|---|---|
-| Small-signal gain window, lower bound | at least 12.6 dB | 9.97 dB | ss_hot, extracted, run C |
-| Output at 0 dBm, ceiling | at most 13 dBm | 14.23 dBm | ff_cold, extracted, run C; also tt and ff_hot |
-| Peak stress into a VSWR of 3 at 3.6 V, settled | 3.3 V rating | 3.35 V at ss_cold | scratch 500 ns run on the tree of 390c2d5, extracted |
-| Guard's cost at 50 ohm | 0.2 dB | 0.6 dB (high), 1.6 dB (low) at ss_hot | run C against run A, extracted |
-| Crest fault of the core | caught | no longer caught, the clamps absorb it | run C's core sign-off |
+| Small-signal gain window, lower bound | at least 12.6 dB | 10.06 dB | ss_hot, extracted, run E |
+| Output at 0 dBm, ceiling | at most 13 dBm | 14.26 dBm | ff_cold, extracted, run E; also tt and ff_hot |
+| Peak of any device, 20 ns after a step to VSWR 3 | 4.5 V | 4.60 V at ss_cold, 4.92 V at x_ss_cold_bcs | run E and make rugged on 7fb5bfc, extracted |
+| Peak stress into a VSWR of 3 at 3.6 V, 600 ns after a step | 3.3 V rating | 3.35 V at ss_cold, 3.61 V at x_ss_cold_bcs | make rugged on 7fb5bfc, extracted |
+| Overdrive of +6 dBm at 3.6 V, settled | 3.3 V rating | not shown, 3.59 V at 45 ns before the loop acts | make rugged on 7fb5bfc, extracted |
+| Guard's cost at 50 ohm | 0.2 dB | 0.6 dB (high), 1.5 dB (low) at ss_hot | run E against run A, extracted |
+| Crossings | the rows | range step, gain window, ceiling, fast limit and one loop margin missed | make crossings on a9fde7a, extracted (studies) |
+| Crest fault of the core | caught | no longer caught, the clamps absorb it | run E's core sign-off |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
 | Driver's layout and its configuration | | not drawn | the locked row of the drawn driver waits for it |
 

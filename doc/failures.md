@@ -298,7 +298,7 @@ Into VSWR 3 at 225 degrees at tt and the fast corners, the sensed current stays 
 
 ## Guard settled over 3.3 V at ss_cold
 
-A scratch deck stepped the load from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, for 500 ns on the tree of commit 390c2d5 with the extracted core. The greatest VDS of any device over the last 50 ns was 3.21 V at tt, 3.35 V at ss_cold, 3.15 V at ss_hot, 3.21 V at ff_cold and 3.14 V at ff_hot. At ss_cold the steering starts only about 200 ns after the step and the loop settles near 450 ns, because the threshold current there is 1.7 uA and the excess that charges det is small. The three attempts on the threshold are those of the entry on its temperature, and the last of them is the circuit. The case stays in `signoff/pending` as `rugged_vswr3`.
+A scratch deck stepped the load from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, for 500 ns on the tree of commit 390c2d5 with the extracted core. The greatest VDS of any device over the last 50 ns was 3.21 V at tt, 3.35 V at ss_cold, 3.15 V at ss_hot, 3.21 V at ff_cold and 3.14 V at ff_hot. At ss_cold the steering starts only about 200 ns after the step and the loop settles near 450 ns, because the threshold current there is 1.7 uA and the excess that charges det is small. The three attempts on the threshold are those of the entry on its temperature, and the last of them is the circuit. The case stays in `signoff/pending` as `rugged_vswr3`. `make rugged` on a clean clone of 7fb5bfc, with the step at 50 ns and 600 ns after it, reads 3.35 V at ss_cold, 3.61 V at x_ss_cold_bcs and 3.53 V at x_ss_hot_bcs, all on M2, and 3.01 to 3.23 V elsewhere.
 
 ## Power-up overstressed the integrator's feed
 
@@ -314,7 +314,7 @@ In the CI run of 25ebdde, the first with the guard, the high range's output at s
 
 ## CI over 30 minutes with the guard
 
-`.ci/run` on a clean clone of 25ebdde took 48 min 15 s on 8 cores, against 27 min 12 s before the guard. The amplifier's spec stage went from 988 to 1802 s and its faults from 434 to 762 s. The high bench's 25 runs took 875 s of wall time against 540 s and the low bench's 1444 s against 987 s, so most of the rise is in every bench's simulation of the larger core and the guard, and the guard's three benches add about 1250 processor-seconds. Nothing was cut in this run. Not mended.
+`.ci/run` on a clean clone of 25ebdde took 48 min 15 s on 8 cores, against 27 min 12 s before the guard. The amplifier's spec stage went from 988 to 1802 s and its faults from 434 to 762 s. The high bench's 25 runs took 875 s of wall time against 540 s and the low bench's 1444 s against 987 s, so most of the rise is in every bench's simulation of the larger core and the guard, and the guard's three benches add about 1250 processor-seconds. Nothing was cut in this run. Mended: the amplifier's RF decks now run with a 3 ps maximum step, which reads the output 0.01 to 0.05 dB lower than 2 ps in about 0.7 of the time, and the core's configuration runs beside the amplifier's. `.ci/run` on a clean clone of 768a041 took 28 min 2 s on 8 cores (`make test` 1679 s; spec stage 1251 s, faults 401 s). Shorter settling was tried on the high bench at ss_cold and rejected, because its output at 25 ns still sits 0.03 dB under its value at 45 ns, and `reltol=1e-3` with a 4 ps step moved the small-signal gain at tt by 0.13 dB.
 
 ## Cascode sensor's dividers and the range ratio
 

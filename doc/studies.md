@@ -67,8 +67,10 @@ A wearable patch sees its antenna detuned by the body, which we take as a VSWR o
 
 - the antenna at eight phases, 0 and +3 dBm, 45 ns from the start (`RUGGED_NS`);
 - overdrive of +3 and +6 dBm into a plain 50 ohm resistor, as the high bench has, 45 ns;
-- a load step from 50 ohm to the antenna at its worst phase (225 degrees, `RUGGED_WORST`) at 50 ns, 0 dBm, run to 2 us (`RUGGED_STEP_NS`);
-- the range pin switched from low to high at 50 ns into the same antenna, 0 dBm, run to 2 us.
+- a load step from 50 ohm to the antenna at its worst phase (225 degrees, `RUGGED_WORST`) at 50 ns, 0 dBm, run to 650 ns (`RUGGED_STEP_NS`), 600 ns after the step;
+- the range pin switched from low to high at 50 ns into the same antenna, 0 dBm, run to 650 ns.
+
+The four cases run side by side, the long ones with every run at once (`LONG_JOBS`).
 
 The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. `RUGGED_CORNERS`, `RUGGED_CROSSINGS` and `JOBS` choose a subset and the parallel runs. `python3 -m measure rugged` reads each run:
 
@@ -83,7 +85,7 @@ The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz.
 
 Fingers on the same nets count as one device, so Magic's 40 fingers of M3 are one line. The notes name the device and the pair behind each peak, and give both windows' peaks for every device of the core and the driver and for any other device above 2.5 V. `build/rugged.log` leads each run's lines with the case and the run's folder (corner and parameters), so the log can be tabled with grep. A run that printed no settling figure is named as failed at the end. The half-run rule is there because a decay slower than about 0.05 V in 10 periods stays inside the band over the settled window however far it still has to go.
 
-The decks save only the drain, gate and source nets of ngspice's listing, about 35 vectors, so a device added to the amplifier is covered without an edit. A 2 us run then writes about 0.24 GB. The maximum step is 2.5 ps. Gear integration damps the harmonics of M3's peaky drain swing more as the step grows, and at 4 ps the peaks read 0.05 V low. Runs of `signoff sim study/rugged.toml rugged --corner tt --samples 0 --at vdd=3.6 --at gdeg=225 --at pin_dbm=0 --at tmax=STEP` on the tree of commit 0658117, extracted core, three at a time on a shared machine:
+The decks save only the drain, gate and source nets of ngspice's listing, about 35 vectors, so a device added to the amplifier is covered without an edit. A 650 ns run then writes about 80 MB. The maximum step is 2.5 ps. Gear integration damps the harmonics of M3's peaky drain swing more as the step grows, and at 4 ps the peaks read 0.05 V low. Runs of `signoff sim study/rugged.toml rugged --corner tt --samples 0 --at vdd=3.6 --at gdeg=225 --at pin_dbm=0 --at tmax=STEP` on the tree of commit 0658117, extracted core, three at a time on a shared machine:
 
 | Maximum step | peak_first_v (V) | peak_settled_v (V) | ngspice wall time (s) |
 |---|---|---|---|
@@ -94,24 +96,38 @@ The decks save only the drain, gate and source nets of ngspice's listing, about 
 | 4 ps | 6.901 | 5.494 | 53 |
 | 5 ps | 6.892 | 5.468 | 50 |
 
-The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s. A 2 us run at tt therefore takes about 40 minutes, and the whole study about three and a half hours of wall time with `JOBS=5`.
+The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s.
 
 ### With the swing guard
 
-`make rugged` has not been run on the circuit with the guard. Its 2 us step and range-switch cases take about 40 minutes a run, and the whole study about three and a half hours, which did not fit with the CI run of the same commit. What was run instead:
+`make rugged` ran on a clean clone of commit 7fb5bfc, extracted core, 3.6 V, in 4677 s on 8 cores (`build/rugged.log`). Two of its 160 steady runs stopped at their first time step with KLU (design failures). They were run again from their own decks with Sparse, and their figures are included below. x_ss_cold_bcs and x_ss_cold_3v6 differ only in the cell, so at 3.6 V they are the same run and are given once. The devices are named as in the netlist: M3, M2 and M1 of the core and the driver's cascode.
 
-- CI's `detuned` bench, a load step from 50 ohm to VSWR 3 at 225 degrees at 15 ns, 0 dBm, 3.6 V, read over the 20 ns after the step, at the five corners (row `guard_fast`, at most 4.5 V; figures in the datasheet).
-- CI's `guard_trip` and `guard_loop` benches, which hold the guard's filter and read the detector into the same antenna (rows `guard_trips` and `guard_margin`).
-- Scratch runs used to size the guard, on a copy of the extracted core of commit 76b8be8 with the guard's core parts added as schematic, 3.6 V, 0 dBm, greatest VDS of M1, M2, M3 and the cascode. They are design runs, not the study, and the drawn core differs from them in its wiring:
+Greatest peak VGS, VGD or VDS of any device, in V, with its phase in degrees:
 
-| Case (scratch) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| VSWR 3 at 225 degrees, no guard, last 10 ns of 45 | 5.54 V (M3) | | | |
-| the same with the fast limit alone | 3.55 V (M2) | 3.56 V (M2) | 3.32 V (M2) | 3.62 V (M1) |
-| step from 50 ohm to it, first 20 ns, no guard | 6.96 V (M3) | | | |
-| the same with the fast limit alone | 4.33 V (M3) | | | 4.59 V (M3) |
+| Case | Window | tt | ss_cold | ss_hot | ff_cold | ff_hot | x_ss_cold | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VSWR 3, 0 dBm, worst phase | first 20 ns | 4.34 (225) | **4.56** (225) | 4.32 (225) | 4.23 (180) | 4.04 (225) | **4.65** (225) | 3.94 (225) | 4.42 (225) | 4.13 (270) |
+| | last 10 periods of 45 ns | 3.70 | 3.78 | 3.55 | 3.70 | 3.49 | 4.07 | 3.23 | 3.84 | 3.41 |
+| VSWR 3, +3 dBm, worst phase | first 20 ns | 4.44 (225) | **4.73** (225) | 4.50 (225) | 4.39 (180) | 4.16 (180) | **4.75** (225) | 4.07 (270) | **4.55** (225) | 4.35 (225) |
+| | last 10 periods of 45 ns | 3.92 | 4.03 | 3.82 | 3.88 | 3.70 | 4.26 | 3.49 | 4.05 | 3.68 |
+| 50 ohm, +3 dBm | first 20 ns | 3.40 | 3.39 | 3.45 | 3.38 | 3.39 | 3.64 | 3.20 | 3.68 | 3.18 |
+| | last 10 periods of 45 ns | 2.98 | 2.95 | 3.10 | 3.18 | 3.03 | 3.15 | 3.03 | 3.33 | 3.10 |
+| 50 ohm, +6 dBm | first 20 ns | 3.89 | 3.93 | 3.86 | 3.95 | 3.85 | 4.09 | 3.68 | 4.04 | 3.80 |
+| | last 10 periods of 45 ns | 3.22 | 3.23 | 3.33 | 3.46 | 3.25 | 3.47 | 3.06 | 3.59 | 3.32 |
+| Load step to VSWR 3 at 225 degrees | 20 ns after the step | 4.45 | **4.60** | 4.19 | 4.50 | 4.14 | **4.92** | 3.74 | 4.43 | 4.25 |
+| | 550 to 600 ns after the step | 3.23 | **3.35** | 3.15 | 3.23 | 3.18 | **3.61** | 3.01 | **3.53** | 3.22 |
+| Range switch into the same load | 20 ns after the switch | 2.87 | 2.81 | 2.77 | 2.96 | 2.93 | 2.91 | 2.92 | 2.89 | 2.96 |
+| | 550 to 600 ns after the switch | 3.23 | **3.37** | 3.16 | 3.23 | 3.18 | **3.61** | 3.01 | **3.53** | 3.22 |
 
-The fast limit roughly balances the stack into the detuned load and moves the excess onto M1, which the architecture's plan did not sense. An earlier scratch version of the guard, with a fixed threshold current of 0.85 uA from the reference, tripped at tt and ff_cold and brought every device to 2.9 to 3.2 V within 250 ns, but it would not trip at ss_cold and tripped at 50 ohm at ff_hot once made more sensitive. The drawn guard trips only at tt and the fast corners (design failures), so no settled figure under 3.3 V stands for every corner.
+Figures in bold miss the aim: under 4.5 V from the first cycles and under 3.3 V once the loop has settled. The windows of 45 ns show the fast limit alone, since the loop needs hundreds of nanoseconds, so only the long cases' last windows are held to 3.3 V.
+
+- The first cycles are set by M3 in every detuned case, and by the driver's cascode under overdrive into 50 ohm. The fast limit holds 4.5 V at every corner but ss_cold and the slow cold crossing, where M3 reaches 4.56 to 4.92 V, and at +3 dBm at x_ss_hot_bcs (4.55 V). `make crossings`' `detuned` bench, with its step at 15 ns, had read 4.29 V at ss_cold, and the CI bench now steps at 50 ns as here (design failures).
+- After the load step the loop brings every device to 3.01 to 3.23 V at tt, ss_hot, the fast corners and the fast crossings. At ss_cold and the slow crossings with best-case passives M2 stays at 3.35 to 3.61 V 600 ns after the step. The settling rule of the table above (the band entered within half the run) is met only at ff_hot, x_ff_hot_2v7 and x_ff_cold_wcs (188 to 234 ns). Elsewhere a device is still leaving its band 340 to 560 ns after the step (M2 at ss_cold, the guard's own devices at the other corners), so the figures are not final.
+- The range switch needs no fast limit, because the driver's bias comes up over tens of nanoseconds, and it ends where the load step ends.
+- Into the detuned load the output at 225 degrees is 8.1 to 9.6 dBm once the loop has acted, against 12.4 dBm in the steady run without the guard at tt (commit 0658117, below).
+- The overdrive runs end before the loop acts, and they end over 3.3 V at six of ten corners at +6 dBm, on the driver's cascode (3.59 V at x_ss_hot_bcs) and on M1 at ff_cold (3.46 V) and x_ff_cold_wcs. No overdrive run is long enough to show the loop settled.
+
+Each miss stands in `signoff/pending` (`rugged_first`, `rugged_vswr3`, `rugged_overdrive`, `pa:spec:guard_fast` and `crossing_guard_fast`).
 
 ### First runs before the guard
 
