@@ -38,8 +38,9 @@ caps:
 
 # Ruggedness at 3.6 V: VSWR 3 at eight phases at 0 and +3 dBm, overdrive into 50 ohm, and the load
 # step and the range switch into the worst phase, run to 600 ns after the event, which is past the
-# slowest corner's settling (ss_cold, about 450 ns), at the corners and the crossings. Each case is one
-# signoff sim over every corner, with its own number of parallel runs. The four cases run side by side,
+# slowest corner's settling (ss_cold, about 450 ns), at the corners and the crossings. The +6 dBm
+# overdrive runs as long, so that the loop's settled figure under it is read too. Each case is one
+# signoff sim over every corner, with its own number of parallel runs. The five cases run side by side,
 # so that every long run starts at once and none is left alone at the end. build/rugged.log holds what
 # signoff printed for each case and then every run's figures and notes, a line each, led by the case
 # and the run's folder. A run without a settling figure is a failed one.
@@ -57,7 +58,8 @@ space := $(empty) $(empty)
 RUGGED_AT = $(subst $(space),$(comma),$(strip $(RUGGED_CORNERS) $(RUGGED_CROSSINGS)))
 RUGGED_CASES = \
 	"vswr $(JOBS) rugged --at gmag=0.5 --at gdeg=0,45,90,135,180,225,270,315 --at pin_dbm=0,3 --at tstop=$(RUGGED_NS)n" \
-	"overdrive $(JOBS) rugged --at resistive=1 --at pin_dbm=3,6 --at tstop=$(RUGGED_NS)n" \
+	"overdrive $(JOBS) rugged --at resistive=1 --at pin_dbm=3 --at tstop=$(RUGGED_NS)n" \
+	"overdrive_long $(LONG_JOBS) rugged --at resistive=1 --at pin_dbm=6 --at tstop=$(RUGGED_STEP_NS)n" \
 	"step $(LONG_JOBS) rugged_step --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n" \
 	"range $(LONG_JOBS) rugged_range --at gmag=0.5 --at gdeg=$(RUGGED_WORST) --at pin_dbm=0 --at tstop=$(RUGGED_STEP_NS)n"
 

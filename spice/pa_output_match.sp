@@ -1,7 +1,7 @@
 * Output match: choke to VBAT_PA that is also the shunt inductor, series MIM to 50 ohm
 
 .subckt pa_output_match d3 rfout vbat_pa vss
-xchoke d3 vbat_pa coil l=5.5n                  ; tunes out the stack's output capacitance and the match's susceptance
+xchoke d3 vbat_pa coil l=5.2n                  ; tunes out the stack's output capacitance, the fast limit's included, and the match's susceptance
 xcser d3 rfout cap_cmim w=22u l=22u            ; 0.73 pF, about 180 ohm at d3 with the choke at tt, for the 25 mA budget at 3.3 V
 xcdec1 vbat_pa vss cap_cmim w=60u l=60u        ; 5.4 pF each, the choke's AC return
 xcdec2 vbat_pa vss cap_cmim w=60u l=60u

@@ -13,7 +13,7 @@ xm3 d3 g3 d2 d2 sg13_hv_nmos w=400u l=0.45u ng=40
 * at 2.45 GHz it follows d2 through the p-well capacitance and nothing couples d3 to d2. Tied
 * straight to d3, that capacitance gave the drain a negative conductance and K fell below zero.
 xiso2 d1 vbat vss isolbox w=59.36u l=17.8u     ; drawn size, with xd2 and M2's clamps
-xiso3 d2 nr3 vss isolbox w=66u l=17.8u         ; with xd3 and M3's clamps
+xiso3 d2 nr3 vss isolbox w=75.96u l=17.8u      ; with xd3 and M3's clamps
 xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 100 times the p-well's reactance, RC 7 ns
 
 * GATE CAPACITORS
@@ -31,10 +31,12 @@ xd2 d2 d2 g2 d1 sg13_hv_nmos w=2u l=0.45u ng=1    ; M2's, in M2's p-well
 * FAST LIMIT
 * Two diodes from each upper drain to its gate. They conduct only well above the normal swing into
 * 50 ohm, so the balance there hardly moves, and into a detuned load they lift g3 and g2 within a
-* cycle, long before the slow loop acts.
-xc31 d3 d3 c31 d2 sg13_hv_nmos w=100u l=0.45u ng=10   ; in M3's p-well
-xc32 c31 c31 g3 d2 sg13_hv_nmos w=100u l=0.45u ng=10
-xc21 d2 d2 c21 d1 sg13_hv_nmos w=60u l=0.45u ng=6     ; in M2's p-well
+* cycle, long before the slow loop acts. In the first cycles after a load step they must drive g3's
+* RF swing against C3 and M3's gate before g3's mean has risen, so their width sets M3's peak there.
+* Their capacitance across M3 and M2 and the wider isolbox cost output at 50 ohm, most at ss_hot.
+xc31 d3 d3 c31 d2 sg13_hv_nmos w=160u l=0.45u ng=16   ; in M3's p-well. 4.22 V on M3 at ss_cold after the step; 100 um gave 4.60
+xc32 c31 c31 g3 d2 sg13_hv_nmos w=160u l=0.45u ng=16
+xc21 d2 d2 c21 d1 sg13_hv_nmos w=60u l=0.45u ng=6     ; in M2's p-well. 120 um cost 1.2 points of efficiency at ss_hot
 xc22 c21 c21 g2 d1 sg13_hv_nmos w=60u l=0.45u ng=6
 
 * DRAIN-SOURCE COMPENSATION
