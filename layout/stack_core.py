@@ -291,6 +291,10 @@ def clamps(stage, left, width, count):
     Returns the right edge and the strap's bottom and top."""
     near = clamp(stage, snap(left + CLAMP_GAP), width, count)
     far = clamp(stage, snap(near["right"] + CLAMP_GAP), width, count)
+    # The stage's body tie carries on under the diodes, since N+ in a p-well may lie at most 20 um
+    # from a tie (LU.b).
+    low = stage["source"][0]
+    tap(stage["x0"] + stage["width"], low + 0.8, far["right"], low + 1.58)
     rect("Metal1", left - 1.0, stage["gate_y"] - 0.15, near["bus"].left + 0.1, stage["gate_y"] + 0.15)
     middle = (near["right"] + far["bus"].left) / 2
     rect("Metal1", near["bar"].right - 0.1, near["bar"].bottom, middle + 0.25, near["bar"].top)

@@ -250,7 +250,7 @@ Into VSWR 3 at 225 degrees after a step from 50 ohm, M3 reached 6.96 V within 2 
 - xd3 at 6 um with a 4 um crest device on M2: 5.40 V. At 50 ohm the stack's spread was 13.4% at ff_cold, near its 15% row, and the core's own fault (xd3 at 8 um) would no longer have been a slip.
 - Three-diode clamps of 20 um from d3 to g3 and from d2 to g2: 5.00 V in the steady case, too little current within a cycle.
 - Two-diode clamps of 10 and 20 um on M3 with the 4 um crest device on M2: 5.88 and 5.34 V.
-- Two-diode clamps of 100 um on M3 and 60 um on M2 with a 2 um crest device on M2 (in the circuit): 4.33 V, and 5.6 to 9.1% spread at 50 ohm. Three-diode clamps of 150 and 90 um gave 4.95 V.
+- Two-diode clamps of 100 um on M3 and 60 um on M2 with a 2 um crest device on M2 (the circuit up to commit 7cd7833): 4.33 V, and 5.6 to 9.1% spread at 50 ohm. Three-diode clamps of 150 and 90 um gave 4.95 V.
 
 ## Guard's sensing loaded the interstage
 
@@ -330,7 +330,7 @@ With the load step and the range switch run to 2 us, one run of the whole amplif
 
 ## Fast limit at the slow cold crossing
 
-`make crossings` on a clean clone of a9fde7a put M3 at 4.54 V over the 20 ns after the step to VSWR 3 at x_ss_cold_bcs at 3.6 V (the `detuned` bench, row `guard_fast`, at most 4.5 V), where the locked corners give 4.29 V at most. That crossing has slow devices with best-case passives, and the cause of the difference was not split. Not mended. It stands in `signoff/pending` as `crossing_guard_fast`.
+`make crossings` on a clean clone of a9fde7a put M3 at 4.54 V over the 20 ns after the step to VSWR 3 at x_ss_cold_bcs at 3.6 V (the `detuned` bench, row `guard_fast`, at most 4.5 V), where the locked corners give 4.29 V at most. That crossing has slow devices with best-case passives, and the cause of the difference was not split. With M3's diodes at 160 um and the 5.2 nH choke, `signoff sim` of `detuned` at x_ss_cold_3v6 reads 4.51 V ("Fast limit too weak at ss_cold after the step"). Not mended. It stands in `signoff/pending` as `crossing_guard_fast`.
 
 ## Guard loop not placed at the fast cold crossing
 
@@ -338,8 +338,30 @@ At x_ff_cold_wcs at 3.6 V the sensed current into VSWR 3 is 1.23 times the thres
 
 ## Load-step bench stepped before the stack settled
 
-CI's `detuned` bench handed the output to VSWR 3 at 15 ns, before g3's and d2's means had settled at 50 ohm, and read M3 at 4.13 V at tt and 4.29 V at ss_cold over the 20 ns after the step (row `guard_fast`, at most 4.5 V). `make rugged`'s load step at 50 ns read 4.45 V at tt, 4.60 V at ss_cold and 4.50 V at ff_cold on the same circuit. The bench now steps at 50 ns as the study does, and `signoff sim` of it at ss_cold reads 4.60 V. The fast limit is not resized here, so the row stands in `signoff/pending` with its figure.
+CI's `detuned` bench handed the output to VSWR 3 at 15 ns, before g3's and d2's means had settled at 50 ohm, and read M3 at 4.13 V at tt and 4.29 V at ss_cold over the 20 ns after the step (row `guard_fast`, at most 4.5 V). `make rugged`'s load step at 50 ns read 4.45 V at tt, 4.60 V at ss_cold and 4.50 V at ff_cold on the same circuit. The bench now steps at 50 ns as the study does, and `signoff sim` of it at ss_cold reads 4.60 V. The fast limit was resized afterwards ("Fast limit too weak at ss_cold after the step").
 
 ## KLU stopped two ruggedness runs
 
 With `klu` among the [spice] options, two of the 200 runs of `make rugged` on a clean clone of 7fb5bfc (VSWR 3 at 0 degrees at tt and at 135 degrees at x_ss_hot_bcs, 0 dBm) stopped at their first time step ("Timestep too small", node vbat) after a singular matrix in the operating point. The same decks ran with Sparse. Every other run gave the same figures with either solver to five digits and KLU saved about a tenth of the time, which is not worth a deck that may not start, so the project runs Sparse. The two runs' figures in the studies come from the decks run again with Sparse.
+
+## Fast limit too weak at ss_cold after the step
+
+With the step at 50 ns, M3 read 4.60 V at ss_cold after the step to VSWR 3 at 225 degrees (row `guard_fast`, at most 4.5 V). The peak falls two periods after the step. g3's mean then still sits where C3 held it at 50 ohm, so the clamps must force g3's RF swing at the crest against C3 and M3's gate, and each of M3's two 100 um diodes stood 1.7 to 2.0 V forward. Four periods after the step g3's mean has risen 0.4 V and M3 is down to 3.6 V. Wider diodes lower the peak, but their capacitance across M3 and M2 and the wider isolboxes turn the stack further back at 50 ohm and cost output and efficiency, most at ss_hot, where the efficiency row had 1 point to spare. Runs of `signoff sim` on scratch clones of 7cd7833, each with the clamps changed in the layout script and the schematic and extracted by `make layout`: `detuned` at ss_cold and x_ss_cold_3v6, and `high` at ss_hot (2.7 V, the efficiency row's corner), extracted core:
+
+| M3's diodes (um) | M2's diodes (um) | Choke (nH) | Peak after the step, ss_cold (V) | Same, x_ss_cold_3v6 (V) | Output, ss_hot (dBm) | Efficiency, ss_hot (%) |
+|---|---|---|---|---|---|---|
+| 100 | 60 | 5.5 | 4.60 (M3) | | 9.84 (CI run E) | 26.0 (CI run E) |
+| 140 | 60 | 5.5 | 4.38 | | 9.79 | 25.70 |
+| 160 | 80 | 5.5 | 4.30 | | 9.71 | 25.15 |
+| 200 | 60 | 5.5 | 4.26 (M2) | | 9.70 | 25.21 |
+| 200 | 120 | 5.5 | 4.17 | 4.43 | 9.56 | 24.05 |
+| 200 | 160 | 5.5 | 4.19 | 4.44 | 9.46 | 23.31 |
+| 200 | 120 | 5.2 | | | 9.62 | 24.55 |
+| 200 | 120 | 5.0 | | | 9.63 | 24.69 |
+| 160 | 80 | 5.8 | | | 9.63 | 24.51 |
+| 160 | 80 | 5.2 | | | 9.75 | 25.54 |
+| 160 | 80 | 5.0 | | | 9.75 | 25.60 |
+| 140 | 60 | 5.2 | 4.29 | 4.59 | 9.82 | 26.04 |
+| 160 | 60 | 5.2 | 4.22 | 4.51 | 9.80 | 25.93 |
+
+M2's diodes cost the most: from 60 to 120 um beside 200 um on M3 they took 1.2 points at ss_hot. A smaller choke re-tunes the output for the clamps' capacitance and takes the stack's rotation at ss_hot from 79 to 68 degrees at 160 and 80 um. M3's diodes at 240 and 300 um did not fit the drawn core: the wider isolbox moved a divider resistor's end off its net, and Magic's netlist no longer matched. The circuit takes 160 um on M3, 60 um on M2 and a 5.2 nH choke: `guard_fast` is met at the five corners with the efficiency at ss_hot where it was. Only the diodes of 200 um on M3 and 120 um or more on M2 hold the slow cold crossing under 4.5 V, and they leave the efficiency row under its limit at ss_hot. The crossing stays in `signoff/pending` with its figure until the stack is re-centred for the clamps' capacitance.

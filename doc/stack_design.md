@@ -20,7 +20,7 @@ The circuit that was built departs from the first cut below in six ways. Each wa
 | xd3 | HV nMOS, 2 um by 0.45 um, one finger | balance at ss_cold against M2's share at ff_cold |
 | xrg3 | 5 kohm | g3 settled within the model's 8 ns steps |
 | Ladder | three 3.9 kohm units, replica 10 um | g2 at two thirds above VGS, RC 13 ns with C2 |
-| Load at d3 | about 180 ohm (0.73 pF series, 5.5 nH choke), no damping resistor since the stack has a ground port of its own | 25 mA at 3.3 V |
+| Load at d3 | about 180 ohm (0.73 pF series, 5.2 nH choke), no damping resistor since the stack has a ground port of its own | 25 mA at 3.3 V |
 | M1 idle | 2.7 mA at tt | K at ff_cold |
 
 The figures below come from `signoff run signoff/pa.toml` at commit 6f3b558 (2026-12-22), which simulates the whole amplifier with the extracted core and the other blocks as schematics.
