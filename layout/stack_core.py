@@ -12,6 +12,7 @@ REP_W, REP_L, REP_NG = "10u", "0.45u", "1"        # xrep
 CREST_W, CREST_L = "2u", "0.45u"                  # xd3, one finger
 C2_W, C2_L, C2B_L = 55.0, 42.0, 13.0              # cap_cmim, um: xc2 to vss, xc2b to vbat above it
 C3_SIDE = 17.6                                    # cap_cmim, square, um
+RS3_W, RS3_L = "10u", "0.77u"                    # xrs3, rppd, upright
 LADDER_W, LADDER_L = "1u", "15u"                  # xrl1..xrl3
 RG1_W, RG1_L = "0.5u", "9.5u"
 RG3_W, RG3_L = "0.5u", "10u"
@@ -472,18 +473,29 @@ cuts("Via1", middle - 0.095, rep_y + 0.6, middle + 0.095, rep_y + rep_height - 0
 cuts("Via1", rep_x + 2.0 + 0.24, rep_y + 0.6, rep_x + 2.0 + 0.54, rep_y + rep_height - 0.6)
 stack(vss_left + 0.3, rep_y + 0.5, vss_left + 1.5, rep_y + rep_height - 0.5, "Metal2", "Metal5")
 
-# GATE 3: ESCAPE, C3, RESISTOR
+# GATE 3: ESCAPE, C3, RESISTORS
+# g3 leaves M3's gate on Metal4 for xrg3 and xrs3. xc3 sits over M3's crest device and clamps, and its
+# lower plate meets M2's vbat riser. xrs3 stands right of it above M3's isolbox and reaches the upper
+# plate on TopMetal1 over the riser.
 
 gate3_x = m3["gate_right"] - 0.5
-stack(gate3_x - 0.5, m3["gate_y"] - 0.5, gate3_x + 0.5, m3["gate_y"] + 0.5, "Metal1", "Metal5")
-rect("Metal5", gate3_x - 0.7, m3["gate_y"] - 0.7, gate3_x + 0.7, m3["gate_y"] + 0.7)
-cuts("TopVia1", gate3_x - 0.21, m3["gate_y"] - 0.21, gate3_x + 0.21, m3["gate_y"] + 0.21)
+stack(gate3_x - 0.5, m3["gate_y"] - 0.5, gate3_x + 0.5, m3["gate_y"] + 0.5, "Metal1", "Metal4")
 
-# xc3 sits over M3's crest device and clamps, and its lower plate meets M2's vbat riser
 c3_left = gate3_x + 1.8
 c3_bottom = m3["gate_y"] - 0.6
 mim(C3_SIDE, C3_SIDE, c3_left, c3_bottom)
-rect("TopMetal1", gate3_x - 0.9, m3["gate_y"] - 0.9, c3_left + 1.0, m3["gate_y"] + 0.9)
+
+rs3_x = snap(c3_left + C3_SIDE + 4.0)
+rs3_y = snap(iso3["outer_top"] + 2.6)                 # its g3 stack clears M3's Metal3 drain strap
+rs3 = place("rppd", {"w": RS3_W, "l": RS3_L}, rs3_x, rs3_y)
+rs3_low, rs3_high = [box.moved(pya.DVector(rs3_x, rs3_y)) for box in sorted(boxes(rs3, "Metal1"), key=lambda box: box.bottom)]
+g3_riser = rs3_low.center().x
+stack(g3_riser - 0.5, rs3_low.bottom - 1.2, g3_riser + 0.5, rs3_low.top, "Metal1", "Metal4")
+rect("Metal4", g3_riser - 0.5, m3["gate_y"] - 0.25, g3_riser + 0.5, rs3_low.top)
+rect("Metal1", rs3_high.left, rs3_high.bottom, rs3_high.right, rs3_high.top + 1.2)
+plate3 = (rs3_high.center().x, rs3_high.top + 0.7)
+to_top(*plate3)
+rect("TopMetal1", c3_left + C3_SIDE - 1.0, c3_bottom + C3_SIDE - 3.0, plate3[0] + 0.9, plate3[1] + 0.9)
 
 rg3_x = iso3["outer_right"] + 1.5
 rg3_y = m3["gate_y"] + 0.2

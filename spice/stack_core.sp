@@ -19,7 +19,8 @@ xrnr3 d3 nr3 vss rppd w=0.5u l=20u             ; 10 kohm, 100 times the p-well's
 * GATE CAPACITORS
 xc2 g2 vss cap_cmim w=55u l=42u                ; 3.4 pF, and 4.5 pF with xc2b, holds d1 down so M2 gets its share at 3.6 V
 xc2b g2 vbat cap_cmim w=55u l=13u              ; 1.1 pF, lifts g2 with the cell at power-up, when g3 follows it through C3 and d1 sits at ground
-xc3 g3 vbat cap_cmim w=17.6u l=17.6u           ; 0.47 pF, returned to VBAT. Toward the rule's 0.56 pF K falls under 1 when fast and cold
+xc3 g3c vbat cap_cmim w=17.6u l=17.6u          ; 0.47 pF, returned to VBAT. Toward the rule's 0.56 pF K falls under 1 when fast and cold
+xrs3 g3 g3c vss rppd w=10u l=0.77u              ; 20 ohm. Damps M3's gate: the clamps' capacitance across M3 took |S22| over 1 near 5 GHz when slow
 
 * CREST DEVICE
 * At large swing d2 cannot rise past g3 less a threshold, so at the drain's crest M3 takes the excess,
