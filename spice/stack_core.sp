@@ -62,7 +62,7 @@ xrg3 vbat g3 vss rppd w=0.5u l=10u             ; 5 kohm, M3's gate DC at VBAT. R
 * tap follows the drain at DC and at 2.45 GHz. d3 can peak near 12 V into a detuned load, and at 0.28
 * every sensor terminal stays under 3.3 V. Each pMOS sits in an n-well of its own tied to its source
 * and sees its stage's VDS times 0.28 from source to gate. Their drains meet at sns, which the guard
-* holds near 0.45 V outside the core. The taps are the capacitors' top plates.
+* holds at 0.04 to 0.14 V outside the core. The taps are the capacitors' top plates.
 xct3 t3 d3 cap_cmim w=5.7u l=5.7u              ; 50 fF
 xcb3 t3 vss cap_cmim w=9.2u l=9.2u             ; 128 fF, tap at 0.28 of d3
 xrt3 d3 t3 vss rhigh w=0.5u l=48u              ; 130 kohm, the capacitors' ratio

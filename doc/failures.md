@@ -364,4 +364,14 @@ With the step at 50 ns, M3 read 4.60 V at ss_cold after the step to VSWR 3 at 22
 | 140 | 60 | 5.2 | 4.29 | 4.59 | 9.82 | 26.04 |
 | 160 | 60 | 5.2 | 4.22 | 4.51 | 9.80 | 25.93 |
 
-M2's diodes cost the most: from 60 to 120 um beside 200 um on M3 they took 1.2 points at ss_hot. A smaller choke re-tunes the output for the clamps' capacitance and takes the stack's rotation at ss_hot from 79 to 68 degrees at 160 and 80 um. M3's diodes at 240 and 300 um did not fit the drawn core: the wider isolbox moved a divider resistor's end off its net, and Magic's netlist no longer matched. The circuit takes 160 um on M3, 60 um on M2 and a 5.2 nH choke: `guard_fast` is met at the five corners with the efficiency at ss_hot where it was. Only the diodes of 200 um on M3 and 120 um or more on M2 hold the slow cold crossing under 4.5 V, and they leave the efficiency row under its limit at ss_hot. The crossing stays in `signoff/pending` with its figure until the stack is re-centred for the clamps' capacitance.
+M2's diodes cost the most: from 60 to 120 um beside 200 um on M3 they took 1.2 points at ss_hot. A smaller choke re-tunes the output for the clamps' capacitance and takes the stack's rotation at ss_hot from 79 to 68 degrees at 160 and 80 um. M3's diodes at 240 and 300 um did not fit the drawn core: the wider isolbox moved a divider resistor's end off its net, and Magic's netlist no longer matched. That circuit, 160 um on M3, 60 um on M2 and a 5.2 nH choke, met `guard_fast` at the five corners with the efficiency at ss_hot where it was, but the spec stage of `signoff run signoff/pa.toml --only spec` on a clean clone of 2fa5197 failed `stability_k`: -87.7 at ss_cold and -45.9 at ss_hot, near 5 GHz in both ranges. The output's reflection there was already 0.993 at ss_cold before the change (`signoff sim` of `stability` on 7cd7833), and the diodes' capacitance from d3 to d2, across a common-gate stage, took it to 1.003. With 140 um on M3 and the 5.5 nH choke it was over 1 too, and with 140 um and 5.2 nH it read 0.999. A resistor in series with C3 damps M3's gate and with it that negative conductance, and it lets the diodes move g3 at the crest without first charging C3, so the peak after the step falls as well. Scratch clones of 2fa5197 with the resistor added to the extracted netlist and the schematic, 5.2 nH, `signoff sim` as above and `stability` at ss_cold:
+
+| M3's diodes (um) | Resistor (ohm) | Least K, ss_cold | Greatest output reflection, ss_cold | Peak after the step, ss_cold (V) | Same, x_ss_cold_3v6 (V) | Efficiency, ss_hot (%) |
+|---|---|---|---|---|---|---|
+| 160 | none | -87.7 | 1.003 | 4.22 | 4.51 | 25.93 |
+| 120 | 20 | 2.29 | | 4.22 | 4.59 | 26.08 |
+| 160 | 20 | 2.22 | 0.984 | 4.13 | 4.40 | 25.76 |
+| 140 | 30 | 2.48 | | 4.08 | 4.44 | 25.72 |
+| 160 | 50 | 2.82 | 0.969 | 4.03 | 4.25 | 24.84 |
+
+The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and C3, drawn right of C3, and the 5.2 nH choke. That is the first circuit that holds every locked corner and the slow cold crossing under 4.5 V after the step at 0 dBm, at 0.24 points of efficiency at ss_hot.
