@@ -374,4 +374,4 @@ M2's diodes cost the most: from 60 to 120 um beside 200 um on M3 they took 1.2 p
 | 140 | 30 | 2.48 | | 4.08 | 4.44 | 25.72 |
 | 160 | 50 | 2.82 | 0.969 | 4.03 | 4.25 | 24.84 |
 
-The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and C3, drawn right of C3, and the 5.2 nH choke. That is the first circuit that holds every locked corner and the slow cold crossing under 4.5 V after the step at 0 dBm, at 0.24 points of efficiency at ss_hot.
+The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and C3, drawn right of C3, and the 5.2 nH choke. That is the first circuit that holds every locked corner and the slow cold crossing under 4.5 V after the step at 0 dBm. The spec stage of `signoff run signoff/pa.toml --only spec` on a clean clone of db8eef2 reads `guard_fast` 3.77 to 4.12 V over the corners and the least K 1.98 to 2.23. At ss_hot it costs 0.13 dB of output (9.71 dBm), 0.18 points of efficiency (25.82%), 0.12 dB of the low range (0.44 dBm) and 0.15 dB of small-signal gain (9.91 dB) against CI run E, so the guard's cost at 50 ohm grows further past its 0.2 dB.

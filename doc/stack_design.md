@@ -18,6 +18,8 @@ The circuit that was built departs from the first cut below in six ways. Each wa
 | C2 | 4.5 pF: 3.4 pF (55 x 42 um) to ground, 1.1 pF (55 x 13 um) to VBAT | M2's share of the swing at 3.6 V; M2's VDS at power-up |
 | C3 | 0.47 pF (17.6 x 17.6 um), to VBAT | K at ff_cold against output and efficiency at ss_hot |
 | xd3 | HV nMOS, 2 um by 0.45 um, one finger | balance at ss_cold against M2's share at ff_cold |
+| xrs3 | 20 ohm rppd in series with C3 | the output's reflection under 1 near 5 GHz with the fast limit's diodes across M3; M3's peak after a load step against efficiency at ss_hot |
+| Fast limit | two series diodes of 160 um from d3 to g3, of 60 um from d2 to g2 | M3 under 4.5 V after a load step to VSWR 3 at ss_cold against efficiency at ss_hot |
 | xrg3 | 5 kohm | g3 settled within the model's 8 ns steps |
 | Ladder | three 3.9 kohm units, replica 10 um | g2 at two thirds above VGS, RC 13 ns with C2 |
 | Load at d3 | about 180 ohm (0.73 pF series, 5.2 nH choke), no damping resistor since the stack has a ground port of its own | 25 mA at 3.3 V |
