@@ -30,35 +30,35 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 768a041 of 2026-12-23 (run E; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on both configurations. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit 62c6f78 of 2026-12-24 (run F; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on both configurations. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range (dBm) | at least 9 | 13.31 | 11.87 | 9.84 | 14.26 | 13.18 | +0.84 (ss_hot) | met |
-| Output power, low range (dBm) | at least 0 | 5.09 | 3.11 | 0.56 | 8.00 | 5.66 | +0.56 (ss_hot) | met |
-| Gain step at -20 dBm (dB) | 8 to 14 | 10.63 | 10.89 | 10.49 | 10.70 | 10.31 | +2.31 (ff_hot) | met |
-| High less low range at 0 dBm (dB) | 6 to 12 | 8.22 | 8.76 | 9.28 | 6.26 | 7.52 | +0.26 (ff_cold) | met |
+| Output power, high range (dBm) | at least 9 | 13.25 | 11.76 | 9.71 | 14.21 | 13.13 | +0.71 (ss_hot) | met |
+| Output power, low range (dBm) | at least 0 | 5.03 | 3.04 | 0.44 | 7.99 | 5.57 | +0.44 (ss_hot) | met |
+| Gain step at -20 dBm (dB) | 8 to 14 | 10.66 | 10.92 | 10.50 | 10.74 | 10.33 | +2.33 (ff_hot) | met |
+| High less low range at 0 dBm (dB) | 6 to 12 | 8.22 | 8.72 | 9.27 | 6.22 | 7.56 | +0.22 (ff_cold) | met |
 | Low range's share of the driver current | 0.271 to 0.300 | 0.2941 | 0.2936 | 0.2937 | 0.2952 | 0.2945 | +0.0048 (ff_cold) | met |
-| Efficiency, stack supply (%) | at least 25 | 33.0 | 35.4 | 26.0 | 31.0 | 27.7 | +1.0 (ss_hot) | met |
-| Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.1 | 21.8 | 21.8 | 24.3 | 24.3 | +0.7 (ff_cold) | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.59 | 1.60 | 1.61 | 1.63 | 1.63 | +0.59 (tt) | met |
-| Stack swing spread at 3.6 V (%) | at most 15 | 4.7 | 10.8 | 9.4 | 4.0 | 2.5 | +4.2 (ss_cold) | met |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.90 | 3.09 | 3.01 | +0.21 (ff_cold) | met |
-| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.80 | 4.78 | 4.73 | 4.83 | 4.75 | +7.17 (ff_cold) | met |
+| Efficiency, stack supply (%) | at least 25 | 33.1 | 35.5 | 25.8 | 31.2 | 27.9 | +0.8 (ss_hot) | met |
+| Supply current at 3.3 V, 27 C (mA) | at most 25 | 22.7 | 21.4 | 21.4 | 24.0 | 24.0 | +1.0 (ff_cold) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.07 | 2.23 | 2.22 | 2.00 | 1.98 | +0.98 (ff_hot) | met |
+| Stack swing spread at 3.6 V (%) | at most 15 | 4.0 | 9.1 | 7.6 | 6.7 | 5.9 | +5.9 (ss_cold) | met |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.89 | 3.09 | 3.01 | +0.21 (ff_cold) | met |
+| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.77 | 4.76 | 4.70 | 4.81 | 4.73 | +7.19 (ff_cold) | met |
 | Bias start-up (us) | at most 10 | 0.11 | 0.08 | 0.11 | 0.10 | 0.09 | +9.89 (tt) | met |
 | Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.19 | 3.17 | 3.16 | 3.22 | 3.21 | +0.08 (ff_cold) | met |
-| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.88 | 10.41 | 10.06 | 15.10 | 15.09 | -2.54 (ss_hot) | open |
-| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.31 | 11.87 | 9.84 | 14.26 | 13.18 | -1.26 (ff_cold) | open |
-| Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.16 | 7.07 | 7.07 | 9.41 | 9.41 | +0.59 (ff_cold) | met |
+| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.77 | 10.28 | 9.91 | 14.97 | 14.96 | -2.69 (ss_hot) | open |
+| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.25 | 11.76 | 9.71 | 14.21 | 13.13 | -1.21 (ff_cold) | open |
+| Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.12 | 7.03 | 7.03 | 9.37 | 9.37 | +0.63 (ff_cold) | met |
 | Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.04 | +0.96 (ff_hot) | met |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.45 | 4.60 | 4.19 | 4.50 | 4.14 | -0.10 (ss_cold) | open |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.94 | 1.97 | 1.92 | 2.04 | 2.14 | +0.92 (ss_hot) | met |
-| Guard loop's phase margin (deg) | at least 45 | 77 | 97 | 88 | 63 | 82 | +18 (ff_cold) | met |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.01 | 4.12 | 3.77 | 4.04 | 3.79 | +0.38 (ss_cold) | met |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.67 | 1.45 | 1.66 | 1.83 | 1.96 | +0.45 (ss_cold) | met |
+| Guard loop's phase margin (deg) | at least 45 | 130 | 84 | 100 | 66 | 82 | +21 (ff_cold) | met |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 | +0.38 (ff_hot) | met |
 | Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 | +9.7 (ss_cold) | met |
-| Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.02 | 0.02 | 0.16 | 0.05 | 0.03 | +0.84 (ss_hot) | met |
+| Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.03 | 0.03 | 0.14 | 0.04 | 0.03 | +0.86 (ss_hot) | met |
 
-The benches now run with a maximum step of 3 ps where they ran at 2 ps, which reads the output 0.01 to 0.05 dB lower, so run E's figures sit that much under run D's on the same circuit. The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.57 dB at ss_hot and the low range 1.47 dB, and the small-signal gain 1.8 dB there. That is over the 0.2 dB the guard may cost, and it closes the margins of the output, the efficiency and the low range at ss_hot. The loss is in the sensing dividers, the clamps and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Into VSWR 3 at 225 degrees the guard's sensed current is about twice its threshold at every corner, and its loop has 63 degrees of margin or more. The load-step bench now steps at 50 ns, once the stack has settled at 50 ohm, and M3 then reaches 4.60 V at ss_cold in the 20 ns after the step, over the project's 4.5 V, where the earlier step at 15 ns read 4.29 V.
+Run F has the fast limit's diodes on M3 at 160 um, 20 ohm in series with C3 and a 5.2 nH choke, against run E's 100 um, no resistor and 5.5 nH. M3 and M2 now stay under 4.5 V in the 20 ns after the step to VSWR 3 at every corner (4.12 V at ss_cold, where run E read 4.60 V), and the least K rises from 1.59 to 1.98, since the resistor damps M3's gate against the negative conductance that the diodes' capacitance gives the drain near 5 GHz. At ss_hot this costs 0.13 dB of the high range's output, 0.12 dB of the low range's and 0.2 points of efficiency against run E. The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.70 dB at ss_hot, the low range 1.59 dB and the small-signal gain 1.97 dB there, over the 0.2 dB the guard may cost; the loss is in the sensing dividers, the clamps, the resistor and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Run F took 31 min 40 s on 8 cores (`make test` 1896 s), over the 30 minutes that CI may take; run E took 28 min 2 s on nearly the same benches (design failures).
 
 The drawn core alone, from the same CI run's `signoff run signoff/stack_core.toml`, on its extracted netlist:
 
@@ -103,7 +103,7 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 768a041 on a clean clone with an empty HOME (run E), `.ci/run` took 28 min 2 s of wall time on 8 cores (`make test` 1679 s) and ended in SIGNOFF OPEN on both configurations. The amplifier's spec stage took 1251 s and its faults 401 s, against 1581 and 619 s in a `signoff run signoff/pa.toml` of 1b8e681 on the same machine with other simulations beside it (36 min 40 s for that configuration alone). Two changes brought it back under 30 minutes: the amplifier's RF decks run with a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 62c6f78 on a clean clone with an empty HOME (run F), `.ci/run` took 31 min 40 s of wall time on 8 cores (`make test` 1896 s: the amplifier's spec stage 1387 s and its faults 489 s), over the 30 minutes it may take, and ended in SIGNOFF OPEN on both configurations with the amplifier's faults 4 of 4; run E, on commit 768a041, took 28 min 2 s and ended in SIGNOFF OPEN on both configurations. The amplifier's spec stage took 1251 s and its faults 401 s, against 1581 and 619 s in a `signoff run signoff/pa.toml` of 1b8e681 on the same machine with other simulations beside it (36 min 40 s for that configuration alone). Two changes brought it back under 30 minutes: the amplifier's RF decks run with a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
 
 ## Layout of the repository
 

@@ -375,3 +375,11 @@ M2's diodes cost the most: from 60 to 120 um beside 200 um on M3 they took 1.2 p
 | 160 | 50 | 2.82 | 0.969 | 4.03 | 4.25 | 24.84 |
 
 The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and C3, drawn right of C3, and the 5.2 nH choke. That is the first circuit that holds every locked corner and the slow cold crossing under 4.5 V after the step at 0 dBm. The spec stage of `signoff run signoff/pa.toml --only spec` on a clean clone of db8eef2 reads `guard_fast` 3.77 to 4.12 V over the corners and the least K 1.98 to 2.23. At ss_hot it costs 0.13 dB of output (9.71 dBm), 0.18 points of efficiency (25.82%), 0.12 dB of the low range (0.44 dBm) and 0.15 dB of small-signal gain (9.91 dB) against CI run E, so the guard's cost at 50 ohm grows further past its 0.2 dB.
+
+## CI over 30 minutes again with the resized fast limit
+
+`.ci/run` on a clean clone of 62c6f78 (run F) took 31 min 40 s on 8 cores, against 28 min 2 s for run E on 768a041 with the same benches. The amplifier's spec stage took 1387 s against 1251 s and its faults 489 s against 401 s. The model bench, whose fault reruns it at every corner, took 423 s a corner, and the detuned bench started last, at 1251 s into the stage. During run F the 38 runs of a `make rugged` were held stopped, so they took no processor time; whether the rise comes from the larger core and its resistor or from the machine was not split. Not mended: CI stands over its 30 minutes.
+
+## M2 over 4.5 V at +3 dBm at the slow cold crossing
+
+With the resized fast limit, the steady case into VSWR 3 at 180 degrees and +3 dBm put M2 at 4.504 V in its first 20 ns at x_ss_cold_bcs, 3.6 V (`make rugged` on a clean clone of 657f0c0, partial, studies). The diodes on M3 now hold M3 at that corner, and the excess moves to M2, whose 60 um diodes lift g2 against C2's 4.5 pF. Wider diodes on M2 cost efficiency at ss_hot (120 um took it 1.2 points lower, "Fast limit too weak at ss_cold after the step"). Not mended; it stands in `signoff/pending` as `rugged_first`.

@@ -98,7 +98,27 @@ The decks save only the drain, gate and source nets of ngspice's listing, about 
 
 The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s.
 
-### With the swing guard
+### With the resized fast limit, partial
+
+`make rugged` was started on a clean clone of commit 657f0c0, the circuit of CI run F (M3's diodes at 160 um, 20 ohm in series with C3, the 5.2 nH choke), extracted core, 3.6 V, with the +6 dBm overdrive now run to 650 ns beside the load step and the range switch. Its runs were held stopped for the 32 minutes of run F, so that the CI time was not shared. When these figures were read, after about 100 minutes of running, none of the 30 long runs had ended, and 106 of the 170 steady runs had (`build/rugged/`). The figures below are those of the ended runs, read from each run's notes; the missing corners are marked with a dash. The long cases, and with them the load step's, the range switch's and the overdrive's settled figures on this circuit, have not been read.
+
+Greatest peak VGS, VGD or VDS of any device, in V, with the phase in degrees and the device:
+
+| Case | Window | tt | ss_cold | ss_hot | ff_cold | ff_hot | x_ss_cold_bcs |
+|---|---|---|---|---|---|---|---|
+| VSWR 3, 0 dBm, worst phase | first 20 ns | 4.10 (180, M2) | 4.22 (180, M2) | 3.91 (270, M3) | 4.12 (180, M2) | 3.86 (180, M2) | 4.39 (180, M2) |
+| | last 10 periods of 45 ns | 3.61 | 3.70 | 3.47 | 3.70 | 3.43 | 4.00 |
+| VSWR 3, +3 dBm, worst phase | first 20 ns | 4.24 (180, M2) | 4.42 (180, M2) | 4.07 (225, M3) | 4.25 (180, M2) | 4.03 (180, M2) | **4.50** (180, M2) |
+| | last 10 periods of 45 ns | 3.83 | 3.95 | 3.72 | 3.92 | 3.63 | 4.17 |
+| 50 ohm, +3 dBm | first 20 ns | 3.41 | 3.42 | 3.45 | 3.41 | 3.40 | 3.67 |
+| | last 10 periods of 45 ns | 2.98 | 2.95 | 3.09 | 3.23 | 3.03 | 3.16 |
+
+The +3 dBm overdrive into 50 ohm also ended at x_ff_hot_2v7 (3.22 and 3.04 V), x_ss_hot_bcs (3.70 and 3.32 V) and x_ff_cold_wcs (3.22 and 3.10 V), each first 20 ns and last 10 periods; its first window is set by the driver's cascode everywhere.
+
+- In the steady detuned cases every ended run stays under 4.5 V in its first 20 ns but one: +3 dBm at 180 degrees at x_ss_cold_bcs reads 4.504 V, on M2 (design failures). Against the run of 7fb5bfc below, M3's first-window peak at ss_cold and 0 dBm falls from 4.56 to about 4.1 V, and the worst device is now M2 at 180 degrees, where it was M3 at 225. The load step of the CI bench and of this study stays at 225 degrees, the worst phase of the earlier study; a step to 180 degrees has not been run.
+- `signoff sim` of the `detuned` bench at x_ss_cold_3v6 on the same circuit (scratch clone of 2fa5197 with the resistor, design failures) read 4.40 V after the step at 225 degrees, where the run of 7fb5bfc read 4.92 V.
+
+### With the swing guard, first run
 
 `make rugged` ran on a clean clone of commit 7fb5bfc, extracted core, 3.6 V, in 4677 s on 8 cores (`build/rugged.log`). Two of its 160 steady runs stopped at their first time step with KLU (design failures). They were run again from their own decks with Sparse, and their figures are included below. x_ss_cold_bcs and x_ss_cold_3v6 differ only in the cell, so at 3.6 V they are the same run and are given once. The devices are named as in the netlist: M3, M2 and M1 of the core and the driver's cascode.
 
