@@ -35,7 +35,7 @@ xd2 d2 d2 g2 d1 sg13_hv_nmos w=2u l=0.45u ng=1    ; M2's, in M2's p-well
 * cycle, long before the slow loop acts. In the first cycles after a load step they must drive g3's
 * RF swing against C3 and M3's gate before g3's mean has risen, so their width sets M3's peak there.
 * Their capacitance across M3 and M2 and the wider isolbox cost output at 50 ohm, most at ss_hot.
-xc31 d3 d3 c31 d2 sg13_hv_nmos w=160u l=0.45u ng=16   ; in M3's p-well. 4.22 V on M3 at ss_cold after the step; 100 um gave 4.60
+xc31 d3 d3 c31 d2 sg13_hv_nmos w=160u l=0.45u ng=16   ; in M3's p-well. With xrs3, 4.12 V at ss_cold after the step; 100 um without it gave 4.60
 xc32 c31 c31 g3 d2 sg13_hv_nmos w=160u l=0.45u ng=16
 xc21 d2 d2 c21 d1 sg13_hv_nmos w=60u l=0.45u ng=6     ; in M2's p-well. 120 um cost 1.2 points of efficiency at ss_hot
 xc22 c21 c21 g2 d1 sg13_hv_nmos w=60u l=0.45u ng=6
