@@ -382,4 +382,8 @@ The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and
 
 ## M2 over 4.5 V at +3 dBm at the slow cold crossing
 
-With the resized fast limit, the steady case into VSWR 3 at 180 degrees and +3 dBm put M2 at 4.504 V in its first 20 ns at x_ss_cold_bcs, 3.6 V (`make rugged` on a clean clone of 657f0c0, partial, studies). The diodes on M3 now hold M3 at that corner, and the excess moves to M2, whose 60 um diodes lift g2 against C2's 4.5 pF. Wider diodes on M2 cost efficiency at ss_hot (120 um took it 1.2 points lower, "Fast limit too weak at ss_cold after the step"). Not mended; it stands in `signoff/pending` as `rugged_first`.
+With the resized fast limit, the steady case into VSWR 3 at 180 degrees and +3 dBm put M2 at 4.504 V in its first 20 ns at x_ss_cold_bcs, 3.6 V (`make rugged` on a clean clone of 657f0c0, studies). The diodes on M3 now hold M3 at that corner, and the excess moves to M2, whose 60 um diodes lift g2 against C2's 4.5 pF. Wider diodes on M2 cost efficiency at ss_hot (120 um took it 1.2 points lower, "Fast limit too weak at ss_cold after the step"). Not mended; it stands in `signoff/pending` as `rugged_first`.
+
+## Guard settles over 3.3 V under overdrive
+
+At +6 dBm into 50 ohm, run to 650 ns, the loop settles within 22 to 239 ns but leaves the driver's cascode at 3.31 V at ss_hot, 3.46 V at x_ss_cold_bcs and 3.58 V at x_ss_hot_bcs, and M1 at 3.49 V at ff_cold and 3.33 V at x_ff_cold_wcs (`make rugged` on a clean clone of 657f0c0, 3.6 V). The sensed currents under overdrive were not read, so the cause is not split; M1's sensor is 2 um, kept small for the guard's idle at ff_hot ("M1's sensor tripped the guard at 50 ohm"). Not mended; it stands in `signoff/pending` as `rugged_overdrive`.

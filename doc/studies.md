@@ -98,25 +98,34 @@ The decks save only the drain, gate and source nets of ngspice's listing, about 
 
 The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s.
 
-### With the resized fast limit, partial
+### With the resized fast limit
 
-`make rugged` was started on a clean clone of commit 657f0c0, the circuit of CI run F (M3's diodes at 160 um, 20 ohm in series with C3, the 5.2 nH choke), extracted core, 3.6 V, with the +6 dBm overdrive now run to 650 ns beside the load step and the range switch. Its runs were held stopped for the 32 minutes of run F, so that the CI time was not shared. When these figures were read, after about 100 minutes of running, none of the 30 long runs had ended, and 106 of the 170 steady runs had (`build/rugged/`). The figures below are those of the ended runs, read from each run's notes; the missing corners are marked with a dash. The long cases, and with them the load step's, the range switch's and the overdrive's settled figures on this circuit, have not been read.
+`make rugged` ran on a clean clone of commit 657f0c0, the circuit of CI run F (M3's diodes at 160 um, 20 ohm in series with C3, the 5.2 nH choke), extracted core, 3.6 V, with the +6 dBm overdrive now run to 650 ns beside the load step and the range switch. Its runs were held stopped for the 33 minutes of run F, so that the CI time was not shared: the target took 9311 s of wall time, about 2 h 2 min of it running, and every one of its 200 runs ended with its figures (`build/rugged.log`). The figures are read from each run's notes.
 
-Greatest peak VGS, VGD or VDS of any device, in V, with the phase in degrees and the device:
+Greatest peak VGS, VGD or VDS of any device, in V, with the phase in degrees where it varies, and the device:
 
-| Case | Window | tt | ss_cold | ss_hot | ff_cold | ff_hot | x_ss_cold_bcs |
-|---|---|---|---|---|---|---|---|
-| VSWR 3, 0 dBm, worst phase | first 20 ns | 4.10 (180, M2) | 4.22 (180, M2) | 3.91 (270, M3) | 4.12 (180, M2) | 3.86 (180, M2) | 4.39 (180, M2) |
-| | last 10 periods of 45 ns | 3.61 | 3.70 | 3.47 | 3.70 | 3.43 | 4.00 |
-| VSWR 3, +3 dBm, worst phase | first 20 ns | 4.24 (180, M2) | 4.42 (180, M2) | 4.07 (225, M3) | 4.25 (180, M2) | 4.03 (180, M2) | **4.50** (180, M2) |
-| | last 10 periods of 45 ns | 3.83 | 3.95 | 3.72 | 3.92 | 3.63 | 4.17 |
-| 50 ohm, +3 dBm | first 20 ns | 3.41 | 3.42 | 3.45 | 3.41 | 3.40 | 3.67 |
-| | last 10 periods of 45 ns | 2.98 | 2.95 | 3.09 | 3.23 | 3.03 | 3.16 |
+| Case | Window | tt | ss_cold | ss_hot | ff_cold | ff_hot | x_ss_cold | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VSWR 3, 0 dBm, worst phase | first 20 ns | 4.10 (180, M2) | 4.22 (180, M2) | 3.91 (270, M3) | 4.12 (180, M2) | 3.86 (180, M2) | 4.39 (180, M2) | 3.56 (180, M2) | 4.04 (180, M2) | 3.99 (180, M2) |
+| | last 10 periods of 45 ns | 3.61 | 3.70 | 3.47 | 3.70 | 3.43 | 4.00 | 3.15 | 3.75 | 3.35 |
+| VSWR 3, +3 dBm, worst phase | first 20 ns | 4.24 (180, M2) | 4.42 (180, M2) | 4.07 (225, M3) | 4.25 (180, M2) | 4.03 (180, M2) | **4.50** (180, M2) | 3.84 (180, M2) | 4.20 (180, M2) | 4.19 (180, M2) |
+| | last 10 periods of 45 ns | 3.83 | 3.95 | 3.72 | 3.92 | 3.63 | 4.17 | 3.41 | 3.95 | 3.71 |
+| 50 ohm, +3 dBm | first 20 ns | 3.41 | 3.42 | 3.45 | 3.41 | 3.40 | 3.67 | 3.22 | 3.70 | 3.22 |
+| | last 10 periods of 45 ns | 2.98 | 2.95 | 3.09 | 3.23 | 3.03 | 3.16 | 3.04 | 3.32 | 3.10 |
+| 50 ohm, +6 dBm, to 650 ns | first 20 ns | 3.92 | 3.96 | 3.88 | 3.98 | 3.88 | 4.12 | 3.70 | 4.06 | 3.83 |
+| | last 10 periods | 3.20 | 3.20 | **3.31** | **3.49** (M1) | 3.11 | **3.46** | 3.05 | **3.58** | **3.33** (M1) |
+| Load step to VSWR 3 at 225 degrees | 20 ns after the step | 4.01 (M2) | 4.12 (M2) | 3.77 (M2) | 4.04 (M2) | 3.79 (M2) | 4.40 (M3) | 3.54 (M2) | 3.99 (M2) | 3.81 (M2) |
+| | 550 to 600 ns after the step | 3.22 | **3.43** | 3.12 | 3.17 | 3.08 | **3.50** | 3.01 | **3.41** | 3.22 |
+| Range switch into the same load | 20 ns after the switch | 2.87 | 2.81 | 2.77 | 2.96 | 2.93 | 2.89 | 2.92 | 2.89 | 2.96 |
+| | 550 to 600 ns after the switch | 3.22 | **3.49** | 3.13 | 3.17 | 3.08 | **3.51** | 3.01 | **3.41** | 3.22 |
 
-The +3 dBm overdrive into 50 ohm also ended at x_ff_hot_2v7 (3.22 and 3.04 V), x_ss_hot_bcs (3.70 and 3.32 V) and x_ff_cold_wcs (3.22 and 3.10 V), each first 20 ns and last 10 periods; its first window is set by the driver's cascode everywhere.
+x_ss_cold stands for x_ss_cold_bcs and x_ss_cold_3v6, which differ only in the cell and are the same run at 3.6 V. Figures in bold miss the aim: under 4.5 V from the first cycles, and under 3.3 V once the loop has settled; the steady windows of 45 ns show the fast limit alone and are not held to 3.3 V. The overdrive's first window is the driver's cascode's everywhere.
 
-- In the steady detuned cases every ended run stays under 4.5 V in its first 20 ns but one: +3 dBm at 180 degrees at x_ss_cold_bcs reads 4.504 V, on M2 (design failures). Against the run of 7fb5bfc below, M3's first-window peak at ss_cold and 0 dBm falls from 4.56 to about 4.1 V, and the worst device is now M2 at 180 degrees, where it was M3 at 225. The load step of the CI bench and of this study stays at 225 degrees, the worst phase of the earlier study; a step to 180 degrees has not been run.
-- `signoff sim` of the `detuned` bench at x_ss_cold_3v6 on the same circuit (scratch clone of 2fa5197 with the resistor, design failures) read 4.40 V after the step at 225 degrees, where the run of 7fb5bfc read 4.92 V.
+- **First cycles.** Every case stays under 4.5 V but one: +3 dBm at 180 degrees at x_ss_cold reads 4.504 V on M2 (design failures). The load step reads 4.40 V at x_ss_cold, where the run of 7fb5bfc below read 4.92 V, and 4.12 V at ss_cold (4.60 V before). The worst device in the first window is now M2, mostly at 180 degrees. The load step stays at 225 degrees, the worst phase of the earlier study; a step to 180 degrees has not been run.
+- **After the load step.** The loop brings every device to 3.01 to 3.22 V at tt, ss_hot, the fast corners and the fast crossings. M2 stays at 3.43 V at ss_cold, 3.50 V at x_ss_cold and 3.41 V at x_ss_hot_bcs after 600 ns, and at those three the settling rule is not met (the band is entered later than half the run), so they may still be falling. The range switch ends where the load step ends.
+- **Overdrive.** At +6 dBm into 50 ohm the loop settles within 22 to 239 ns at every corner, but it settles over 3.3 V at five of ten: the driver's cascode at 3.31 V at ss_hot, 3.46 V at x_ss_cold and 3.58 V at x_ss_hot_bcs, and M1 at 3.49 V at ff_cold and 3.33 V at x_ff_cold_wcs. The output is then 13.9 to 15.6 dBm. The sensed currents were not read under overdrive; M1's sensor is 2 um so that it stays idle at 50 ohm at ff_hot (design failures).
+
+Each miss stands in `signoff/pending` (`rugged_first`, `rugged_vswr3`, `rugged_overdrive`).
 
 ### With the swing guard, first run
 
