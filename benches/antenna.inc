@@ -10,3 +10,7 @@
 rant ant ant1 {rant}
 lant ant1 ant2 {(xant + 200)/w0}
 cant ant2 0 {1/(w0*200)}
+
+* Every deck into this load runs with Sparse, whatever the configuration's solver: with KLU two of
+* the ruggedness runs found a singular operating point and stopped at their first time step.
+.option sparse

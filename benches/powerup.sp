@@ -25,8 +25,14 @@ rload rfout 0 50
 
 xpa rfin rfout vbat vbat_pa range vss vss_pa pa_top
 
+* RUN
+* The stress is read on every MOS terminal, so the run keeps those and the cell's node alone. With
+* every node kept, each corner's record was 0.67 GB.
 .control
 listing e > listing.txt
+save v(vbat)
+shell PYTHONPATH=$ROOT python3 -m measure.saves listing.txt saves.txt
+save `cat saves.txt`
 tran 5p 200n 0 5p
 write powerup.raw
 .endc

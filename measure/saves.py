@@ -6,10 +6,10 @@ from .raw import GROUND
 
 
 def terminal_nodes(devices):
-    """Every drain, gate and source net of the listing's MOS devices, in the listing's order."""
+    """Every drain, gate, source and bulk net of the listing's MOS devices, in the listing's order."""
     nodes = {}
     for device in devices:
-        for node in (device.drain, device.gate, device.source):
+        for node in (device.drain, device.gate, device.source, device.bulk):
             if node not in GROUND:
                 nodes.setdefault(node, None)
     return list(nodes)

@@ -27,7 +27,7 @@ xrs3 g3 g3c vss rppd w=10u l=0.77u              ; 20 ohm. Damps M3's gate: the c
 * most of all when cold. xd3 conducts only while d3 stands a threshold above g3 and lifts g3 there,
 * so d2 follows. It is off at idle and at the trough, where C3 keeps g3 stiff for M3's knee.
 xd3 d3 d3 g3 d2 sg13_hv_nmos w=2u l=0.45u ng=1    ; in M3's p-well. Narrower leaves M3 over when slow and cold, wider puts M2 over when fast and cold
-xd2 d2 d2 g2 d1 sg13_hv_nmos w=2u l=0.45u ng=1    ; M2's, in M2's p-well
+xd2 d2 d2 g2 d1 sg13_hv_nmos w=3u l=0.45u ng=1    ; M2's, in M2's p-well. At 2 um M2 reached 4.50 V into VSWR 3 at +3 dBm when slow and cold
 
 * FAST LIMIT
 * Two diodes from each upper drain to its gate. They conduct only well above the normal swing into

@@ -515,6 +515,14 @@ def test_saves_lists_every_terminal(tmp_path):
     assert (tmp_path / "saves.txt").read_text().split() == [
         f"v({node})" for node in ("xpa.d1", "xpa.g1", "xpa.d2", "xpa.g2", "xpa.d3", "xpa.g3", "xpa.drv_out",
                                   "xpa.vcas", "xpa.cs", "xpa.pb", "vbat", "xpa.pu")]
+    # A sensor in an n-well of its own: the well is a bulk net that no other terminal names.
+    (tmp_path / "listing.txt").write_text(
+        "     1 : pa sensor\n"
+        "   340 : n.xpa.xcore.xs3.nsg13_hv_pmos xpa.sns xpa.t2 xpa.t3 xpa.nw3 xpa.xcore.xs3:sg13g2_hv_pmos_psp w=8e-06\n")
+    done = subprocess.run([sys.executable, "-m", "measure.saves", "listing.txt", "saves.txt"], cwd=tmp_path,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "saves.txt").read_text().split() == ["v(xpa.sns)", "v(xpa.t2)", "v(xpa.t3)", "v(xpa.nw3)"]
     (tmp_path / "listing.txt").write_text("     1 : pa ruggedness\n")
     done = subprocess.run([sys.executable, "-m", "measure.saves", "listing.txt", "saves.txt"], cwd=tmp_path,
                           env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, check=False)

@@ -342,7 +342,7 @@ CI's `detuned` bench handed the output to VSWR 3 at 15 ns, before g3's and d2's 
 
 ## KLU stopped two ruggedness runs
 
-With `klu` among the [spice] options, two of the 200 runs of `make rugged` on a clean clone of 7fb5bfc (VSWR 3 at 0 degrees at tt and at 135 degrees at x_ss_hot_bcs, 0 dBm) stopped at their first time step ("Timestep too small", node vbat) after a singular matrix in the operating point. The same decks ran with Sparse. Every other run gave the same figures with either solver to five digits and KLU saved about a tenth of the time, which is not worth a deck that may not start, so the project runs Sparse. The two runs' figures in the studies come from the decks run again with Sparse.
+With `klu` among the [spice] options, two of the 200 runs of `make rugged` on a clean clone of 7fb5bfc (VSWR 3 at 0 degrees at tt and at 135 degrees at x_ss_hot_bcs, 0 dBm) stopped at their first time step ("Timestep too small", node vbat) after a singular matrix in the operating point. The same decks ran with Sparse. Every other run gave the same figures with either solver to five digits and KLU saved about a tenth of the time, which is not worth a deck that may not start, so the project runs Sparse. The two runs' figures in the studies come from the decks run again with Sparse. Later, with CI over its 30 minutes ("CI over 30 minutes again with the resized fast limit"), both configurations took KLU again, and every deck into the detuned antenna (the `detuned` and `guard_trip` benches and the ruggedness study) chooses Sparse itself in `benches/antenna.inc`. On scratch clones of e743326, `signoff sim` of `high` at ss_hot, `bias_op` at ss_cold and `powerup` at tt read the same figures with either solver to five digits, in 0.6 to 0.95 of the time.
 
 ## Fast limit too weak at ss_cold after the step
 
@@ -380,9 +380,25 @@ The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and
 
 `.ci/run` on a clean clone of 62c6f78 (run F) took 31 min 40 s on 8 cores, against 28 min 2 s for run E on 768a041 with the same benches. The amplifier's spec stage took 1387 s against 1251 s and its faults 489 s against 401 s. The model bench, whose fault reruns it at every corner, took 423 s a corner, and the detuned bench started last, at 1251 s into the stage. During run F the 38 runs of a `make rugged` were held stopped, so they took no processor time; whether the rise comes from the larger core and its resistor or from the machine was not split. Not mended: CI stands over its 30 minutes.
 
+## The stack's model stages fitted from the whole amplifier
+
+To cut the model bench's cost, the stack's four stages were fitted from the whole amplifier's stepped run in the high range, and the core's own stepped run, one of the bench's four and as long as each driver run, was dropped. `signoff sim` of `model` on a scratch clone of e743326, extracted core: at ff_cold the two halves of a step's window then differed by 0.131 dB (row `settled_model`, at most 0.1), so the stack's nodes in the whole amplifier's run had not settled within a step, and the agreement at tt went from 0.03 to 0.19 dB, with stage 1's residual at 0 dBm at -0.20 dB. Not taken: the core keeps its own run.
+
 ## M2 over 4.5 V at +3 dBm at the slow cold crossing
 
-With the resized fast limit, the steady case into VSWR 3 at 180 degrees and +3 dBm put M2 at 4.504 V in its first 20 ns at x_ss_cold_bcs, 3.6 V (`make rugged` on a clean clone of 657f0c0, studies). The diodes on M3 now hold M3 at that corner, and the excess moves to M2, whose 60 um diodes lift g2 against C2's 4.5 pF. Wider diodes on M2 cost efficiency at ss_hot (120 um took it 1.2 points lower, "Fast limit too weak at ss_cold after the step"). Not mended; it stands in `signoff/pending` as `rugged_first`.
+With the resized fast limit, the steady case into VSWR 3 at 180 degrees and +3 dBm put M2 at 4.504 V in its first 20 ns at x_ss_cold_bcs, 3.6 V (`make rugged` on a clean clone of 657f0c0, studies). The diodes on M3 now hold M3 at that corner, and the excess moves to M2, whose 60 um diodes lift g2 against C2's 4.5 pF. Wider diodes on M2 cost efficiency at ss_hot (120 um took it 1.2 points lower, "Fast limit too weak at ss_cold after the step").
+
+The crest device xd2 lifts g2 at one threshold above it, where the two diodes need two, and it is a single finger. Runs of `signoff sim` on scratch clones of e743326 (extracted core, each layout changed in the script and made by `make layout`): the same case of the `rugged` study bench, and `high` at ss_hot (2.7 V) and at ff_cold at 3.6 V, where the balance row is narrowest for a crest device, with the core's own `core` bench there:
+
+| Change | M2, first 20 ns, x_ss_cold_bcs, +3 dBm, 180 degrees (V) | Output, ss_hot (dBm) | Efficiency, ss_hot (%) | Spread, ff_cold, 3.6 V (%) | Core's spread, ff_cold, 3.6 V (%) |
+|---|---|---|---|---|---|
+| none (xd2 2 um, diodes 60 um) | 4.504 | 9.714 | 25.82 | 6.67 (CI run F) | 7.57 |
+| diodes 72 um | 4.417 | 9.682 | 25.51 | | |
+| diodes 80 um | 4.364 | 9.674 | 25.46 | | |
+| xd2 3 um | 4.461 | 9.713 | 25.81 | 8.68 | 9.53 |
+| xd2 4 um | 4.420 | 9.712 | 25.80 | 10.07 | 10.89 |
+
+Wider diodes cost 0.3 points at ss_hot for the same gain; their added fingers also lengthen M2's isolbox, and which of the two costs more was not split. At 70 um with seven fingers the layout did not match its schematic in Magic. xd2 at 4 um took 0.4 points more than 3 um at ff_cold at 3.6 V. Mended: xd2 is now 3 um, which leaves both balance figures at ff_cold 5.5 points or more under their 15%.
 
 ## Guard settles over 3.3 V under overdrive
 
