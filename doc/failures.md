@@ -402,4 +402,13 @@ Wider diodes cost 0.3 points at ss_hot for the same gain; their added fingers al
 
 ## Guard settles over 3.3 V under overdrive
 
-At +6 dBm into 50 ohm, run to 650 ns, the loop settles within 22 to 239 ns but leaves the driver's cascode at 3.31 V at ss_hot, 3.46 V at x_ss_cold_bcs and 3.58 V at x_ss_hot_bcs, and M1 at 3.49 V at ff_cold and 3.33 V at x_ff_cold_wcs (`make rugged` on a clean clone of 657f0c0, 3.6 V). The sensed currents under overdrive were not read, so the cause is not split; M1's sensor is 2 um, kept small for the guard's idle at ff_hot ("M1's sensor tripped the guard at 50 ohm"). Not mended; it stands in `signoff/pending` as `rugged_overdrive`.
+At +6 dBm into 50 ohm, run to 650 ns, the loop settles within 22 to 239 ns but leaves the driver's cascode at 3.31 V at ss_hot, 3.46 V at x_ss_cold_bcs and 3.58 V at x_ss_hot_bcs, and M1 at 3.49 V at ff_cold and 3.33 V at x_ff_cold_wcs (`make rugged` on a clean clone of 657f0c0, 3.6 V). At x_ss_hot_bcs the integrator node det sat at 0.32 V once settled, far under the 1.3 V at which the steering device takes all of glim, so the loop had balanced the sensed current against its threshold with the cascode still at 3.58 V: the cascode's divider, at 0.22, set its threshold too high. Three attempts, each `signoff sim` of the study's `rugged` bench at +6 dBm into 50 ohm at 3.6 V on a scratch clone of e743326 (extracted core), and `high` at ff_hot at 3.6 V for the guard's idle:
+
+| Change | Corner, run | Worst device over the last 10 periods (V) | Guard's idle at ff_hot (%) |
+|---|---|---|---|
+| none | x_ss_hot_bcs, 650 ns (the study) | cascode 3.58 | 0.035 (CI run F) |
+| cascode's divider at 0.25 | x_ss_hot_bcs, 450 ns | cascode 3.49, det still rising (0.94 V at 449 ns) | 0.069 |
+| M1's sensor 4 um | ff_cold, 450 ns | M1 3.488, as with 2 um | 0.077 |
+| cascode's divider at 0.29 | x_ss_hot_bcs, 900 ns | cascode 3.175, under 3.3 V from about 300 ns | 0.21 |
+
+At 0.29 det creeps on toward the steering's full scale (1.31 V at 800 ns), so the study's rule still reads the run as unsettled. M1's stress at ff_cold under overdrive is gate to drain, d1 at its crest while g1 is at its trough, and its sensor, which reads d1 against vss, does not see it. Mended in part: the cascode's divider is now at the core's 0.28 (xcbc 4.2 um, both lower resistors 18.7 um). `signoff sim` of `guard_loop` and `guard_trip` at the five corners at 3.6 V on that circuit gives phase margins of 63 to 85 degrees and trip ratios of 1.69 to 2.23, and `high` at ff_hot an idle of 0.19%. M1's gate-drain stress under overdrive is not mended; it would need a sensor of d1 against g1. It stands in `signoff/pending` as `rugged_overdrive`.
