@@ -46,9 +46,11 @@ caps:
 # and the run's folder. A run without a settling figure is a failed one.
 RUGGED_NS ?= 45
 RUGGED_STEP_NS ?= 650
-RUGGED_WORST ?= 225
+# The steady cases' worst phase on the circuit of 657f0c0, where M2 peaks.
+RUGGED_WORST ?= 180
 RUGGED_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
-RUGGED_CROSSINGS ?= x_ss_cold_bcs x_ss_cold_3v6 x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
+# x_ss_cold_3v6 differs from x_ss_cold_bcs only in the cell, so at 3.6 V it would repeat its runs.
+RUGGED_CROSSINGS ?= x_ss_cold_bcs x_ff_hot_2v7 x_ss_hot_bcs x_ff_cold_wcs
 JOBS ?= 8
 LONG_JOBS ?= 10
 

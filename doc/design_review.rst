@@ -392,8 +392,8 @@ open is written in each row.
        row with little to spare, and acting on pbias or vg1 moves the reference, M1's replica and the range
        pull-ups.
      - serious
-     - The guard's steering nMOS takes at most three reference units (``glim``) from the driver's replica,
-       about half its mirror current. pbias and vg1 do not reach the guard, whose threshold currents come
+     - The guard's steering nMOS takes at most three and a half reference units (``glim``) from the
+       driver's replica, which keeps at least 10 uA. pbias and vg1 do not reach the guard, whose threshold currents come
        from replicas on a divider of the cell. The cell and temperature terms follow the same rule.
      - ``powerup``, ``startup`` and ``bias_op`` with the guard in place, and ``bias_op`` tripped by 20 uA
        into ``sns`` (rows ``guard_tripped_stress`` and ``guard_tripped_replica``).

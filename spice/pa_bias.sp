@@ -131,10 +131,13 @@ xprepd gd y vbat vbat sg13_hv_pmos w=0.8u l=0.45u ng=1     ; the same current in
 xprepdc gdet b4 gd vbat sg13_hv_pmos w=1u l=1u ng=1
 
 * GUARD STEERING LIMIT
-* The most the guard can take from the driver's replica, about half of its mirror's current.
+* The most the guard can take from the driver's replica, three and a half reference units. With three,
+* the loop into VSWR 3 settled at the steering's full scale at ff_cold once M2's crest device was 3 um;
+* with four, the tripped replica kept 6.8 uA at ss_cold, under the 10 uA it must keep.
 xmg1 glim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 xmg2 glim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 xmg3 glim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmg4 glim nbias vss vss sg13_hv_nmos w=2u l=2u ng=1                ; the half unit
 
 * WIRE LOAD
 xwp pbias vss cparasitic c=20f                             ; gate bus across 18 pMOS

@@ -4,19 +4,18 @@
 
 * CASCODE SENSING
 * The core senses M1, M2 and M3 on sns. The cascode is sensed here from its drain, with its source's
-* DC level on the sensor's gate, at the core's 0.28. Its normal peak at 3.6 V is the highest of the
-* four, so it sets the guard's idle current at ff_hot: 0.2% of the driver's bias, where 0.22 gave 0.04%
-* but left the cascode at 3.58 V under +6 dBm once the guard had settled. Its source swings
+* DC level on the sensor's gate, at 0.22 rather than the core's 0.28, because its normal peak at 3.6 V
+* is the highest of the four and its sensor set the guard's idle current at ff_hot. Its source swings
 * little, and a capacitive divider on it, or one as large as the core's on drv_out, detuned the
 * interstage and cost up to 1 dB at 50 ohm. The drain's divider takes its DC from VBAT, drv_out's own
 * DC level through the feed coil. From drv_out its 21 uA counted as driver current in both ranges and
 * took the low range's share of it over 0.300 at ff_cold.
 xctc drv_out tc cap_cmim w=2.6u l=2.6u         ; 11 fF
-xcbc tc vss cap_cmim w=4.2u l=4.2u             ; 27 fF with the sensor's n-well, tap at 0.28
+xcbc tc vss cap_cmim w=5.1u l=5.1u             ; 40 fF with the sensor's n-well, tap at about 0.22
 xrtc vbat tc vss rhigh w=0.5u l=48u            ; 130 kohm, the capacitors' ratio
-xrbc tc vss vss rhigh w=0.5u l=18.7u
+xrbc tc vss vss rhigh w=0.5u l=13.5u
 xrtd cs td vss rhigh w=0.5u l=48u              ; the same ratio of the source's DC level
-xrbd td vss vss rhigh w=0.5u l=18.7u
+xrbd td vss vss rhigh w=0.5u l=13.5u
 xcbd td vss cap_cmim w=8u l=8u                 ; 97 fF, holds td at DC
 xsc sns td tc tc sg13_hv_pmos w=2u l=0.45u ng=1    ; own n-well at its source, as the core's sensors
 

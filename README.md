@@ -130,6 +130,6 @@ The project needs `signoff`, the sign-off command installed on this machine, as 
 - M2's isolbox n-region sits at VBAT and M3's is fed from its own drain through 10 kohm. Tied straight to the drains, the p-well capacitances across the common-gate devices gave the output a negative resistance.
 - A diode-connected HV nMOS from d3 to g3 (the crest device) lifts M3's gate at the drain's crest, so d2 follows and M3 does not take the excess swing when slow and cold. It is off at idle and at the trough, where C3 holds g3, so C3 can be large enough for the output and efficiency at 2.7 V and 85 C.
 - A quarter of C2 returns to VBAT rather than ground. At 2.45 GHz both are ground, and at power-up it lifts M2's gate with the cell while M3's gate follows the cell through C3.
-- The guard's sensors are pMOS in their own n-wells. Each sees 0.28 of its stage's drain-source voltage between source and gate, from compensated dividers on d3, d2, d1 and the cascode's drain, so every sensor terminal stays under 3.3 V with d3 near 12 V. Their drains meet on `sns`, which a common-gate nMOS holds near 0.1 V so that no sensor conducts backwards on its troughs. The threshold currents come from replica sensors in the bias block held at a quarter of the cell, so the threshold shares the sensors' threshold voltage. The excess over the threshold charges the integrator node `det`, and an nMOS steering device then takes at most `glim`'s three reference units from the driver's replica, so vb_drv never falls far enough to stress the mirror's pMOS. pbias and vg1 do not reach the guard.
+- The guard's sensors are pMOS in their own n-wells. Each sees 0.28 of its stage's drain-source voltage between source and gate, from compensated dividers on d3, d2 and d1 (0.22 on the cascode's drain), so every sensor terminal stays under 3.3 V with d3 near 12 V. Their drains meet on `sns`, which a common-gate nMOS holds near 0.1 V so that no sensor conducts backwards on its troughs. The threshold currents come from replica sensors in the bias block held at a quarter of the cell, so the threshold shares the sensors' threshold voltage. The excess over the threshold charges the integrator node `det`, and an nMOS steering device then takes at most `glim`'s three and a half reference units from the driver's replica, so vb_drv never falls far enough to stress the mirror's pMOS. pbias and vg1 do not reach the guard.
 - The fast limit is two series diodes of 160 um from d3 to g3 and of 60 um from d2 to g2, with a 3 um crest device on M2. They conduct only above the normal swing at 50 ohm and lift the upper gates within a cycle when the load is detuned. 20 ohm in series with C3 lets them move g3 without first charging C3 and keeps the stack stable near 5 GHz.
 - The core is signed off with Magic's extraction plus the drawn isolboxes, which `layout/add_isolboxes.py` reads back from the GDS, because Magic and netgen know no isolbox. Signoff's own LVS cannot read the isolbox in the schematic, so that item stays open with a `tool:` reason, and `make lvs-kit` runs the kit's KLayout LVS, which matches every device and fails only on the isolboxes' n-region terminals.

@@ -180,7 +180,7 @@ An open pin is held low by its 550 kohm pull-down and selects the low range. A b
 The guard protects the IP's devices against a detuned antenna. It has two parts.
 
 - **Fast limit.** Two series diode-connected HV nMOS of 160 um from d3 to g3 and of 60 um from d2 to g2, in M3's and M2's p-wells, with a 3 um crest device on M2. They conduct only above the normal swing into 50 ohm and lift the upper gates within an RF cycle, so the stack shares a detuned load's swing among its three devices. 20 ohm in series with C3 lets them move g3 at the crest without first charging C3, and damps M3's gate against the negative conductance that their capacitance across M3 gives the drain near 5 GHz.
-- **Slow loop.** Compensated dividers at 0.28 on d3, d2 and d1 feed pMOS sensors in the core, and one at 0.28 on the cascode's drain feeds a fourth in `pa_guard`. Their crest currents meet on `sns`, which a common-gate nMOS holds at 0.04 to 0.14 V so that no sensor conducts backwards on its troughs. Two replicas of the sensors in the bias block, held at a quarter of the cell, give the threshold current. One biases the common gate, and the other feeds the integrator node `det`. Above the threshold the common gate carries less than that feed, det rises, and an nMOS steering device takes up to three reference units (`glim`) from the driver's replica, which lowers the driver's bias.
+- **Slow loop.** Compensated dividers at 0.28 on d3, d2 and d1 feed pMOS sensors in the core, and one at 0.22 on the cascode's drain feeds a fourth in `pa_guard`. Their crest currents meet on `sns`, which a common-gate nMOS holds at 0.04 to 0.14 V so that no sensor conducts backwards on its troughs. Two replicas of the sensors in the bias block, held at a quarter of the cell, give the threshold current. One biases the common gate, and the other feeds the integrator node `det`. Above the threshold the common gate carries less than that feed, det rises, and an nMOS steering device takes up to three and a half reference units (`glim`) from the driver's replica, which lowers the driver's bias.
 
 The threshold stands for about 3.2 V of a device's VDS at 3.6 V. Replica and sensors share their threshold voltage, so it follows the swing and not the process, and at 2.7 V it falls with the cell, as the normal swing does. Its dividers and replicas draw about 50 uA from the cell at 3.6 V, reckoned from their resistances and run D's threshold currents, and glim takes nothing while the guard is idle.
 

@@ -411,4 +411,17 @@ At +6 dBm into 50 ohm, run to 650 ns, the loop settles within 22 to 239 ns but l
 | M1's sensor 4 um | ff_cold, 450 ns | M1 3.488, as with 2 um | 0.077 |
 | cascode's divider at 0.29 | x_ss_hot_bcs, 900 ns | cascode 3.175, under 3.3 V from about 300 ns | 0.21 |
 
-At 0.29 det creeps on toward the steering's full scale (1.31 V at 800 ns), so the study's rule still reads the run as unsettled. M1's stress at ff_cold under overdrive is gate to drain, d1 at its crest while g1 is at its trough, and its sensor, which reads d1 against vss, does not see it. Mended in part: the cascode's divider is now at the core's 0.28 (xcbc 4.2 um, both lower resistors 18.7 um). `signoff sim` of `guard_loop` and `guard_trip` at the five corners at 3.6 V on that circuit gives phase margins of 63 to 85 degrees and trip ratios of 1.69 to 2.23, and `high` at ff_hot an idle of 0.19%. M1's gate-drain stress under overdrive is not mended; it would need a sensor of d1 against g1. It stands in `signoff/pending` as `rugged_overdrive`.
+At 0.29 det creeps on toward the steering's full scale (1.31 V at 800 ns), so the study's rule still reads the run as unsettled. M1's stress at ff_cold under overdrive is gate to drain, d1 at its crest while g1 is at its trough, and its sensor, which reads d1 against vss, does not see it. The divider at the core's 0.28 (xcbc 4.2 um, both lower resistors 18.7 um) gave phase margins of 63 to 85 degrees and trip ratios of 1.69 to 2.23 in `signoff sim` of `guard_loop` and `guard_trip` at the five corners at 3.6 V on that scratch clone, and an idle of 0.19% at ff_hot. In `.ci/run` on a clean clone of 81c7ce5, with xd2 at 3 um, `guard_margin` then read 0 at tt: into VSWR 3 the loop settled with det at 1.30 V, the steering's full scale, where its gain falls, so the loop gain stayed under 1 down to 10 kHz and the bench found no crossover. The loop would then sit at its limit into the very load it guards, so the divider is back at 0.22. Not mended. M1's gate-drain stress under overdrive would need a sensor of d1 against g1, and the cascode's a threshold that the steering can reach before its full scale. It stands in `signoff/pending` as `rugged_overdrive`.
+
+## Guard at its steering limit with M2's 3 um crest device
+
+With xd2 at 3 um, `signoff sim` of `guard_loop` at the five corners at 3.6 V (scratch clone of 81c7ce5 with the cascode's divider back at 0.22, extracted core) read no margin at ff_cold: into VSWR 3 at 225 degrees the loop settled with det at 1.274 V, where the steering device takes nearly all of glim's three reference units and its gain falls, so the loop gain stayed under 1 down to 10 kHz. With xd2 at 2 um (CI run F) it had settled at 0.8 V with 66 degrees. glim bounds the steering so that the tripped replica keeps at least 10 uA (row `guard_tripped_replica`). `signoff sim` of `guard_loop` and `bias_op` at the five corners on the same clone:
+
+| glim (reference units) | Phase margin (deg) | Least tripped replica current (uA) | Greatest tripped stress (V) |
+|---|---|---|---|
+| 3 | 0 at ff_cold, 83 to 116 elsewhere | 19.7 (CI run F) | 2.92 (CI run F) |
+| 4 | 54 to 86 | **6.75** at ss_cold | 2.93 |
+| 3.5 | 76 to 91 | 13.08 at ss_cold | 2.92 |
+
+Mended: glim is three and a half units, the last a unit of half width.
+
