@@ -30,36 +30,36 @@ The cell and the temperature now move the gain by at most 0.32 dB. The terms are
 | x_ss_hot_bcs | ss | 2.7 | 85 | bcs |
 | x_ff_cold_wcs | ff | 3.6 | -20 | wcs |
 
-The last run is that of 2026-12-23 on a clean clone of commit a9fde7a, the circuit with the swing guard, extracted core (`make crossings`, `build/crossings.log`, 764 s on 8 cores). It ran every bench of CI at the crossings but the model, the coil and the small-signal balance: `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low`, `high`, `guard_trip`, `guard_loop` and `detuned`.
+The last runs are those of 2026-12-24, extracted core. `make crossings` on a clean clone of commit ff56421 (M2's crest device at 3 um, 906 s on 7 parallel runs, `build/crossings.log`) ran every bench of CI at the crossings but the model, the coil and the small-signal balance: `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low`, `high`, `guard_trip`, `guard_loop` and `detuned`. The guard's limit then grew from three to three and a half units, which acts only once the guard steers, so `make crossings CROSSING_BENCHES="guard_trip guard_loop detuned"` ran again on a clean clone of 9188c52, the circuit of CI run H; the guard's three rows below are from that run.
 
 | Figure | Limit | x_ss_cold_bcs | x_ss_cold_3v6 | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Output, high range (dBm) | at least 9 | 11.54 | **14.39** | 10.22 | 9.86 | **14.22** |
-| Efficiency (%) | at least 25 | 33.3 | 34.6 | 27.0 | 25.5 | 33.1 |
-| Output, low range (dBm) | at least 0 | 6.40 | 8.47 | 0.13 | 3.98 | 4.29 |
-| High less low at 0 dBm (dB) | 6 to 12 | **5.15** | **5.92** | 10.09 | **5.88** | 9.93 |
-| Small-signal gain, high range (dB) | 12.6 to 16.6 | 15.47 | 15.86 | **9.47** | 14.47 | **9.27** |
-| Gain step at -20 dBm (dB) | 8 to 14 | 10.43 | 10.63 | 10.54 | 9.99 | 11.26 |
-| Least K | above 1 | 1.66 | 1.62 | 1.62 | 1.69 | 1.60 |
-| Swing spread at 3.6 V (%) | at most 15 | 10.3 | 10.3 | 2.3 | 10.6 | 2.3 |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 3.00 | 3.00 | 3.02 | 3.08 | 3.07 |
-| Low range current at 3.3 V, 27 C (mA) | at most 10 | 9.86 | 9.86 | 6.72 | 9.86 | 6.72 |
+| Output, high range (dBm) | at least 9 | 11.46 | **14.34** | 10.12 | 9.75 | **14.11** |
+| Efficiency (%) | at least 25 | 33.4 | 34.5 | 27.0 | 25.3 | 32.6 |
+| Output, low range (dBm) | at least 0 | 6.30 | 8.46 | 0.02 | 3.84 | 4.30 |
+| High less low at 0 dBm (dB) | 6 to 12 | **5.16** | **5.87** | 10.10 | **5.91** | 9.82 |
+| Small-signal gain, high range (dB) | 12.6 to 16.6 | 15.35 | 15.73 | **9.32** | 14.33 | **9.09** |
+| Gain step at -20 dBm (dB) | 8 to 14 | 10.45 | 10.67 | 10.56 | 10.00 | 11.31 |
+| Least K | above 1 | 1.28 | 2.01 | 2.20 | 2.08 | 2.19 |
+| Swing spread at 3.6 V (%) | at most 15 | 8.3 | 8.3 | 2.9 | 10.2 | 3.3 |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.98 | 2.98 | 3.02 | 3.07 | 3.07 |
+| Low range current at 3.3 V, 27 C (mA) | at most 10 | 9.81 | 9.81 | 6.69 | 9.81 | 6.69 |
 | Range ratio of the driver current | 0.271 to 0.300 | 0.2939 | 0.2948 | 0.2936 | 0.2947 | 0.2948 |
-| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.02 | 0.00 | 0.00 |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 3.46 | 3.46 | 1.45 | 2.96 | 1.23 |
-| Guard loop's phase margin (deg) | at least 45 | 92 | 92 | 101 | 101 | **0** |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | **4.54** | **4.54** | 3.65 | 4.37 | 3.89 |
+| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.01 | 0.00 | 0.00 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 2.65 | 2.65 | 1.30 | 2.45 | 1.03 |
+| Guard loop's phase margin (deg) | at least 45 | 93 | 93 | 63 | 98 | **0** |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.41 | 4.41 | 3.50 | 3.99 | 3.76 |
 
-The output row is also held under the project's ceiling of 13 dBm, which the two crossings at 3.6 V miss. The figures at 3.6 V and at 3.3 V and 27 C keep each crossing's process and passives, so two crossings that differ only in cell and temperature share them. Figures in bold miss their row. Start-up takes at most 0.13 us, the open range pin selects the low range, the ladder ratio is 2.02 to 2.22, and with the guard tripped by 20 uA the bias block's peak stress is at most 2.96 V.
+The output row is also held under the project's ceiling of 13 dBm, which the two crossings at 3.6 V miss. The figures at 3.6 V and at 3.3 V and 27 C keep each crossing's process and passives, so two crossings that differ only in cell and temperature share them. Figures in bold miss their row. Start-up takes at most 0.13 us, the open range pin selects the low range, the ladder ratio is 2.02 to 2.22, and with the guard tripped by 20 uA the bias block's peak stress is at most 2.96 V (ff56421, with three units of limit).
 
-- The low range's current at 3.3 V and the swing spread at 3.6 V, which missed at the slow crossings with best-case passives in the run before the guard (10.29 mA and 15.2%, clean clone of c9a6136), are met. The guard's sensing loads the stack and lowers its swing there.
-- The output at x_ss_hot_bcs is 9.86 dBm and the efficiency 25.5%, so both hold their rows by less than a point. The low range at x_ff_hot_2v7 holds 0 dBm by 0.13 dB. All three were 0.4 to 1.6 dB or points higher before the guard.
-- The small-signal gain spreads 6.59 dB, from 9.27 dB at x_ff_cold_wcs to 15.86 dB at x_ss_cold_3v6, against 5.86 dB before the guard. These crossings set the resistor's corner against the cell and the temperature (the gain split above).
-- The range step at 0 dBm misses at the three slow crossings with best-case passives (5.15 to 5.92 dB), where the low range gains most. It was 4.49 to 5.34 dB there before the guard.
-- The guard trips into VSWR 3 at every crossing with the steering held off, by 1.23 times the threshold at x_ff_cold_wcs at least. There the sensed current falls under the threshold before the lowest held level of `guard_loop` (0.8 V on det), so the bench cannot place the loop and prints no margin. The loop settles below that level, where the steering device is just turning on, and its margin there was not read.
-- The fast limit lets M3 reach 4.54 V in the 20 ns after the step at the slow cold crossing with best-case passives at 3.6 V, 0.04 V over the project's 4.5 V, against 4.29 V at ss_cold. The locked slow corners have worst-case passives, and the cause of the difference was not split.
+- Against the project's aims at the crossings, output at least 9.5 dBm, efficiency at least 25% and low range at least 0.5 dBm: the output is 9.75 dBm and the efficiency 25.3% at x_ss_hot_bcs, and the low range at x_ff_hot_2v7 is 0.02 dBm, which holds the specification's 0 dBm but misses the aim.
+- The least K is 1.28 at x_ss_cold_bcs, near 2.1 GHz in the high range, where it was 1.66 on a9fde7a; every locked corner reads 1.97 or more.
+- The small-signal gain spreads 6.64 dB, from 9.09 dB at x_ff_cold_wcs to 15.73 dB at x_ss_cold_3v6, and the range step at 0 dBm misses at the three slow crossings with best-case passives (5.16 to 5.91 dB), as on a9fde7a.
+- The fast limit holds every device under 4.5 V in the 20 ns after the step at every crossing, 4.41 V at most, where M3 read 4.54 V on a9fde7a.
+- The guard trips into VSWR 3 at every crossing with the steering held off, by 1.03 times the threshold at x_ff_cold_wcs at least. There the sensed current falls under the threshold before det reaches 0.8 V, the lowest held level of `guard_loop`, so the bench cannot place the loop and prints no margin.
+- At 3.3 V and 27 C, outside any row, the guard takes 2.1% of the replica's current at 50 ohm at the slow crossings with best-case passives (`high`, ff56421), where its idle row at 3.6 V reads 0.00%.
 
-The guard's threshold over mismatch was read by `signoff sim signoff/pa.toml guard_trip --corner tt --samples 10 --at vdd=3.6` on the same clone: the sensed current into VSWR 3 is 1.64 to 2.30 times the threshold over the ten samples (1.95 without mismatch), and the high bench's own ten samples at 3.6 V in CI keep the steering at 50 ohm under 0.001% of the replica. Each miss stands in `signoff/pending` with its figure. None is mended here.
+The guard's threshold over mismatch was read by `signoff sim signoff/pa.toml guard_trip --corner tt --samples 10 --at vdd=3.6` on a clean clone of a9fde7a: the sensed current into VSWR 3 was 1.64 to 2.30 times the threshold over the ten samples (1.95 without mismatch). It has not been read since. Each miss stands in `signoff/pending` with its figure.
 
 ## Ruggedness
 
