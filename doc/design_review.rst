@@ -381,8 +381,8 @@ open is written in each row.
      - The guard senses the drain-source swings of M3, M2 and M1 in the core and of the cascode in
        ``pa_guard``, through compensated dividers into pMOS sensors whose drains are held near 0.1 V. The
        threshold comes from replicas of the sensors at a quarter of the cell, so it shares their threshold
-       voltage. Into VSWR 3 at 225 degrees the sensed current is 1.9 to 2.0 times the threshold at every
-       corner, and at 50 ohm the guard is idle. Once settled, ss_cold stays at 3.35 V (design failures).
+       voltage. Into VSWR 3 at 225 degrees the sensed current is 1.35 to 1.91 times the threshold at every
+       corner, and at 50 ohm the guard is idle (CI run H). Once settled, ss_cold stays at 3.35 V (design failures).
      - Row ``guard_idle`` (``high`` at every corner, 3.6 V) and row ``guard_trips`` (``guard_trip``);
        ``make crossings`` with the guard's benches (trip ratio 1.23 to 3.46) and ``guard_trip`` over ten
        mismatch samples at tt (1.64 to 2.30), in the studies. ``rugged_vswr3`` stays in
@@ -403,7 +403,7 @@ open is written in each row.
      - serious
      - The loop's stability is shown by ``guard_loop``: detector runs into the detuned antenna at two held
        levels of the integrator, then the loop gain in AC where the loop settles, with the detector's gain
-       from those runs. The crossover is 0.6 to 4.7 MHz, and the loop settles within 450 ns of a load step.
+       from those runs. The crossover is 1.3 to 3.2 MHz and the margin 76 to 91 degrees (CI run H).
        The load step and the antenna cases are ``make rugged``.
      - Row ``guard_margin`` at every corner; the CI wall time in the README.
    * - 33
@@ -424,9 +424,10 @@ open is written in each row.
        high range into a detuned load, and the ruggedness study left out the slow corners at 3.6 V, where the
        normal stress is highest.
      - serious
-     - Two-diode clamps from d3 to g3 (100 um) and from d2 to g2 (60 um) and a crest device on M2 lift the
-       upper gates within a cycle. ``make rugged`` covers ss_cold and ss_hot at 3.6 V and the crossings.
+     - Two-diode clamps from d3 to g3 (160 um, with 20 ohm in series with C3) and from d2 to g2 (60 um) and a
+       3 um crest device on M2 lift the upper gates within a cycle. ``make rugged`` covers ss_cold and ss_hot
+       at 3.6 V and the crossings.
      - Row ``guard_fast`` (``detuned``, a load step from 50 ohm to VSWR 3 at 225 degrees at 50 ns, first
-       20 ns) at every corner, open at ss_cold; ``make rugged`` with the step and range-switch cases run to
+       20 ns) at every corner, 3.74 to 4.08 V in CI run H; ``make rugged`` with the step and range-switch cases run to
        600 ns after the event (Studies outside CI). M3 reaches 4.56 to 4.92 V at ss_cold and the slow cold
        crossing, and M2 stays at 3.35 to 3.61 V there after 600 ns, so the case is still open.

@@ -30,43 +30,43 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 62c6f78 of 2026-12-24 (run F; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on both configurations. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit b399f71 of 2026-12-24 (run H; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on both configurations. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output power, high range (dBm) | at least 9 | 13.25 | 11.76 | 9.71 | 14.21 | 13.13 | +0.71 (ss_hot) | met |
+| Output power, high range (dBm) | at least 9 | 13.25 | 11.76 | 9.71 | 14.18 | 13.11 | +0.71 (ss_hot) | met |
 | Output power, low range (dBm) | at least 0 | 5.03 | 3.04 | 0.44 | 7.99 | 5.57 | +0.44 (ss_hot) | met |
 | Gain step at -20 dBm (dB) | 8 to 14 | 10.66 | 10.92 | 10.50 | 10.74 | 10.33 | +2.33 (ff_hot) | met |
-| High less low range at 0 dBm (dB) | 6 to 12 | 8.22 | 8.72 | 9.27 | 6.22 | 7.56 | +0.22 (ff_cold) | met |
+| High less low range at 0 dBm (dB) | 6 to 12 | 8.22 | 8.72 | 9.27 | 6.19 | 7.54 | +0.19 (ff_cold) | met |
 | Low range's share of the driver current | 0.271 to 0.300 | 0.2941 | 0.2936 | 0.2937 | 0.2952 | 0.2945 | +0.0048 (ff_cold) | met |
-| Efficiency, stack supply (%) | at least 25 | 33.1 | 35.5 | 25.8 | 31.2 | 27.9 | +0.8 (ss_hot) | met |
-| Supply current at 3.3 V, 27 C (mA) | at most 25 | 22.7 | 21.4 | 21.4 | 24.0 | 24.0 | +1.0 (ff_cold) | met |
+| Efficiency, stack supply (%) | at least 25 | 33.0 | 35.4 | 25.8 | 30.6 | 27.5 | +0.8 (ss_hot) | met |
+| Supply current at 3.3 V, 27 C (mA) | at most 25 | 22.8 | 21.4 | 21.4 | 24.1 | 24.1 | +0.9 (ff_cold) | met |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 2.07 | 2.23 | 2.22 | 2.00 | 1.98 | +0.98 (ff_hot) | met |
-| Stack swing spread at 3.6 V (%) | at most 15 | 4.0 | 9.1 | 7.6 | 6.7 | 5.9 | +5.9 (ss_cold) | met |
+| Stack swing spread at 3.6 V (%) | at most 15 | 5.4 | 9.2 | 7.6 | 8.7 | 7.3 | +5.8 (ss_cold) | met |
 | Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.89 | 3.09 | 3.01 | +0.21 (ff_cold) | met |
 | Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.77 | 4.76 | 4.70 | 4.81 | 4.73 | +7.19 (ff_cold) | met |
-| Bias start-up (us) | at most 10 | 0.11 | 0.08 | 0.11 | 0.10 | 0.09 | +9.89 (tt) | met |
-| Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.19 | 3.17 | 3.16 | 3.22 | 3.21 | +0.08 (ff_cold) | met |
-| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.77 | 10.28 | 9.91 | 14.97 | 14.96 | -2.69 (ss_hot) | open |
-| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.25 | 11.76 | 9.71 | 14.21 | 13.13 | -1.21 (ff_cold) | open |
+| Bias start-up (us) | at most 10 | 0.11 | 0.08 | 0.10 | 0.10 | 0.09 | +9.89 (tt) | met |
+| Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.19 | 3.18 | 3.16 | 3.22 | 3.21 | +0.08 (ff_cold) | met |
+| Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.76 | 10.28 | 9.91 | 14.96 | 14.95 | -2.69 (ss_hot) | open |
+| Output at 0 dBm, ceiling (dBm) | at most 13 | 13.25 | 11.76 | 9.71 | 14.18 | 13.11 | -1.18 (ff_cold) | open |
 | Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.12 | 7.03 | 7.03 | 9.37 | 9.37 | +0.63 (ff_cold) | met |
-| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.04 | +0.96 (ff_hot) | met |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.01 | 4.12 | 3.77 | 4.04 | 3.79 | +0.38 (ss_cold) | met |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.67 | 1.45 | 1.66 | 1.83 | 1.96 | +0.45 (ss_cold) | met |
-| Guard loop's phase margin (deg) | at least 45 | 130 | 84 | 100 | 66 | 82 | +21 (ff_cold) | met |
+| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.03 | +0.97 (ff_hot) | met |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 3.97 | 4.08 | 3.75 | 4.00 | 3.74 | +0.42 (ss_cold) | met |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.62 | 1.35 | 1.60 | 1.76 | 1.91 | +0.35 (ss_cold) | met |
+| Guard loop's phase margin (deg) | at least 45 | 77 | 84 | 80 | 91 | 76 | +31 (ff_hot) | met |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 | +0.38 (ff_hot) | met |
-| Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 | +9.7 (ss_cold) | met |
-| Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.03 | 0.03 | 0.14 | 0.04 | 0.03 | +0.86 (ss_hot) | met |
+| Driver replica's current, guard tripped (uA) | at least 10 | 23.2 | 13.1 | 29.3 | 19.6 | 41.8 | +3.1 (ss_cold) | met |
+| Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.01 | 0.03 | 0.14 | 0.04 | 0.02 | +0.86 (ss_hot) | met |
 
-Run F has the fast limit's diodes on M3 at 160 um, 20 ohm in series with C3 and a 5.2 nH choke, against run E's 100 um, no resistor and 5.5 nH. M3 and M2 now stay under 4.5 V in the 20 ns after the step to VSWR 3 at every corner (4.12 V at ss_cold, where run E read 4.60 V), and the least K rises from 1.59 to 1.98, since the resistor damps M3's gate against the negative conductance that the diodes' capacitance gives the drain near 5 GHz. At ss_hot this costs 0.13 dB of the high range's output, 0.12 dB of the low range's and 0.2 points of efficiency against run E. The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.70 dB at ss_hot, the low range 1.59 dB and the small-signal gain 1.97 dB there, over the 0.2 dB the guard may cost; the loss is in the sensing dividers, the clamps, the resistor and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Run F took 31 min 40 s on 8 cores (`make test` 1896 s), over the 30 minutes that CI may take; run E took 28 min 2 s on nearly the same benches (design failures).
+Run H has M2's crest device at 3 um instead of 2 um and the guard's steering limit at three and a half reference units instead of three, against run F (commit 62c6f78). At +3 dBm into VSWR 3 at 180 degrees M2 had reached 4.504 V in its first 20 ns at the slow cold crossing, and the wider crest device lifts g2 sooner at the crest; it moves the swing spread at ff_cold from 6.7 to 8.7% and the output into 50 ohm by no more than 0.03 dB. With it the guard's loop into VSWR 3 had settled at the steering's full scale at ff_cold, so glim grew by half a unit (design failures). The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.70 dB at ss_hot, the low range 1.59 dB and the small-signal gain 1.97 dB there, over the 0.2 dB the guard may cost; the loss is in the sensing dividers, the clamps, the resistor and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Run H took 27 min 19 s on 8 cores (`make test` 1635 s: the amplifier's spec stage 1188 s and its faults 426 s), against run F's 31 min 40 s, with both configurations on ngspice's KLU solver and the power-up bench keeping only the MOS terminals (design failures).
 
 The drawn core alone, from the same CI run's `signoff run signoff/stack_core.toml`, on its extracted netlist:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 3.0 | 8.7 | 7.9 | 4.8 | 3.5 | +6.3 (ss_cold) | met |
+| Stack swing spread at 3.6 V, core alone (%) | at most 15 | 5.2 | 7.2 | 7.2 | 9.5 | 8.2 | +5.5 (ff_cold) | met |
 
-The core is 12,022 um2 (signoff's area figure in the same CI run), 10,241 um2 before the guard's sensing and the fast limit were drawn. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Six planted faults are listed: a range-pin inversion in the bias (row `range_ratio`), the cell term's resistor returned to the cascode tap (`gain_window_high`), M3's contact ring tied to d2 in the layout (the isolbox read-back), the interstage slip (the model's row `model_pout`), the guard's threshold divider with its lower resistor a third short (`guard_trips`), and a crest device drawn at 8 um where 2 um is meant (`core_vds_balance`). The last is no longer caught, because the fast limit's clamps absorb the slip, and stands as a listed miss in `signoff/pending`.
+The core is 12,764 um2 (signoff's area figure in the same CI run), 10,241 um2 before the guard's sensing and the fast limit were drawn. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Six planted faults are listed: a range-pin inversion in the bias (row `range_ratio`), the cell term's resistor returned to the cascode tap (`gain_window_high`), M3's contact ring tied to d2 in the layout (the isolbox read-back), the interstage slip (the model's row `model_pout`), the guard's threshold divider with its lower resistor a third short (`guard_trips`), and a crest device drawn at 8 um where 2 um is meant (`core_vds_balance`). The last is no longer caught, because the fast limit's clamps absorb the slip, and stands as a listed miss in `signoff/pending`.
 
 The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Without the guard the study's first runs at tt put M3 at 5.5 V once settled into VSWR 3 and at 7.05 V just after a load step from 50 ohm. With the guard, `make rugged` on a clean clone of 7fb5bfc holds every device under 4.5 V over the 20 ns after a load step at every corner but ss_cold (4.60 V) and the slow cold crossing (4.92 V). 600 ns after the step every device is at 3.15 to 3.23 V at tt, ss_hot and the fast corners, and M2 at 3.35 V at ss_cold and up to 3.61 V at the slow crossings with best-case passives, where the loop is slowest. These cases stand in `signoff/pending`.
 
@@ -103,7 +103,7 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 62c6f78 on a clean clone with an empty HOME (run F), `.ci/run` took 31 min 40 s of wall time on 8 cores (`make test` 1896 s: the amplifier's spec stage 1387 s and its faults 489 s), over the 30 minutes it may take, and ended in SIGNOFF OPEN on both configurations with the amplifier's faults 4 of 4; run E, on commit 768a041, took 28 min 2 s and ended in SIGNOFF OPEN on both configurations. The amplifier's spec stage took 1251 s and its faults 401 s, against 1581 and 619 s in a `signoff run signoff/pa.toml` of 1b8e681 on the same machine with other simulations beside it (36 min 40 s for that configuration alone). Two changes brought it back under 30 minutes: the amplifier's RF decks run with a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit b399f71 on a clean clone with an empty HOME (run H), `.ci/run` took 27 min 19 s of wall time on 8 cores (`make test` 1635 s: the amplifier's spec stage 1188 s and its faults 426 s) and ended in SIGNOFF OPEN on both configurations with the amplifier's faults 4 of 4. Run F, on commit 62c6f78, had taken 31 min 40 s (spec stage 1387 s, faults 489 s). Between them both configurations took ngspice's KLU solver, which reads the same figures in 0.6 to 0.95 of the time on the benches compared, the decks into the detuned antenna keep Sparse, and the power-up bench keeps only the MOS terminals instead of 0.67 GB of every node a corner. Earlier, the amplifier's RF decks took a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
 
 ## Layout of the repository
 

@@ -59,7 +59,9 @@ Every figure below names its source and its run:
 - **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run A is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 46f6b9f, 2026-12-22 (`build/signoff/pa`). Run B is the `signoff run signoff/stack_core.toml` of the same CI run. The studies ran on clean clones of commit c9a6136, whose circuits differ from 46f6b9f's in one comment.
 - **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run A at each corner from stepped block runs on the extracted core.
 - **Schematic**: no figure here is from the schematic core alone.
-- **Run F** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 62c6f78, 2026-12-24, with M3's fast-limit diodes at 160 um, 20 ohm in series with C3 and a 5.2 nH choke; the guard figures below and the README's results table are run F's.
+- **Run H** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit b399f71, 2026-12-24, with M2's crest device at 3 um and the guard's steering limit at three and a half reference units; the guard figures below and the README's results table are run H's. Its core sign-off gives the core's area and the crest fault's figure.
+- **Run G** is the same on commit 81c7ce5, with the cascode's divider at 0.28; it failed `guard_margin` at tt (design failures), and no figure here is from it.
+- **Run F** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 62c6f78, 2026-12-24, with M3's fast-limit diodes at 160 um, 20 ohm in series with C3 and a 5.2 nH choke, M2's crest device at 2 um and three units of steering limit.
 - **Run E** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 768a041, 2026-12-23, with the present detector and the benches at a 3 ps maximum step, which reads the output 0.01 to 0.05 dB under the 2 ps of the earlier runs; the earlier guard figures were run E's.
 - **Run D** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit c05bf0d, 2026-12-23, the first with the present detector.
 - **Run C** is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit 25ebdde, 2026-12-23, the first with the swing guard. The tables under Electrical characteristics are still run A's, from before the guard. The guard costs 0.6 dB of the high range's output at ss_hot, 1.6 dB of the low range's and 1.9 dB of the small-signal gain there.
@@ -184,17 +186,18 @@ The guard protects the IP's devices against a detuned antenna. It has two parts.
 
 The threshold stands for about 3.2 V of a device's VDS at 3.6 V. Replica and sensors share their threshold voltage, so it follows the swing and not the process, and at 2.7 V it falls with the cell, as the normal swing does. Its dividers and replicas draw about 50 uA from the cell at 3.6 V, reckoned from their resistances and run D's threshold currents, and glim takes nothing while the guard is idle.
 
-| Figure (run F, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (run H, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Normal peak VGS, VGD or VDS at 50 ohm, 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.90 | 3.09 | 3.01 |
-| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.04 |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.01 | 4.12 | 3.77 | 4.04 | 3.79 |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.67 | 1.45 | 1.66 | 1.83 | 1.96 |
-| Guard loop's phase margin (deg) | at least 45 | 130 | 84 | 100 | 66 | 82 |
+| Normal peak VGS, VGD or VDS at 50 ohm, 3.6 V (V) | below 3.3 | 2.96 | 2.92 | 2.89 | 3.09 | 3.01 |
+| Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.03 |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 3.97 | 4.08 | 3.75 | 4.00 | 3.74 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.62 | 1.35 | 1.60 | 1.76 | 1.91 |
+| Guard loop's phase margin (deg) | at least 45 | 77 | 84 | 80 | 91 | 76 |
+| Guard loop's crossover (MHz) | | 2.1 | 1.3 | 1.6 | 1.6 | 3.2 |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 |
-| Driver replica's current, guard tripped (uA) | at least 10 | 31.6 | 19.7 | 37.8 | 28.3 | 52.9 |
+| Driver replica's current, guard tripped (uA) | at least 10 | 23.2 | 13.1 | 29.3 | 19.6 | 41.8 |
 
-The first row is the normal peak that each threshold must stay above, and the threshold stands for about 3.2 V of a device's VDS. Into VSWR 3 at 225 degrees the sensed current is 1.45 to 1.96 times the threshold with the steering held off, less than in run E because the resized fast limit holds the swing lower, and at 50 ohm the steering takes under 0.05% of the replica's current. The load step of the third row comes at 50 ns, once the stack has settled at 50 ohm; with the resized fast limit every device stays under 4.5 V (4.12 V at ss_cold, where run E read 4.60 V). The loop's crossover was 0.6 to 4.7 MHz in run E. At tt and the fast corners the loop settles at its steering limit, with every device under 3.3 V, and at the slow corners it settles on the threshold.
+The first row is the normal peak that each threshold must stay above, and the threshold stands for about 3.2 V of a device's VDS. Into VSWR 3 at 225 degrees the sensed current is 1.35 to 1.91 times the threshold with the steering held off, and at 50 ohm the steering takes under 0.05% of the replica's current. The load step of the third row comes at 50 ns, once the stack has settled at 50 ohm, and every device stays under 4.5 V (4.08 V at ss_cold). Into that load the loop settles with det at 1.1 V or less, short of the 1.3 V at which the steering takes all of glim's three and a half units; with three units and M2's 3 um crest device it reached that full scale at ff_cold and its gain fell away (design failures).
 
 `make rugged` stepped the load from 50 ohm to VSWR 3 at 225 degrees at 50 ns, 0 dBm, 3.6 V, and ran 600 ns past the step on a clean clone of commit 7fb5bfc, extracted core (the circuit of run E). The greatest peak VGS, VGD or VDS of any device, in V:
 
@@ -228,14 +231,14 @@ Every row below stands in `signoff/pending` with its best figure, but the guard'
 
 | Item | Limit | Best figure | Where |
 |---|---|---|---|
-| Small-signal gain window, lower bound | at least 12.6 dB | 9.91 dB | ss_hot, extracted, run F |
-| Output at 0 dBm, ceiling | at most 13 dBm | 14.21 dBm | ff_cold, extracted, run F; also tt and ff_hot |
+| Small-signal gain window, lower bound | at least 12.6 dB | 9.91 dB | ss_hot, extracted, run H |
+| Output at 0 dBm, ceiling | at most 13 dBm | 14.18 dBm | ff_cold, extracted, run H; also tt and ff_hot |
 | Peak of any device, 20 ns after a detuning, studies | 4.5 V | 4.50 V (4.504) on M2 at x_ss_cold_bcs, VSWR 3 at 180 degrees, +3 dBm; every locked corner met (4.12 V at ss_cold after the step) | make rugged on 657f0c0 and run F, extracted |
 | Peak stress into a VSWR of 3 at 3.6 V, 600 ns after a step | 3.3 V rating | 3.43 V at ss_cold, 3.50 V at x_ss_cold_bcs, 3.41 V at x_ss_hot_bcs | make rugged on 657f0c0, extracted |
 | Overdrive of +6 dBm at 3.6 V, settled | 3.3 V rating | 3.58 V on the driver's cascode at x_ss_hot_bcs, 3.49 V on M1 at ff_cold, over 3.3 V at five of ten corners | make rugged on 657f0c0, extracted |
-| Guard's cost at 50 ohm | 0.2 dB | 0.70 dB (high), 1.59 dB (low) at ss_hot | run F against run A, extracted |
-| Crossings | the rows | range step, gain window, ceiling, fast limit and one loop margin missed | make crossings on a9fde7a, extracted (studies) |
-| Crest fault of the core | caught | no longer caught, the clamps absorb it (14.06% at ff_cold) | run F's core sign-off |
+| Guard's cost at 50 ohm | 0.2 dB | 0.70 dB (high), 1.59 dB (low) at ss_hot | run H against run A, extracted |
+| Crossings | the rows | range step, gain window, ceiling and one loop margin missed | make crossings on ff56421 and 9188c52, extracted (studies) |
+| Crest fault of the core | caught | no longer caught, the clamps absorb it (13.71% at ff_cold) | run H's core sign-off |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
 | Driver's layout and its configuration | | not drawn | the locked row of the drawn driver waits for it |
 

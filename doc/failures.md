@@ -378,7 +378,7 @@ The core now has 160 um on M3, 60 um on M2, 20 ohm (`xrs3`, rppd) between g3 and
 
 ## CI over 30 minutes again with the resized fast limit
 
-`.ci/run` on a clean clone of 62c6f78 (run F) took 31 min 40 s on 8 cores, against 28 min 2 s for run E on 768a041 with the same benches. The amplifier's spec stage took 1387 s against 1251 s and its faults 489 s against 401 s. The model bench, whose fault reruns it at every corner, took 423 s a corner, and the detuned bench started last, at 1251 s into the stage. During run F the 38 runs of a `make rugged` were held stopped, so they took no processor time; whether the rise comes from the larger core and its resistor or from the machine was not split. Not mended: CI stands over its 30 minutes.
+`.ci/run` on a clean clone of 62c6f78 (run F) took 31 min 40 s on 8 cores, against 28 min 2 s for run E on 768a041 with the same benches. The amplifier's spec stage took 1387 s against 1251 s and its faults 489 s against 401 s. The model bench, whose fault reruns it at every corner, took 423 s a corner, and the detuned bench started last, at 1251 s into the stage. During run F the 38 runs of a `make rugged` were held stopped, so they took no processor time; whether the rise comes from the larger core and its resistor or from the machine was not split. The CI run of the same circuit on landing took 36 min 46 s. Mended: both configurations now run on KLU, with the decks into the detuned antenna on Sparse ("KLU stopped two ruggedness runs"), and the power-up bench keeps only the MOS terminals, where it wrote 0.67 GB of every node a corner. `.ci/run` on a clean clone of 81c7ce5 (run G) then took 29 min 2 s (spec stage 1284 s, faults 427 s; SIGNOFF FAIL on `guard_margin`, "Guard settles over 3.3 V under overdrive"), and on a clean clone of b399f71 (run H) 27 min 19 s (`make test` 1635 s: spec stage 1188 s, faults 426 s), SIGNOFF OPEN on both configurations. During run H the runs of a `make rugged` were held stopped. A fit of the stack from the whole amplifier's run, which would have dropped a quarter of the model bench, was tried and not taken ("The stack's model stages fitted from the whole amplifier"). The margin under 30 minutes is small, and a slower machine may still pass it.
 
 ## The stack's model stages fitted from the whole amplifier
 

@@ -63,14 +63,15 @@ The guard's threshold over mismatch was read by `signoff sim signoff/pa.toml gua
 
 ## Ruggedness
 
-A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. `make rugged` drives the amplifier at 3.6 V in four cases, each at the five corners and the five crossings:
+A wearable patch sees its antenna detuned by the body, which we take as a VSWR of 3 (reflection 0.5) at eight phases, and the radio's driver can deliver up to 6 dBm. `make rugged` drives the amplifier at 3.6 V in five cases, each at the five corners and four of the crossings (x_ss_cold_3v6 is the same run as x_ss_cold_bcs at 3.6 V, and is left out since the run of 9188c52):
 
 - the antenna at eight phases, 0 and +3 dBm, 45 ns from the start (`RUGGED_NS`);
-- overdrive of +3 and +6 dBm into a plain 50 ohm resistor, as the high bench has, 45 ns;
-- a load step from 50 ohm to the antenna at its worst phase (225 degrees, `RUGGED_WORST`) at 50 ns, 0 dBm, run to 650 ns (`RUGGED_STEP_NS`), 600 ns after the step;
+- overdrive of +3 dBm into a plain 50 ohm resistor, as the high bench has, 45 ns;
+- overdrive of +6 dBm into the same resistor, run to 650 ns (`RUGGED_STEP_NS`), so that the loop's settled figure is read;
+- a load step from 50 ohm to the antenna at its worst phase (`RUGGED_WORST`, 180 degrees since the run of 9188c52 and 225 degrees before) at 50 ns, 0 dBm, run to 650 ns, 600 ns after the step;
 - the range pin switched from low to high at 50 ns into the same antenna, 0 dBm, run to 650 ns.
 
-The four cases run side by side, the long ones with every run at once (`LONG_JOBS`).
+The five cases run side by side, the long ones with every run at once (`LONG_JOBS`). Every deck into the antenna, the overdrive's too, runs with Sparse (`benches/antenna.inc`).
 
 The antenna is a series R, L and C that gives the wanted reflection at 2.45 GHz. `RUGGED_CORNERS`, `RUGGED_CROSSINGS` and `JOBS` choose a subset and the parallel runs. `python3 -m measure rugged` reads each run:
 
