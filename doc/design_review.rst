@@ -429,5 +429,6 @@ open is written in each row.
        at 3.6 V and the crossings.
      - Row ``guard_fast`` (``detuned``, a load step from 50 ohm to VSWR 3 at 225 degrees at 50 ns, first
        20 ns) at every corner, 3.74 to 4.08 V in CI run H; ``make rugged`` with the step and range-switch cases run to
-       600 ns after the event (Studies outside CI). M3 reaches 4.56 to 4.92 V at ss_cold and the slow cold
-       crossing, and M2 stays at 3.35 to 3.61 V there after 600 ns, so the case is still open.
+       600 ns after the event (Studies outside CI). On 9188c52 every case stays under 4.5 V in its first 20 ns
+       (4.46 V at most), and M2 stays at 3.39 to 3.51 V at ss_cold and the slow cold crossing after 600 ns,
+       so the case is still open.

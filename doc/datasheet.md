@@ -233,9 +233,8 @@ Every row below stands in `signoff/pending` with its best figure, but the guard'
 |---|---|---|---|
 | Small-signal gain window, lower bound | at least 12.6 dB | 9.91 dB | ss_hot, extracted, run H |
 | Output at 0 dBm, ceiling | at most 13 dBm | 14.18 dBm | ff_cold, extracted, run H; also tt and ff_hot |
-| Peak of any device, 20 ns after a detuning, studies | 4.5 V | 4.50 V (4.504) on M2 at x_ss_cold_bcs, VSWR 3 at 180 degrees, +3 dBm; every locked corner met (4.12 V at ss_cold after the step) | make rugged on 657f0c0 and run F, extracted |
-| Peak stress into a VSWR of 3 at 3.6 V, 600 ns after a step | 3.3 V rating | 3.43 V at ss_cold, 3.50 V at x_ss_cold_bcs, 3.41 V at x_ss_hot_bcs | make rugged on 657f0c0, extracted |
-| Overdrive of +6 dBm at 3.6 V, settled | 3.3 V rating | 3.58 V on the driver's cascode at x_ss_hot_bcs, 3.49 V on M1 at ff_cold, over 3.3 V at five of ten corners | make rugged on 657f0c0, extracted |
+| Peak stress into a VSWR of 3 at 3.6 V, 600 ns after a step | 3.3 V rating | 3.39 V at ss_cold, 3.44 V at x_ss_cold_bcs (3.51 V after the range switch at ss_cold) | make rugged on 9188c52, extracted |
+| Overdrive of +6 dBm at 3.6 V, settled | 3.3 V rating | 3.58 V on the driver's cascode at x_ss_hot_bcs, 3.53 V on M1 at ff_cold, over 3.3 V at five of nine corners | make rugged on 9188c52, extracted |
 | Guard's cost at 50 ohm | 0.2 dB | 0.70 dB (high), 1.59 dB (low) at ss_hot | run H against run A, extracted |
 | Crossings | the rows | range step, gain window, ceiling and one loop margin missed | make crossings on ff56421 and 9188c52, extracted (studies) |
 | Crest fault of the core | caught | no longer caught, the clamps absorb it (13.71% at ff_cold) | run H's core sign-off |

@@ -342,7 +342,7 @@ CI's `detuned` bench handed the output to VSWR 3 at 15 ns, before g3's and d2's 
 
 ## KLU stopped two ruggedness runs
 
-With `klu` among the [spice] options, two of the 200 runs of `make rugged` on a clean clone of 7fb5bfc (VSWR 3 at 0 degrees at tt and at 135 degrees at x_ss_hot_bcs, 0 dBm) stopped at their first time step ("Timestep too small", node vbat) after a singular matrix in the operating point. The same decks ran with Sparse. Every other run gave the same figures with either solver to five digits and KLU saved about a tenth of the time, which is not worth a deck that may not start, so the project runs Sparse. The two runs' figures in the studies come from the decks run again with Sparse. Later, with CI over its 30 minutes ("CI over 30 minutes again with the resized fast limit"), both configurations took KLU again, and every deck into the detuned antenna (the `detuned` and `guard_trip` benches and the ruggedness study) chooses Sparse itself in `benches/antenna.inc`. On scratch clones of e743326, `signoff sim` of `high` at ss_hot, `bias_op` at ss_cold and `powerup` at tt read the same figures with either solver to five digits, in 0.6 to 0.95 of the time.
+With `klu` among the [spice] options, two of the 200 runs of `make rugged` on a clean clone of 7fb5bfc (VSWR 3 at 0 degrees at tt and at 135 degrees at x_ss_hot_bcs, 0 dBm) stopped at their first time step ("Timestep too small", node vbat) after a singular matrix in the operating point. The same decks ran with Sparse. Every other run gave the same figures with either solver to five digits and KLU saved about a tenth of the time, which is not worth a deck that may not start, so the project runs Sparse. The two runs' figures in the studies come from the decks run again with Sparse. In `make rugged` on a clean clone of 9188c52, with Sparse, the steady run at x_ss_hot_bcs, 270 degrees, 0 dBm stopped the same way at its first time step, and ran with KLU; so the stop is not the solver's alone, and its cause was not split. Later, with CI over its 30 minutes ("CI over 30 minutes again with the resized fast limit"), both configurations took KLU again, and every deck into the detuned antenna (the `detuned` and `guard_trip` benches and the ruggedness study) chooses Sparse itself in `benches/antenna.inc`. On scratch clones of e743326, `signoff sim` of `high` at ss_hot, `bias_op` at ss_cold and `powerup` at tt read the same figures with either solver to five digits, in 0.6 to 0.95 of the time.
 
 ## Fast limit too weak at ss_cold after the step
 

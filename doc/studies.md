@@ -99,6 +99,35 @@ The decks save only the drain, gate and source nets of ngspice's listing, about 
 
 The load step to 200 ns (`rugged_step --at tstop=200n`, same corner and commit) reads 7.049 and 5.492 V at 2.5 ps against 7.057 and 5.503 V at 2 ps, in 223 s against 265 s.
 
+### With M2's 3 um crest device
+
+`make rugged` ran on a clean clone of commit 9188c52, the circuit of CI run H (M2's crest device at 3 um, the guard's limit at three and a half units), extracted core, 3.6 V, with the load step and the range switch into 180 degrees. Its runs were held stopped for the 34 minutes of run H: the target took 8080 s of wall time, about 1 h 41 min of it running (`build/rugged.log`). 179 of its 180 runs ended with their figures. The steady run at x_ss_hot_bcs, 270 degrees, 0 dBm stopped at its first time step with Sparse ("Timestep too small", node vbat), as two runs had with KLU (design failures); it was run again with KLU (`signoff sim` of the same case on the same clone) and reads 3.99 V in its first 20 ns and 3.43 V over its last 10 periods, under the table's worst at that corner.
+
+Greatest peak VGS, VGD or VDS of any device, in V, with the phase in degrees where it varies, and the device:
+
+| Case | Window | tt | ss_cold | ss_hot | ff_cold | ff_hot | x_ss_cold | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VSWR 3, 0 dBm, worst phase | first 20 ns | 4.06 (180, M2) | 4.18 (180, M2) | 3.91 (270, M3) | 4.07 (180, M2) | 3.82 (180, M2) | 4.34 (180, M2) | 3.53 (225, M3) | 4.04 (225, M3) | 3.95 (180, M2) |
+| | last 10 periods of 45 ns | 3.56 (225, M2) | 3.64 (225, M2) | 3.41 (225, M2) | 3.72 (270, M1) | 3.38 (180, M2) | 3.94 (180, M2) | 3.10 (225, M2) | 3.70 (180, M2) | 3.38 (270, M1) |
+| VSWR 3, +3 dBm, worst phase | first 20 ns | 4.20 (180, M2) | 4.38 (180, M2) | 4.07 (225, M3) | 4.20 (180, M2) | 3.98 (180, M2) | 4.46 (180, M2) | 3.80 (180, M2) | 4.18 (225, M3) | 4.14 (180, M2) |
+| | last 10 periods of 45 ns | 3.77 (180, M2) | 3.89 (225, M2) | 3.67 (225, M2) | 3.95 (270, M1) | 3.57 (180, M2) | 4.12 (180, M2) | 3.36 (225, M2) | 3.90 (180, M2) | 3.74 (315, M1) |
+| 50 ohm, +3 dBm | first 20 ns | 3.41 (cascode) | 3.42 (cascode) | 3.45 (cascode) | 3.41 (cascode) | 3.40 (cascode) | 3.67 (cascode) | 3.22 (cascode) | 3.70 (cascode) | 3.21 (cascode) |
+| | last 10 periods of 45 ns | 2.99 (xbias.xmpc1) | 2.95 (cascode) | 3.09 (cascode) | 3.27 (M1) | 3.03 (xbias.xmpc1) | 3.16 (cascode) | 3.04 (xbias.xmpc1) | 3.32 (cascode) | 3.12 (M1) |
+| 50 ohm, +6 dBm, to 650 ns | first 20 ns | 3.92 (cascode) | 3.96 (cascode) | 3.88 (cascode) | 3.98 (cascode) | 3.88 (cascode) | 4.12 (cascode) | 3.70 (cascode) | 4.06 (cascode) | 3.83 (cascode) |
+| | last 10 periods | 3.19 (cascode) | 3.19 (cascode) | **3.31** (cascode) | **3.53** (M1) | 3.11 (cascode) | **3.45** (cascode) | 3.05 (xbias.xmpc1) | **3.58** (cascode) | **3.38** (M1) |
+| Load step to VSWR 3 at 180 degrees | 20 ns after the step | 3.97 (M2) | 4.00 (M2) | 3.62 (M2) | 4.04 (M2) | 3.79 (M2) | 4.35 (M2) | 3.43 (M2) | 4.01 (M2) | 3.71 (M2) |
+| | 550 to 600 ns after the step | 3.23 (M2) | **3.39** (M2) | 3.07 (M2) | 3.19 (M2) | 2.98 (xbias.xmpa1) | **3.44** (M2) | 3.01 (xbias.xmpc1) | 3.25 (M2) | 3.20 (M2) |
+| Range switch into the same load | 20 ns after the switch | 2.85 (xbias.xmpc1) | 2.80 (xbias.xmpc1) | 2.75 (xbias.xmpu2) | 2.96 (xbias.xmpc1) | 2.93 (xbias.xmpu2) | 2.89 (xbias.xmpu2) | 2.91 (xbias.xmpc1) | 2.89 (xbias.xmpu2) | 2.95 (xbias.xmpc1) |
+| | 550 to 600 ns after the switch | 3.23 (M2) | **3.51** (M2) | 3.09 (M2) | 3.19 (M2) | 2.98 (xbias.xmpa1) | **3.44** (M2) | 3.01 (xbias.xmpc1) | 3.25 (M2) | 3.21 (M2) |
+
+x_ss_cold stands for x_ss_cold_bcs, the same run at 3.6 V as x_ss_cold_3v6. Figures in bold miss the aim: under 4.5 V from the first cycles, and under 3.3 V once the loop has settled; the steady windows of 45 ns show the fast limit alone and are not held to 3.3 V.
+
+- **First cycles.** Every case stays under 4.5 V. The greatest is M2 at 4.46 V at x_ss_cold at +3 dBm and 180 degrees (4.504 V with the 2 um crest device on 657f0c0), and the load step to 180 degrees reads 4.35 V there.
+- **After the load step.** 600 ns after the step every device is at 2.98 to 3.25 V but M2 at ss_cold (3.39 V) and x_ss_cold (3.44 V); at ss_cold, ss_hot, ff_hot and x_ss_hot_bcs the settling rule is not met, so those may still be falling. After the range switch M2 reads 3.51 V at ss_cold and 3.44 V at x_ss_cold.
+- **Overdrive.** At +6 dBm into 50 ohm the loop settles within 21 to 227 ns, but over 3.3 V at five of nine corners: the driver's cascode at 3.31 V at ss_hot, 3.45 V at x_ss_cold and 3.58 V at x_ss_hot_bcs, and M1 at 3.53 V at ff_cold and 3.38 V at x_ff_cold_wcs, where its stress is gate to drain (design failures).
+
+`rugged_first` leaves `signoff/pending`; `rugged_vswr3` and `rugged_overdrive` stay with these figures.
+
 ### With the resized fast limit
 
 `make rugged` ran on a clean clone of commit 657f0c0, the circuit of CI run F (M3's diodes at 160 um, 20 ohm in series with C3, the 5.2 nH choke), extracted core, 3.6 V, with the +6 dBm overdrive now run to 650 ns beside the load step and the range switch. Its runs were held stopped for the 33 minutes of run F, so that the CI time was not shared: the target took 9311 s of wall time, about 2 h 2 min of it running, and every one of its 200 runs ended with its figures (`build/rugged.log`). The figures are read from each run's notes.
