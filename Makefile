@@ -13,15 +13,18 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The core's configuration keeps about three cores busy, so it runs beside the amplifier's and its
-# log is printed after it. The make fails if either failed.
+# The core's configuration keeps about three cores busy and the crossings' takes seconds, so both run
+# beside the amplifier's and their logs are printed after it. The make fails if any failed.
 signoff:
 	mkdir -p build
 	$(SIGNOFF) run signoff/stack_core.toml > build/stack_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/pa_crossings.toml > build/pa_crossings.log 2>&1 & crossings=$$!; \
 	status=0; \
 	$(SIGNOFF) run signoff/pa.toml || status=1; \
 	wait $$core || status=1; \
+	wait $$crossings || status=1; \
 	echo; cat build/stack_core.log; \
+	echo; cat build/pa_crossings.log; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

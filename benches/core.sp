@@ -11,12 +11,12 @@ stack core alone at 2.45 GHz, driven at g1 to its 0 dBm level, output match into
 .param drive = 3.11m
 idrv vbat drv_out dc 0 sin(0 {drive} 2.45g)
 rdrv drv_out vbat 2k
-xist drv_out g1 vbat vss_pa pa_interstage
+xist drv_out g1 vbat vbat_core vss_pa pa_interstage
 xbias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim vss pa_bias
 
 * CORE AND LOAD
 vsns sns vss_pa dc 0.45                        ; stands in for the guard's input
-xcore g1 d3 vbat vg1 sns vss_pa stack_core
+xcore g1 d3 vbat_core vg1 sns vss_pa stack_core
 xout d3 rfout vbat_pa vss_pa pa_output_match
 rload rfout 0 50
 

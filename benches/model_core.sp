@@ -10,12 +10,12 @@ stack core with stepped drive at g1, loaded by the output match into 50 ohm
 .param drive = 3.11m
 bdrv vbat drv_out i = {drive} * v(lev) * sin(2 * 3.14159265 * 2.45g * time)
 rdrv drv_out vbat 2k
-xist drv_out g1 vbat vss_pa pa_interstage
+xist drv_out g1 vbat vbat_core vss_pa pa_interstage
 xbias vbat range vb_drv vb_drv_sw vcas vg1 gth gdet glim vss pa_bias
 
 * CORE AND LOAD
 vsns sns vss_pa dc 0.45                        ; stands in for the guard's input
-xcore g1 d3 vbat vg1 sns vss_pa stack_core
+xcore g1 d3 vbat_core vg1 sns vss_pa stack_core
 xout d3 rfout vbat_pa vss_pa pa_output_match
 rload rfout 0 50
 

@@ -150,7 +150,20 @@ def stability_bench(args):
     k_min, frequency = min((high_k, high_f), (low_k, low_f))
     figures = {"k_min": k_min, "delta_max": max(high_delta, low_delta), "k_min_high": high_k,
                "k_min_low": low_k, "k_min_ghz": frequency / 1e9}
-    return figures, [f"k_min in the {'high' if high_k <= low_k else 'low'} range"]
+    notes = [f"k_min in the {'high' if high_k <= low_k else 'low'} range"]
+    if args.paddles:
+        cases = []
+        for paddle in args.paddles.split(","):
+            if not paddle.isdigit():
+                raise MeasureError(f"--paddles takes whole picohenries, got '{paddle}'")
+            for level in ("high", "low"):
+                k, f, delta = stability(read_raw(run_file(f"sp_{level}_paddle{paddle}.raw")), args.fmin, args.fmax)
+                cases.append((k, f, delta, level, paddle))
+        k, f, _, level, paddle = min(cases)
+        figures["k_min_paddle"] = k
+        figures["delta_max_paddle"] = max(case[2] for case in cases)
+        notes.append(f"k_min_paddle at {paddle} pH in the {level} range, {f / 1e9:.4g} GHz")
+    return figures, notes
 
 
 def startup(args):
@@ -278,6 +291,7 @@ def parser():
     sub = bench("stability", stability_bench, windowed=False)
     sub.add_argument("--fmin", type=float, default=0.1e9)
     sub.add_argument("--fmax", type=float, default=10e9)
+    sub.add_argument("--paddles", help="paddle inductances in pH, each read from sp_RANGE_paddleN.raw")
     bench("startup", startup, windowed=False).add_argument("--design-ma", type=float, required=True)
     sub = bench("rugged", rugged)
     sub.add_argument("--event-ns", type=float, required=True, help="load step or range switch, 0 for a steady case")

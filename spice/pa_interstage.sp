@@ -1,6 +1,6 @@
 * Interstage: driver's feed coil resonating the stack's input, series MIM into M1's gate
 
-.subckt pa_interstage drv_out g1 vbat vss
+.subckt pa_interstage drv_out g1 vbat vbat_core vss
 xlfeed drv_out vfeed coil l=9n                 ; resonates the series MIM and M1's 0.6 pF input near 2.45 GHz
 xcser drv_out g1 cap_cmim w=36u l=36u          ; 1.9 pF, divides with M1's input; smaller raises drv_out past the cascode's 3.3 V
 
@@ -15,8 +15,16 @@ xcfeed2 vfeed vss cap_cmim w=60u l=60u
 xcfeed3 vfeed vss cap_cmim w=60u l=60u
 xcfeed4 vfeed vss cap_cmim w=60u l=60u
 
+* CORE SUPPLY FILTER
+* C3, C2b, the ladder and M2's n-region take their AC ground from the core's supply, which must
+* follow vss_pa. vbat's bond lands on the board, so on vbat itself the load's ground bounce reaches
+* g3 and g2, and near 2.15 GHz, where the high range's gain peaks, that loop takes K under 1.
+xrcore vbat vbat_core vss rppd w=20u l=1u      ; 16 ohm, 4 mV of the ladder's current, so g3 stays at VBAT
+xccore vbat_core vss cap_cmim w=60u l=60u      ; 5.4 pF each, RC 0.18 ns
+xccore2 vbat_core vss cap_cmim w=60u l=60u
+
 * VBAT DECOUPLING
-xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for C3 and the ladder
+xcdec vbat vss cap_cmim w=60u l=60u            ; 5.4 pF, local AC ground for the core's filter and the bias
 xcdec2 vbat vss cap_cmim w=60u l=60u
 xrdmp vbat dmp vss rppd w=20u l=0.6u           ; 8 ohm, damps the bond wire against the decoupling near 1.5 GHz
 xcdmp dmp vss cap_cmim w=80u l=80u             ; 9.6 pF

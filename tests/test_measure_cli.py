@@ -237,6 +237,30 @@ def test_stability_refuses(tmp_path):
         assert failed(*run(tmp_path, "stability"))
 
 
+@pytest.mark.parametrize("zero_worse", [True, False])
+def test_stability_paddles(tmp_path, zero_worse):
+    # the nominal pair holds K at 1.25625; each end of the paddle range dips in one range
+    for level in ("high", "low"):
+        sparameters(tmp_path / f"sp_{level}.raw", 1.0, 0.1)
+    sparameters(tmp_path / "sp_high_paddle0.raw", 1.9952623149688795, 0.2 if zero_worse else 0.15)
+    sparameters(tmp_path / "sp_low_paddle0.raw", 1.0, 0.1)
+    sparameters(tmp_path / "sp_high_paddle30.raw", 1.0, 0.1)
+    sparameters(tmp_path / "sp_low_paddle30.raw", 5.011872336272722, 0.15 if zero_worse else 0.2)
+    done, figures = run(tmp_path, "stability", "--paddles", "0,30")
+    check(done, figures, {"k_min": 1.25625, "k_min_paddle": 0.653125, "delta_max_paddle": 0.15}, 1e-3)
+    worst = "at 0 pH in the high range, 1.995 GHz" if zero_worse else "at 30 pH in the low range, 5.012 GHz"
+    assert worst in done.stdout
+
+
+def test_stability_paddles_refuse(tmp_path):
+    for name in ("sp_high", "sp_low", "sp_high_paddle0", "sp_low_paddle0", "sp_high_paddle30"):
+        sparameters(tmp_path / f"{name}.raw", 1.0, 0.1)
+    assert failed(*run(tmp_path, "stability", "--paddles", "0,30"))
+    sparameters(tmp_path / "sp_low_paddle30.raw", 1.0, 0.1)
+    assert failed(*run(tmp_path, "stability", "--paddles", "0,3.5"))
+    assert failed(*run(tmp_path, "stability", "--paddles", "0,,30"))
+
+
 # STARTUP
 
 def ramp_record(path, rise, tau, end_scale=1.0, final=1e-3, stop=200e-6):
