@@ -16,7 +16,7 @@ lbond_pa pa_pad vbat_pa 1n
 lbond_vss_pa vss_pa paddle 0.167n   ; six down-bonds of 1 nH
 lbond_vss vss paddle 0.25n          ; four down-bonds
 * The paddle's return is common to both ports, so the stack's current through it still moves the
-* driver's ground. At 25 pH instead of 20 pH the least K falls to 1.16 at x_ss_cold_3v6.
+* driver's ground. The stability bench reads K at 0 and 30 pH as well, the datasheet's range.
 lpaddle paddle 0 20p                ; paddle to the board's ground plane
 
 * RANGE PIN

@@ -10,7 +10,7 @@ netlists. The last table holds the failing cases met while the circuit was built
 review (16 to 19). The crest device, which took the swing balance off C3, was reviewed in the same way,
 from the specification, the architecture, the netlists and the runs of the whole amplifier on the extracted core,
 and the cases of that review and of the runs that followed it are 24 to 29. The review of the work beyond the
-specification gave cases 30 to 34. Each finding below is a failing case. The table gives the fix taken into the design and the bench or
+specification gave cases 30 to 34, and a later stability sweep case 35. Each finding below is a failing case. The table gives the fix taken into the design and the bench or
 run that covers it. Where a finding is still open, the row says so, and the row or part is listed in
 ``signoff/pending``.
 
@@ -432,3 +432,9 @@ open is written in each row.
        600 ns after the event (Studies outside CI). On 9188c52 every case stays under 4.5 V in its first 20 ns
        (4.46 V at most), and M2 stays at 3.39 to 3.51 V at ss_cold and the slow cold crossing after 600 ns,
        so the case is still open.
+   * - 35
+     - K of 0.45 near 2.15 GHz at x_ss_cold_bcs, missed by the sweep. C3 and C2b were grounded on the
+       board-bonded VBAT.
+     - serious
+     - Core supply behind 16 ohm and 10.8 pF to ``vss_pa``.
+     - ``stability`` at 1000 points a decade and 0 and 30 pH; ``signoff/pa_crossings.toml``.

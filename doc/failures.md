@@ -425,3 +425,32 @@ With xd2 at 3 um, `signoff sim` of `guard_loop` at the five corners at 3.6 V (sc
 
 Mended: glim is three and a half units, the last a unit of half width.
 
+
+## Tripped replica under 10 uA at the fast cold crossing
+
+`make crossings` on a clean clone of ebf791d ran `bias_op` at the crossings for the first time since glim grew to three and a half units (9188c52). With the guard tripped by 20 uA into `sns` at 3.6 V, the driver's replica keeps 9.07 uA at x_ff_cold_wcs, under the 10 uA of row `guard_tripped_replica`, and 24.3 to 49.1 uA at the other crossings. There the reference is smallest (12.7 uA, against 16.4 to 24.3 uA at the other crossings), and what its mirror gives the replica, less the terms' share and the steering's, is smallest with it; the cause was not split further. With three units the loop had settled at the steering's full scale at ff_cold ("Guard at its steering limit with M2's 3 um crest device"). Not mended: it stands in `signoff/pending` as `crossing_guard_replica`.
+
+## CI over 30 minutes on a slower machine
+
+`.ci/run` on a clean clone of ebf791d (run I, with the core's supply filter and the finer stability bench) took 33 min 35 s on 8 cores: the amplifier's spec stage 1531 s and its faults 444 s. To split the cause, the same command ran on a clean clone of 10e2587, whose circuit and benches are run H's, on the same machine the same evening: 34 min 17 s, spec stage 1467 s and faults 555 s, where run H had taken 27 min 19 s earlier that day. The stability runs took 200 s of the 11,700 s that the spec stage's runs took in all, and the crossings' configuration 29 s beside it. The rise is the machine's, and it was not mended: the margin under 30 minutes that run H left was 2 min 41 s, and the machine took that and more.
+
+## K under 1 near 2.15 GHz at the slow cold crossings
+
+The stability bench swept 40 points a decade and read a least K of 1.29 at x_ss_cold_bcs. Swept again at 8000 points a decade, K fell to 0.45 at 2.153 GHz there, to 0.70 at x_ss_cold_3v6 and to 0.94 at ff_hot's mismatch sample 7, and ff_cold's sample 7 read 0.67. The high range's small-signal gain peaks at 2.13 to 2.23 GHz at every corner and crossing (15.7 to 21.8 dB), and there |S22| is about 0.99. The dip is about 5% wide, and the coarse sweep's points fell either side of it. The bench now takes 1000 points a decade, which reads the same least K as 8000 to 0.001, and CI reads K at the five crossings (`signoff/pa_crossings.toml`), over ten mismatch samples at both fast corners, and with the paddle's return at 0 and 30 pH.
+
+The loop closes through the package. C3, C2b, the ladder and M2's n-region took their AC ground from `vbat`, whose bond lands on the board, while `vss_pa` bounces with the load's return current, so the difference reached g3 and g2. Each figure below is the least K over the five corners, the five crossings and ff_hot's ten samples at 2000 points a decade, on copies of the stability bench's decks from `signoff sim` on 10e2587 (extracted core) with the one change made by hand:
+
+| Change | Paddle 0 pH | 20 pH | 30 pH | 40 pH |
+|---|---|---|---|---|
+| none | -0.04 | 0.45 | | 0.24 |
+| vss_pa's bonds ideal | | 3.37 (key cases) | | |
+| vbat's bond ideal | | 0.03 (key cases) | | |
+| C3 returned to vss_pa | | 1.51 (key cases) | | |
+| C2b returned to vss_pa | | -0.63 (key cases) | | |
+| interstage's VBAT decoupling removed | | -2.82 (key cases) | | |
+| three more 5.4 pF units of VBAT decoupling | 1.91 | 1.88 | 1.40 | 1.01 |
+| VBAT damper at 4 ohm | 0.66 | 1.30 | 0.66 (35 pH) | |
+| VBAT damper at 2.7 ohm and 19.2 pF | 1.58 | 1.84 | 0.88 (35 pH) | |
+| core's supply behind 16 ohm and 10.8 pF to vss_pa | 1.98 | 1.95 | 1.36 | |
+
+The key cases are x_ss_cold_bcs, x_ss_cold_3v6, ff_hot's sample 7, ss_hot and ff_cold. More decoupling on `vbat` held K, but with three more units (27 pF) `signoff sim` of `powerup` read 3.43 to 3.48 V on the bias block's start-up device (VGD of xms1) at ff_cold, tt and ss_cold, because the cell's edge rang VBAT up to 4.36 V where it had reached 3.92 V. A stronger damper alone left K under 1 at one end of the paddle's range. C3 and C2b are in the drawn core and returned to VBAT for power-up, so they stayed. Mended: the interstage feeds the core from `vbat_core` through 16 ohm (rppd 20 by 1 um) with 10.8 pF to `vss_pa`, which follows `vss_pa` at 2.15 GHz and not the board. Its DC drop is 4 mV of the ladder's current, and `powerup` reads 3.18 to 3.23 V at the same corners. The datasheet states the paddle's return as 0 to 30 pH, and the stability bench reads both ends.

@@ -1,6 +1,6 @@
 # Stack design
 
-The output stack is three sg13_hv_nmos devices (w = 400 um, l = 0.45 um, ng = 40) in series between d3 and ground. M1 is driven at its gate. M2 and M3 each sit in the kit's isolbox with the bulk tied to their own source. M3's gate is held at VBAT through a resistor, and C3 returns to VBAT. M2's gate is set by a ladder from VBAT to a VGS replica, and C2 returns to ground.
+The output stack is three sg13_hv_nmos devices (w = 400 um, l = 0.45 um, ng = 40) in series between d3 and ground. M1 is driven at its gate. M2 and M3 each sit in the kit's isolbox with the bulk tied to their own source. M3's gate is held at VBAT through a resistor, and C3 returns to VBAT. M2's gate is set by a ladder from VBAT to a VGS replica, and C2 returns to ground. The core's VBAT is the interstage's filtered supply (`vbat_core`, 16 ohm with 10.8 pF to `vss_pa`), so these returns follow the stack's own ground at RF.
 
 ## As built
 

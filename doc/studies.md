@@ -16,7 +16,7 @@ Three studies were run on the finished circuit, with the extracted stack core an
 | resistor alone wcs / bcs | 13.50 / 15.87 | -1.15 / +1.21 | 12.73 / 16.00 | -1.61 / +1.65 | none |
 | capacitor alone wcs / bcs | 13.97 / 15.30 | -0.68 / +0.64 | 13.68 / 15.01 | -0.67 / +0.67 | none |
 
-The cell and the temperature now move the gain by at most 0.32 dB. The terms are a difference of two currents. xrv's follows the resistor as 1/R, while xmk's and the mirrors' follow the reference, which moves faster than 1/R, so the difference amplifies the resistor's share from 1.2 to 1.6 dB a side. The terms' knee sits at a VGS, so the process now moves the gain by 0.4 dB a side where it moved it by 0.1 dB. The capacitor's share comes from the interstage's tuning and is unchanged. Over the locked corners the gain spans 4.35 dB (11.88 dB at ss_hot to 16.23 dB at ff_hot, run A of the datasheet), against 7.84 dB before. The project's window of 4 dB is not met, and the attempts are in the design failures.
+The cell and the temperature now move the gain by at most 0.32 dB. The terms are a difference of two currents. xrv's follows the resistor as 1/R, while xmk's and the mirrors' follow the reference, which moves faster than 1/R, so the difference amplifies the resistor's share from 1.2 to 1.6 dB a side. The terms' knee sits at a VGS, so the process now moves the gain by 0.4 dB a side where it moved it by 0.1 dB. The capacitor's share comes from the interstage's tuning and is unchanged. Over the locked corners the gain spanned 4.35 dB after them (11.88 dB at ss_hot to 16.23 dB at ff_hot, run A of the datasheet), against 7.84 dB before, and spans 5.01 dB with the swing guard (9.99 dB at ss_hot to 15.00 dB at ff_cold, run I). The project's window of 4 dB is not met, and the attempts are in the design failures.
 
 ## Corner crossings
 
@@ -30,34 +30,37 @@ The cell and the temperature now move the gain by at most 0.32 dB. The terms are
 | x_ss_hot_bcs | ss | 2.7 | 85 | bcs |
 | x_ff_cold_wcs | ff | 3.6 | -20 | wcs |
 
-The last runs are those of 2026-12-24, extracted core. `make crossings` on a clean clone of commit ff56421 (M2's crest device at 3 um, 906 s on 7 parallel runs, `build/crossings.log`) ran every bench of CI at the crossings but the model, the coil and the small-signal balance: `bias_op`, `startup`, `core_op`, `gain`, `stability`, `low`, `high`, `guard_trip`, `guard_loop` and `detuned`. The guard's limit then grew from three to three and a half units, which acts only once the guard steers, so `make crossings CROSSING_BENCHES="guard_trip guard_loop detuned"` ran again on a clean clone of 9188c52, the circuit of CI run H; the guard's three rows below are from that run.
+The last run is that of 2026-12-24 on a clean clone of commit ebf791d, the circuit of CI run I with the core's supply filter, extracted core: `make crossings` ran every bench of CI at the crossings but the model, the coil and the small-signal balance (`bias_op`, `startup`, `core_op`, `gain`, `stability`, `low`, `high`, `guard_trip`, `guard_loop` and `detuned`) in 1023 s on 8 cores (`build/crossings.log`). The target ends in failure, because `guard_loop` misses its row at x_ff_cold_wcs, and every bench ran. CI itself reads the stability rows at the crossings (`signoff/pa_crossings.toml`), with the same figures.
 
 | Figure | Limit | x_ss_cold_bcs | x_ss_cold_3v6 | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Output, high range (dBm) | at least 9 | 11.46 | **14.34** | 10.12 | 9.75 | **14.11** |
-| Efficiency (%) | at least 25 | 33.4 | 34.5 | 27.0 | 25.3 | 32.6 |
-| Output, low range (dBm) | at least 0 | 6.30 | 8.46 | 0.02 | 3.84 | 4.30 |
-| High less low at 0 dBm (dB) | 6 to 12 | **5.16** | **5.87** | 10.10 | **5.91** | 9.82 |
-| Small-signal gain, high range (dB) | 12.6 to 16.6 | 15.35 | 15.73 | **9.32** | 14.33 | **9.09** |
-| Gain step at -20 dBm (dB) | 8 to 14 | 10.45 | 10.67 | 10.56 | 10.00 | 11.31 |
-| Least K | above 1 | 1.28 | 2.01 | 2.20 | 2.08 | 2.19 |
-| Swing spread at 3.6 V (%) | at most 15 | 8.3 | 8.3 | 2.9 | 10.2 | 3.3 |
-| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.98 | 2.98 | 3.02 | 3.07 | 3.07 |
-| Low range current at 3.3 V, 27 C (mA) | at most 10 | 9.81 | 9.81 | 6.69 | 9.81 | 6.69 |
+| Output, high range (dBm) | at least 9 | 11.53 | **14.40** | 10.20 | 9.83 | **14.23** |
+| Efficiency (%) | at least 25 | 33.7 | 34.7 | 27.3 | 25.6 | 32.8 |
+| Output, low range (dBm) | at least 0 | 6.28 | 8.39 | 0.12 | 3.86 | 4.41 |
+| High less low at 0 dBm (dB) | 6 to 12 | **5.25** | 6.01 | 10.08 | **5.97** | 9.83 |
+| Small-signal gain, high range (dB) | 12.6 to 16.6 | 15.34 | 15.71 | **9.42** | 14.34 | **9.20** |
+| Gain step at -20 dBm (dB) | 8 to 14 | 10.43 | 10.64 | 10.58 | 10.00 | 11.33 |
+| Least K | above 1 | 2.03 | 1.99 | 2.10 | 2.05 | 2.09 |
+| Least K, paddle's return at 0 or 30 pH | above 1 | 1.36 | 1.38 | 2.08 | 2.03 | 2.08 |
+| Swing spread at 3.6 V (%) | at most 15 | 8.6 | 8.6 | 2.3 | 10.8 | 3.2 |
+| Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.97 | 2.97 | 2.98 | 3.00 | 3.02 |
+| Low range current at 3.3 V, 27 C (mA) | at most 10 | 9.72 | 9.72 | 6.72 | 9.72 | 6.72 |
 | Range ratio of the driver current | 0.271 to 0.300 | 0.2939 | 0.2948 | 0.2936 | 0.2947 | 0.2948 |
 | Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.01 | 0.00 | 0.00 |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 2.65 | 2.65 | 1.30 | 2.45 | 1.03 |
-| Guard loop's phase margin (deg) | at least 45 | 93 | 93 | 63 | 98 | **0** |
-| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.41 | 4.41 | 3.50 | 3.99 | 3.76 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 2.95 | 2.95 | 1.34 | 2.59 | 1.11 |
+| Guard loop's phase margin (deg) | at least 45 | 93 | 93 | 62 | 98 | **0** |
+| Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.46 | 4.46 | 3.53 | 4.04 | 3.80 |
+| Driver replica's current, guard tripped (uA) | at least 10 | 25.3 | 25.3 | 24.3 | 49.1 | **9.07** |
 
-The output row is also held under the project's ceiling of 13 dBm, which the two crossings at 3.6 V miss. The figures at 3.6 V and at 3.3 V and 27 C keep each crossing's process and passives, so two crossings that differ only in cell and temperature share them. Figures in bold miss their row. Start-up takes at most 0.13 us, the open range pin selects the low range, the ladder ratio is 2.02 to 2.22, and with the guard tripped by 20 uA the bias block's peak stress is at most 2.96 V (ff56421, with three units of limit).
+The output row is also held under the project's ceiling of 13 dBm, which the two crossings at 3.6 V miss. The figures at 3.6 V and at 3.3 V and 27 C keep each crossing's process and passives, so two crossings that differ only in cell and temperature share them. Figures in bold miss their row. Start-up takes at most 0.13 us, the open range pin selects the low range, the ladder ratio is 2.02 to 2.22, and with the guard tripped by 20 uA the bias block's peak stress is at most 2.96 V.
 
-- Against the project's aims at the crossings, output at least 9.5 dBm, efficiency at least 25% and low range at least 0.5 dBm: the output is 9.75 dBm and the efficiency 25.3% at x_ss_hot_bcs, and the low range at x_ff_hot_2v7 is 0.02 dBm, which holds the specification's 0 dBm but misses the aim.
-- The least K is 1.28 at x_ss_cold_bcs, near 2.1 GHz in the high range, where it was 1.66 on a9fde7a; every locked corner reads 1.97 or more.
-- The small-signal gain spreads 6.64 dB, from 9.09 dB at x_ff_cold_wcs to 15.73 dB at x_ss_cold_3v6, and the range step at 0 dBm misses at the three slow crossings with best-case passives (5.16 to 5.91 dB), as on a9fde7a.
-- The fast limit holds every device under 4.5 V in the 20 ns after the step at every crossing, 4.41 V at most, where M3 read 4.54 V on a9fde7a.
-- The guard trips into VSWR 3 at every crossing with the steering held off, by 1.03 times the threshold at x_ff_cold_wcs at least. There the sensed current falls under the threshold before det reaches 0.8 V, the lowest held level of `guard_loop`, so the bench cannot place the loop and prints no margin.
-- At 3.3 V and 27 C, outside any row, the guard takes 2.1% of the replica's current at 50 ohm at the slow crossings with best-case passives (`high`, ff56421), where its idle row at 3.6 V reads 0.00%.
+- Against the project's aims at the crossings, output at least 9.5 dBm, efficiency at least 25% and low range at least 0.5 dBm: the output is 9.83 dBm and the efficiency 25.6% at x_ss_hot_bcs, and the low range at x_ff_hot_2v7 is 0.12 dBm, which holds the specification's 0 dBm but misses the aim.
+- The least K is 1.99 at x_ss_cold_3v6, near 10 GHz. The high range's gain peaks near 2.2 GHz at every crossing, and K dips there to 2.28 and 2.33 at the slow cold crossings, and to 1.36 and 1.38 with the paddle's return at 30 pH. Before the core's supply filter, with its gate capacitors and ladder returned to `vbat` itself, that dip read 0.45 at x_ss_cold_bcs and 0.70 at x_ss_cold_3v6 on 10e2587 when swept at 8000 points a decade, where the bench's 40 points a decade had read 1.28 and 2.01 on ff56421 (design failures).
+- The small-signal gain spreads 6.51 dB, from 9.20 dB at x_ff_cold_wcs to 15.71 dB at x_ss_cold_3v6, and the range step at 0 dBm misses at x_ss_cold_bcs and x_ss_hot_bcs (5.25 and 5.97 dB), the slow crossings with best-case passives at 2.7 V.
+- The fast limit holds every device under 4.5 V in the 20 ns after the step at every crossing, 4.46 V at most, where it read 4.41 V before the core's supply filter (9188c52).
+- The guard trips into VSWR 3 at every crossing with the steering held off, by 1.11 times the threshold at x_ff_cold_wcs at least. There the sensed current falls under the threshold before det reaches 0.8 V, the lowest held level of `guard_loop`, so the bench cannot place the loop and prints no margin.
+- With the guard tripped by 20 uA into `sns` and the steering at glim's three and a half units, the driver's replica keeps 9.07 uA at x_ff_cold_wcs, under the 10 uA of its row. `bias_op` last ran at the crossings on ff56421, with three units, and was not run again when glim grew on 9188c52.
+- Outside any row, at each crossing's own cell and temperature and at 3.3 V and 27 C, the guard takes at most 0.03% of the replica's current at 50 ohm (`high`, 0.025% at x_ss_cold_bcs at 2.7 V and -20 C).
 
 The guard's threshold over mismatch was read by `signoff sim signoff/pa.toml guard_trip --corner tt --samples 10 --at vdd=3.6` on a clean clone of a9fde7a: the sensed current into VSWR 3 was 1.64 to 2.30 times the threshold over the ten samples (1.95 without mismatch). It has not been read since. Each miss stands in `signoff/pending` with its figure.
 
