@@ -432,7 +432,7 @@ Mended: glim is three and a half units, the last a unit of half width.
 
 ## CI over 30 minutes on a slower machine
 
-`.ci/run` on a clean clone of ebf791d (run I, with the core's supply filter and the finer stability bench) took 33 min 35 s on 8 cores: the amplifier's spec stage 1531 s and its faults 444 s. To split the cause, the same command ran on a clean clone of 10e2587, whose circuit and benches are run H's, on the same machine the same evening: 34 min 17 s, spec stage 1467 s and faults 555 s, where run H had taken 27 min 19 s earlier that day. The stability runs took 200 s of the 11,700 s that the spec stage's runs took in all, and the crossings' configuration 29 s beside it. The rise is the machine's, and it was not mended: the margin under 30 minutes that run H left was 2 min 41 s, and the machine took that and more.
+`.ci/run` on a clean clone of ebf791d (run I, with the core's supply filter and the finer stability bench) took 33 min 35 s on 8 cores: the amplifier's spec stage 1531 s and its faults 444 s. To split the cause, the same command ran on a clean clone of 10e2587, whose circuit and benches are run H's, on the same machine the same evening: 34 min 17 s, spec stage 1467 s and faults 555 s, where run H had taken 27 min 19 s earlier that day. The stability runs took 200 s of the 11,700 s that the spec stage's runs took in all, and the crossings' configuration 29 s beside it. A later `.ci/run` on a clean clone of 9270373, which differs from ebf791d in its documents, pending reasons and a bench comment, read every figure of run I to the last digit and took 36 min 36 s (spec stage 1626 s, faults 528 s), so the same tree varies by 3 minutes on this machine. The rise is the machine's, and it was not mended: the margin under 30 minutes that run H left was 2 min 41 s, and the machine took that and more.
 
 ## K under 1 near 2.15 GHz at the slow cold crossings
 
