@@ -145,20 +145,22 @@ def gain(args):
 def stability_bench(args):
     if not 0 < args.fmin < args.fmax:
         raise MeasureError("need 0 < --fmin < --fmax")
-    high_k, high_f, high_delta = stability(read_raw(run_file("sp_high.raw")), args.fmin, args.fmax)
-    low_k, low_f, low_delta = stability(read_raw(run_file("sp_low.raw")), args.fmin, args.fmax)
+
+    def sweep(name):
+        return stability(read_raw(run_file(f"{name}.raw")), args.fmin, args.fmax)
+
+    high_k, high_f, high_delta = sweep("sp_high")
+    low_k, low_f, low_delta = sweep("sp_low")
     k_min, frequency = min((high_k, high_f), (low_k, low_f))
     figures = {"k_min": k_min, "delta_max": max(high_delta, low_delta), "k_min_high": high_k,
                "k_min_low": low_k, "k_min_ghz": frequency / 1e9}
     notes = [f"k_min in the {'high' if high_k <= low_k else 'low'} range"]
     if args.paddles:
-        cases = []
-        for paddle in args.paddles.split(","):
-            if not paddle.isdigit():
-                raise MeasureError(f"--paddles takes whole picohenries, got '{paddle}'")
-            for level in ("high", "low"):
-                k, f, delta = stability(read_raw(run_file(f"sp_{level}_paddle{paddle}.raw")), args.fmin, args.fmax)
-                cases.append((k, f, delta, level, paddle))
+        paddles = args.paddles.split(",")
+        if not all(paddle.isdigit() for paddle in paddles):
+            raise MeasureError(f"--paddles takes whole picohenries, got '{args.paddles}'")
+        cases = [sweep(f"sp_{level}_paddle{paddle}") + (level, paddle)
+                 for paddle in paddles for level in ("high", "low")]
         k, f, _, level, paddle = min(cases)
         figures["k_min_paddle"] = k
         figures["delta_max_paddle"] = max(case[2] for case in cases)
