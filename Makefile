@@ -137,9 +137,12 @@ split:
 # STACK CORE LAYOUT
 # Magic knows no isolbox, so it matches a copy of the schematic without them, and the drawn ones are
 # added to its netlist afterwards.
+# The kit's deck passes two wide lines that face each other too closely, so wide_space.py checks its
+# wide-line spacing rules on the drawn cell before anything is extracted.
 layout:
 	mkdir -p build/gds build/layout
 	klayout -zz -r layout/stack_core.py
+	$(PYTHON) layout/wide_space.py build/gds/stack_core.gds
 	grep -v -i isolbox spice/stack_core.sp > build/layout/stack_core_magic.sp
 	$(SIGNOFF) extract signoff/stack_core.toml -j 1 -D schematic=build/layout/stack_core_magic.sp -D extracted=
 	$(PYTHON) layout/add_isolboxes.py build/gds/stack_core.gds build/extracted/stack_core.spice build/layout/stack_core.spice

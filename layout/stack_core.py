@@ -31,7 +31,8 @@ CREST_ROOM = 4.0      # more on the right of an upper isolbox, for its crest dev
 CREST_X = 3.0         # a crest device's active area from its stage's, to the right
 ISO_BELOW = 4.3       # source bus and p-well tie below a device
 ISO_ABOVE = 1.4       # room for the clamps' gate bars
-MIM_GAP = 1.6         # between xc2 and xc2b: their lower plates, each 0.6 beyond its MIM, stay 0.4 apart
+MIM_GAP = 1.8         # between xc2 and xc2b: their lower plates, each 0.6 beyond its MIM and both wider
+                      # than 10 um along a 56 um run, stay 0.6 apart (M5.f)
 BUS_BELOW = (3.8, 1.3)  # source bus, below the active area
 DRAIN_GAP = 0.6         # drain bus starts this far above the active area
 STAGE_GAP = 2.5         # substrate N+ to the next isolbox's NWell

@@ -454,3 +454,7 @@ The loop closes through the package. C3, C2b, the ladder and M2's n-region took 
 | core's supply behind 16 ohm and 10.8 pF to vss_pa | 1.98 | 1.95 | 1.36 | |
 
 The key cases are x_ss_cold_bcs, x_ss_cold_3v6, ff_hot's sample 7, ss_hot and ff_cold. More decoupling on `vbat` held K, but with three more units (27 pF) `signoff sim` of `powerup` read 3.43 to 3.48 V on the bias block's start-up device (VGD of xms1) at ff_cold, tt and ss_cold, because the cell's edge rang VBAT up to 4.36 V where it had reached 3.92 V. A stronger damper alone left K under 1 at one end of the paddle's range. C3 and C2b are in the drawn core and returned to VBAT for power-up, so they stayed. Mended: the interstage feeds the core from `vbat_core` through 16 ohm (rppd 20 by 1 um) with 10.8 pF to `vss_pa`, which follows `vss_pa` at 2.15 GHz and not the board. Its DC drop is 4 mV of the ladder's current, and `powerup` reads 3.18 to 3.23 V at the same corners. The datasheet states the paddle's return as 0 to 30 pH, and the stability bench reads both ends.
+
+## xc2 and xc2b's lower plates under the wide-line space
+
+The lower plates of xc2 and xc2b (Metal5, 0.6 um beyond each MIM) were drawn 0.4 um apart. That meets M5.b and M5.e, but both plates are wider than 10 um and face each other along 56 um, so M5.f asks for 0.6 um. The kit's KLayout deck, which signoff's DRC runs, reported nothing. It checks M5.f as a separation between Metal5 and its own part wider than 10 um, and that separation reads nothing where both lines are wide: two 12 um plates 0.4 um apart pass, and the same plates beside a 1 um strip fail. Mended: xc2b sits 1.8 um above xc2, so the plates are 0.6 um apart and the cell is 0.2 um taller. `layout/wide_space.py` checks M1.e, M1.f, Mn.e and Mn.f on the drawn cell in `make layout`, with a space check of the merged metal that keeps each pair beside a wide line, and the core's configuration plants the old gap as a fault that it must refuse.
