@@ -6,6 +6,11 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes each preprocessed module under a fixed name in the temporary folder and
+# deletes it once loaded, so two KLayout runs that start together can lose it. Each make takes a folder
+# of its own under build/, and each signoff run in it one more.
+export TMPDIR := $(shell mkdir -p build && mktemp -d $(CURDIR)/build/tmp.XXXXXX)
+
 .PHONY: test unit signoff sim caps rugged crossings split sweeps sweep-check layout layout-png lvs-kit clean
 
 test: unit layout signoff
@@ -17,10 +22,10 @@ unit:
 # beside the amplifier's and their logs are printed after it. The make fails if any failed.
 signoff:
 	mkdir -p build
-	$(SIGNOFF) run signoff/stack_core.toml > build/stack_core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run signoff/pa_crossings.toml > build/pa_crossings.log 2>&1 & crossings=$$!; \
+	TMPDIR=$$(mktemp -d) $(SIGNOFF) run signoff/stack_core.toml > build/stack_core.log 2>&1 & core=$$!; \
+	TMPDIR=$$(mktemp -d) $(SIGNOFF) run signoff/pa_crossings.toml > build/pa_crossings.log 2>&1 & crossings=$$!; \
 	status=0; \
-	$(SIGNOFF) run signoff/pa.toml || status=1; \
+	TMPDIR=$$(mktemp -d) $(SIGNOFF) run signoff/pa.toml || status=1; \
 	wait $$core || status=1; \
 	wait $$crossings || status=1; \
 	echo; cat build/stack_core.log; \

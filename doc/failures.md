@@ -458,3 +458,7 @@ The key cases are x_ss_cold_bcs, x_ss_cold_3v6, ff_hot's sample 7, ss_hot and ff
 ## xc2 and xc2b's lower plates under the wide-line space
 
 The lower plates of xc2 and xc2b (Metal5, 0.6 um beyond each MIM) were drawn 0.4 um apart. That meets M5.b and M5.e, but both plates are wider than 10 um and face each other along 56 um, so M5.f asks for 0.6 um. The kit's KLayout deck, which signoff's DRC runs, reported nothing. It checks M5.f as a separation between Metal5 and its own part wider than 10 um, and that separation reads nothing where both lines are wide: two 12 um plates 0.4 um apart pass, and the same plates beside a 1 um strip fail. Mended: xc2b sits 1.8 um above xc2, so the plates are 0.6 um apart and the cell is 0.2 um taller. `layout/wide_space.py` checks M1.e, M1.f, Mn.e and Mn.f on the drawn cell in `make layout`, with a space check of the merged metal that keeps each pair beside a wide line, and the core's configuration plants the old gap as a fault that it must refuse.
+
+## Planted layout faults lost the kit's temporary PCell files
+
+In CI run J (a clean clone of b4e6413) the core's configuration ended in SIGNOFF FAIL, with its row met, because the run without a fault and two planted layout faults could not build: KLayout stopped in the kit's PCell library with `/tmp/ntap1_code_pre.py` missing. When KLayout loads the library, it writes each preprocessed module to a fixed name in the temporary folder and deletes it once loaded, and the three `make layout` runs started together. Six drawing runs started at once with the shared folder lost one, and sixteen with a folder each lost none. Mended: every make sets `TMPDIR` to a folder of its own under `build/`, and `make signoff` gives each signoff run a further one.
