@@ -30,7 +30,7 @@ The coil model (`coil`) is the lumped inductor with its 0.2 ohm/nH metal resista
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit ebf791d of 2026-12-24 (run I; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on the amplifier's and the core's configurations and SIGNOFF PASS on the crossings'. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
+Figures from `.ci/run` on a clean clone of commit b4e6413 of 2026-12-25 (run J; kit corners, 2.45 GHz, high range at 0 dBm available drive unless stated). Every figure of the whole amplifier is simulated with the extracted stack core (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics, which signoff's table calls "on the schematic". That run ended in SIGNOFF OPEN on the amplifier's configuration and SIGNOFF PASS on the crossings'. The core's ended in SIGNOFF FAIL with its row met, because its build without a fault stopped, so neither planted layout fault could be judged (design failures). `.ci/run` on a clean clone of 9448498 (run K), which differs from b4e6413 in the Makefile's temporary folders and a design-failures note, read every figure of run J again and ended in SIGNOFF OPEN on the amplifier's and the core's configurations and SIGNOFF PASS on the crossings'. Rows marked open are listed with their reason in `signoff/pending`. The margin is the worst figure's distance from its limit, positive when the row is met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -41,11 +41,11 @@ Figures from `.ci/run` on a clean clone of commit ebf791d of 2026-12-24 (run I; 
 | Low range's share of the driver current | 0.271 to 0.300 | 0.2941 | 0.2936 | 0.2937 | 0.2952 | 0.2945 | +0.0048 (ff_cold) | met |
 | Efficiency, stack supply (%) | at least 25 | 33.2 | 35.7 | 26.1 | 30.7 | 27.7 | +1.1 (ss_hot) | met |
 | Supply current at 3.3 V, 27 C (mA) | at most 25 | 23.0 | 21.6 | 21.6 | 24.4 | 24.4 | +0.6 (ff_cold) | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.02 | 2.13 | 2.13 | 1.97 | 1.95 | +0.95 (ff_hot) | met |
-| Least K, paddle's return at 0 or 30 pH | above 1 | 2.01 | 2.12 | 2.11 | 1.96 | 1.94 | +0.94 (ff_hot) | met |
-| Stack swing spread at 3.6 V (%) | at most 15 | 5.1 | 9.6 | 8.2 | 8.8 | 6.8 | +5.4 (ss_cold) | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.02 | 2.14 | 2.13 | 1.97 | 1.95 | +0.95 (ff_hot) | met |
+| Least K, paddle's return at 0 or 30 pH | above 1 | 2.01 | 2.12 | 2.12 | 1.96 | 1.94 | +0.94 (ff_hot) | met |
+| Stack swing spread at 3.6 V (%) | at most 15 | 5.1 | 9.6 | 8.3 | 8.8 | 6.8 | +5.4 (ss_cold) | met |
 | Peak VGS, VGD or VDS at 3.6 V (V) | below 3.3 | 2.92 | 2.89 | 2.84 | 3.04 | 2.96 | +0.26 (ff_cold) | met |
-| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.79 | 4.78 | 4.72 | 4.83 | 4.74 | +7.17 (ff_cold) | met |
+| Peak drain-to-bulk at 3.6 V (V) | below 12 | 4.79 | 4.78 | 4.71 | 4.83 | 4.74 | +7.17 (ff_cold) | met |
 | Bias start-up (us) | at most 10 | 0.11 | 0.08 | 0.10 | 0.10 | 0.09 | +9.89 (tt) | met |
 | Peak stress at power-up, 3.6 V (V) | at most 3.3 | 3.22 | 3.18 | 3.19 | 3.23 | 3.24 | +0.06 (ff_hot) | met |
 | Small-signal gain at -20 dBm, high range (dB) | 12.6 to 16.6 | 12.82 | 10.36 | 9.99 | 15.00 | 14.99 | -2.61 (ss_hot) | open |
@@ -53,20 +53,20 @@ Figures from `.ci/run` on a clean clone of commit ebf791d of 2026-12-24 (run I; 
 | Low range supply current at 3.3 V, 27 C (mA) | at most 10 | 8.12 | 7.05 | 7.05 | 9.35 | 9.35 | +0.65 (ff_cold) | met |
 | Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.03 | +0.97 (ff_hot) | met |
 | Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.01 | 4.13 | 3.78 | 4.06 | 3.78 | +0.37 (ss_cold) | met |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.74 | 1.57 | 1.69 | 1.91 | 1.98 | +0.57 (ss_cold) | met |
-| Guard loop's phase margin (deg) | at least 45 | 85 | 79 | 81 | 112 | 76 | +31 (ff_hot) | met |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.74 | 1.56 | 1.69 | 1.91 | 1.98 | +0.56 (ss_cold) | met |
+| Guard loop's phase margin (deg) | at least 45 | 85 | 79 | 81 | 111 | 76 | +31 (ff_hot) | met |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 | +0.38 (ff_hot) | met |
 | Driver replica's current, guard tripped (uA) | at least 10 | 23.2 | 13.1 | 29.3 | 19.6 | 41.8 | +3.1 (ss_cold) | met |
 | Model less transistors at 0 dBm, magnitude (dB) | within 1 | 0.06 | 0.07 | 0.11 | 0.03 | 0.08 | +0.89 (ss_hot) | met |
 
-Over ten fixed-seed mismatch samples at ff_cold and at ff_hot the least K is 1.947 to 1.993 and the greatest |delta| 0.538 to 0.550. The stability bench sweeps both ranges at 1000 points a decade, with the package's 20 pH paddle and again at 0 and 30 pH, the range that the datasheet allows. The same bench at the five corner crossings, from the same CI run's `signoff run signoff/pa_crossings.toml`:
+Over ten fixed-seed mismatch samples at ff_cold and at ff_hot the least K is 1.947 to 1.994 and the greatest |delta| 0.538 to 0.550. The stability bench sweeps both ranges at 1000 points a decade, with the package's 20 pH paddle and again at 0 and 30 pH, the range that the datasheet allows. The same bench at the five corner crossings, from the same CI run's `signoff run signoff/pa_crossings.toml`:
 
 | Figure | Limit | x_ss_cold_bcs | x_ss_cold_3v6 | x_ff_hot_2v7 | x_ss_hot_bcs | x_ff_cold_wcs | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 2.03 | 1.99 | 2.10 | 2.05 | 2.09 | +0.99 (x_ss_cold_3v6) | met |
 | Least K, paddle's return at 0 or 30 pH | above 1 | 1.36 | 1.38 | 2.08 | 2.03 | 2.08 | +0.36 (x_ss_cold_bcs) | met |
 
-Run I feeds the core from its own supply, `vbat_core`, which the interstage takes from VBAT through 16 ohm with 10.8 pF to `vss_pa`. With C3, C2b and the ladder returned to the board-bonded `vbat` itself, K fell to 0.45 near 2.15 GHz at the slow cold crossing with best-case passives, in a dip that the earlier sweep of 40 points a decade stepped over (design failures). Against run H (commit b399f71) the change raises the output at ss_hot by 0.08 dB and the efficiency by 0.3 points, and moves the other output and gain figures by at most 0.09 dB, the swing spread by at most 0.6 points, the currents by at most 0.3 mA and the peak voltages by at most 0.06 V. The guard's trip ratio at ss_cold rises from 1.35 to 1.57 and its loop margin at ff_cold from 91 to 112 degrees. The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.62 dB at ss_hot, the low range 1.51 dB and the small-signal gain 1.89 dB there, over the 0.2 dB the guard may cost; the loss is in the sensing dividers, the clamps, the resistor and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Run I took 33 min 35 s on 8 cores, over the 30 minutes that CI aims at; the circuit and benches of run H took 34 min 17 s on the same machine the same evening (below).
+The core takes its own supply, `vbat_core`, which the interstage takes from VBAT through 16 ohm with 10.8 pF to `vss_pa`. With C3, C2b and the ladder returned to the board-bonded `vbat` itself, K fell to 0.45 near 2.15 GHz at the slow cold crossing with best-case passives, in a dip that the earlier sweep of 40 points a decade stepped over (design failures). Against run H (commit b399f71) the change, first run in run I (commit ebf791d), raises the output at ss_hot by 0.08 dB and the efficiency by 0.3 points, and moves the other output and gain figures by at most 0.09 dB, the swing spread by at most 0.6 points, the currents by at most 0.3 mA and the peak voltages by at most 0.06 V. The guard's trip ratio at ss_cold rose from 1.35 to 1.57 and its loop margin at ff_cold from 91 to 112 degrees. The swing guard and its fast limit cost output into 50 ohm: against the CI run of 46f6b9f the high range falls 0.62 dB at ss_hot, the low range 1.51 dB and the small-signal gain 1.89 dB there, over the 0.2 dB the guard may cost; the loss is in the sensing dividers, the clamps, the resistor and the larger isolboxes, since the steering takes under 0.05% at 50 ohm. Run K took 33 min 11 s on 8 cores, over the 30 minutes that CI aims at (below).
 
 The drawn core alone, from the same CI run's `signoff run signoff/stack_core.toml`, on its extracted netlist:
 
@@ -74,7 +74,7 @@ The drawn core alone, from the same CI run's `signoff run signoff/stack_core.tom
 |---|---|---|---|---|---|---|---|---|
 | Stack swing spread at 3.6 V, core alone (%) | at most 15 | 4.8 | 7.7 | 7.1 | 9.5 | 7.6 | +5.5 (ff_cold) | met |
 
-The core is 12,764 um2 (signoff's area figure in the same CI run), 10,241 um2 before the guard's sensing and the fast limit were drawn. It has zero DRC errors in the kit's KLayout deck, and its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Six planted faults are listed: a range-pin inversion in the bias (row `range_ratio`), the cell term's resistor returned to the cascode tap (`gain_window_high`), M3's contact ring tied to d2 in the layout (the isolbox read-back), the interstage slip (the model's row `model_pout`), the guard's threshold divider with its lower resistor a third short (`guard_trips`), and a crest device drawn at 8 um where 2 um is meant (`core_vds_balance`). The last is no longer caught, because the fast limit's clamps absorb the slip, and stands as a listed miss in `signoff/pending`.
+The core is 12,799 um2 (signoff's area figure in the same CI run), 10,241 um2 before the guard's sensing and the fast limit were drawn. It has zero DRC errors in the kit's KLayout deck. That deck reads nothing where two lines wider than its wide-line width face each other, so `layout/wide_space.py` checks the wide-line spacing rules of Metal1 to Metal5 (M1.e, M1.f, Mn.e, Mn.f) in `make layout`, and the core meets them. Its extracted netlist with the drawn isolboxes matches the schematic (pex). Signoff's LVS stops on the isolbox in the schematic, which is listed with a `tool:` reason, and the kit's own LVS (`make lvs-kit`) matches every device but the isolboxes' n-region terminals. Seven planted faults are listed: a range-pin inversion in the bias (row `range_ratio`), the cell term's resistor returned to the cascode tap (`gain_window_high`), M3's contact ring tied to d2 in the layout (the isolbox read-back), xc2b drawn 0.2 um lower so that its lower plate faces xc2's 0.4 um away (M5.f, `layout/wide_space.py`), the interstage slip (the model's row `model_pout`), the guard's threshold divider with its lower resistor a third short (`guard_trips`), and a crest device drawn at 8 um where 2 um is meant (`core_vds_balance`). The last is no longer caught, because the fast limit's clamps absorb the slip, and stands as a listed miss in `signoff/pending`.
 
 The corner crossings, the gain split and the ruggedness study at 3.6 V are in `doc/studies.md`. Without the guard the study's first runs at tt put M3 at 5.5 V once settled into VSWR 3 and at 7.05 V just after a load step from 50 ohm. With the guard, `make rugged` on a clean clone of 9188c52 (the circuit of run H, before the core's supply filter) holds every device under 4.5 V over the first 20 ns in every case, 4.46 V at most. 600 ns after a load step M2 is still at 3.39 V at ss_cold and 3.44 V at the slow cold crossing with best-case passives, where the loop is slowest, and +6 dBm of overdrive leaves the driver's cascode or M1 over 3.3 V at five of nine corners. These cases stand in `signoff/pending`.
 
@@ -111,14 +111,14 @@ The model's power sweeps in both ranges at every corner, each from a fresh model
 
 The datasheet's plots are redrawn from a finished run by `python3 doc/plots.py --sweeps build/sweeps --run build/signoff/pa --out doc`.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit ebf791d on a clean clone with an empty HOME (run I), `.ci/run` took 33 min 35 s of wall time on 8 cores (`make test` 2009 s: the amplifier's spec stage 1531 s and its faults 444 s) and ended in SIGNOFF OPEN on the amplifier's and the core's configurations and SIGNOFF PASS on the crossings', with the amplifier's faults 4 of 4. That is over the 30 minutes that CI aims at. On the same machine that evening, `.ci/run` on a clean clone of 10e2587, whose circuit and benches are run H's, took 34 min 17 s (spec stage 1467 s, faults 555 s), where run H on b399f71 had taken 27 min 19 s (spec stage 1188 s, faults 426 s) earlier the same day, so the rise is the machine's. The stability runs, with their finer sweeps, the paddle's two ends and the mismatch samples, took 200 s of the 11,700 s that the spec stage's runs took in all. Run F, on commit 62c6f78, had taken 31 min 40 s (spec stage 1387 s, faults 489 s). Between runs F and H both configurations took ngspice's KLU solver, which reads the same figures in 0.6 to 0.95 of the time on the benches compared, the decks into the detuned antenna keep Sparse, and the power-up bench keeps only the MOS terminals instead of 0.67 GB of every node a corner. Earlier, the amplifier's RF decks took a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice 45, Icarus Verilog 13, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. CI (`.ci/run`) installs make, pytest and matplotlib (and Icarus Verilog, should it be missing) and runs `make test`. In the run of commit 9448498 on a clean clone with an empty HOME (run K), `.ci/run` took 33 min 11 s of wall time on 8 cores (`make test` 1985 s: the amplifier's spec stage 1461 s and its faults 493 s) and ended in SIGNOFF OPEN on the amplifier's and the core's configurations and SIGNOFF PASS on the crossings', with the amplifier's faults 4 of 4 and the core's layout faults 2 of 2. That is over the 30 minutes that CI aims at. Run J, on commit b4e6413, took 34 min 12 s (spec stage 1595 s, faults 424 s). Run I, on commit ebf791d, had taken 33 min 35 s (spec stage 1531 s, faults 444 s). On the same machine that evening, `.ci/run` on a clean clone of 10e2587, whose circuit and benches are run H's, took 34 min 17 s (spec stage 1467 s, faults 555 s), where run H on b399f71 had taken 27 min 19 s (spec stage 1188 s, faults 426 s) earlier the same day, so the rise is the machine's. The stability runs, with their finer sweeps, the paddle's two ends and the mismatch samples, took 200 s of the 11,700 s that the spec stage's runs took in all. Run F, on commit 62c6f78, had taken 31 min 40 s (spec stage 1387 s, faults 489 s). Between runs F and H both configurations took ngspice's KLU solver, which reads the same figures in 0.6 to 0.95 of the time on the benches compared, the decks into the detuned antenna keep Sparse, and the power-up bench keeps only the MOS terminals instead of 0.67 GB of every node a corner. Earlier, the amplifier's RF decks took a 3 ps maximum step instead of 2 ps, which takes about 0.7 of the time, and the core's configuration runs beside the amplifier's. No bench was shortened, and the load-step bench grew from 40 to 75 ns. The model bench and its planted fault still take about 40% of the processor time, because each fits the model from four transistor runs at all five corners. Commit cafb9a2 pinned to two cores (`taskset -c 0,1`) took 80 min 46 s, and the two-core time has not been measured since.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: `pa_driver`, `pa_interstage`, `stack_core`, `pa_bias`, `pa_guard`, `pa_output_match`, `coil`, and the wiring `pa_top` |
-| `layout/` | the core's drawing script, the script that adds the drawn isolboxes to Magic's netlist, the CDL writer for the kit's LVS and the picture script |
+| `layout/` | the core's drawing script, the wide-line spacing check that stands in for the kit's deck, the script that adds the drawn isolboxes to Magic's netlist, the CDL writer for the kit's LVS and the picture script |
 | `benches/` | ngspice decks, one a bench (`high`, `low`, `gain`, `stability`, `startup`, `powerup`, `coil`, `core`, the operating-point benches `core_op`, `bias_op`, `stack_balance`, and the guard's `detuned`, `guard_rf` and `guard_loop`), the antenna shared with the studies, and the model bench's stepped block runs |
 | `measure/` | post-processing of the benches' raw files into figures, and the guard's loop bench (`measure/guard.py`) |
 | `model/` | the behavioural model (`pa_model.sv`), its sweep top and testbench, and the model bench's fits, report and sweep check |

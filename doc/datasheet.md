@@ -56,16 +56,16 @@ The stack core is drawn (`layout/stack_core.py`):
 
 Every figure below names its source and its run:
 
-- **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run I is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit ebf791d, 2026-12-24 (`build/signoff/pa`), the present circuit. Its `signoff run signoff/stack_core.toml` gives the core alone and its `signoff run signoff/pa_crossings.toml` the stability at the crossings. The S-parameters at 2.449 GHz and the least K near 2.2 GHz are read from run I's stability sweeps.
-- **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run I at each corner from stepped block runs on the extracted core, and its sweeps from the same model bench runs (the model sweeps note).
+- **Extracted**: transistor simulation of the whole amplifier with the drawn stack core as extracted (Magic's netlist with the drawn isolboxes added) and the other blocks as schematics. Run J is the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone of commit b4e6413, 2026-12-25 (`build/signoff/pa`), the present circuit. Its `signoff run signoff/stack_core.toml` gives the core alone and its `signoff run signoff/pa_crossings.toml` the stability at the crossings. The S-parameters at 2.449 GHz and the least K near 2.2 GHz are read from run J's stability sweeps.
+- **Model**: the behavioural model (`model/pa_model.sv`), fitted in the same run J at each corner from stepped block runs on the extracted core, and its sweeps from the same model bench runs (the model sweeps note).
 - **Schematic**: no figure here is from the schematic core alone.
-- **Earlier runs**, named where a figure still comes from one, each the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone: run H on commit b399f71 (2026-12-24), the circuit before the core's supply filter; run D on commit c05bf0d (2026-12-23), the first with the guard's present detector; and run A on commit 46f6b9f (2026-12-22), before the swing guard. The ruggedness study and the gain split ran on clean clones of commits before the core's supply filter, which each names, and the corner crossings and the sweep check on a clean clone of ebf791d.
+- **Earlier runs**, named where a figure still comes from one, each the `signoff run signoff/pa.toml` of `.ci/run` on a clean clone: run I on commit ebf791d (2026-12-24), whose core had xc2b 0.2 um lower; run H on commit b399f71 (2026-12-24), the circuit before the core's supply filter; run D on commit c05bf0d (2026-12-23), the first with the guard's present detector; and run A on commit 46f6b9f (2026-12-22), before the swing guard. The ruggedness study and the gain split ran on clean clones of commits before the core's supply filter, which each names, and the corner crossings and the sweep check on a clean clone of ebf791d.
 
 The corners are the kit's process corners at the cell's extremes: tt (3.3 V, 27 C), ss_cold (2.7 V, -20 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V, 85 C), with the range pin at 1.2 V (1.08 V at ss_cold). Supply current is taken at 3.3 V and 27 C, and stress and balance at 3.6 V.
 
 ## Electrical characteristics
 
-High range at 2.45 GHz and 0 dBm available drive unless stated. Extracted, run I.
+High range at 2.45 GHz and 0 dBm available drive unless stated. Extracted, run J.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
@@ -84,39 +84,39 @@ High range at 2.45 GHz and 0 dBm available drive unless stated. Extracted, run I
 | \|S21\| at 2.449 GHz | | 12.6 | 10.1 | 9.9 | 14.7 | 15.0 | dB |
 | \|S22\| at 2.449 GHz | | -1.7 | -1.2 | -1.3 | -2.5 | -2.5 | dB |
 | \|S12\| at 2.449 GHz | | -54.9 | -56.3 | -56.5 | -53.5 | -53.6 | dB |
-| Least Rollett K, 0.1 to 10 GHz, both ranges | above 1 | 2.02 | 2.13 | 2.13 | 1.97 | 1.95 | |
+| Least Rollett K, 0.1 to 10 GHz, both ranges | above 1 | 2.02 | 2.14 | 2.13 | 1.97 | 1.95 | |
 | Least K near 2.2 GHz, high range | above 1 | 3.90 | 4.47 | 4.97 | 3.72 | 3.37 | |
-| Least K with the paddle at 0 or 30 pH, both ranges | above 1 | 2.01 | 2.12 | 2.11 | 1.96 | 1.94 | |
+| Least K with the paddle at 0 or 30 pH, both ranges | above 1 | 2.01 | 2.12 | 2.12 | 1.96 | 1.94 | |
 | Greatest \|delta\| | below 1 | 0.54 | 0.53 | 0.53 | 0.54 | 0.55 | |
 | Bias start-up after the cell reaches 95% | at most 10 | 0.11 | 0.08 | 0.10 | 0.10 | 0.09 | us |
 
-The supply currents at 3.3 V and 27 C are taken at each corner's process, so ss_cold and ss_hot share a figure, as do ff_cold and ff_hot. The limits of the small-signal gain, the output ceiling of 13 dBm at 0 dBm, the low range's current and the range step at 0 dBm are the project's own. Figures in bold miss a limit and are listed under open items; the high range's output misses only the ceiling. The S-parameters are read at 2.449 GHz, the stability sweep's point nearest 2.45 GHz. Ten mismatch samples at tt keep the gain step between 10.53 and 10.79 dB and the high range's small-signal gain between 12.30 and 13.75 dB.
+The supply currents at 3.3 V and 27 C are taken at each corner's process, so ss_cold and ss_hot share a figure, as do ff_cold and ff_hot. The limits of the small-signal gain, the output ceiling of 13 dBm at 0 dBm, the low range's current and the range step at 0 dBm are the project's own. Figures in bold miss a limit and are listed under open items; the high range's output misses only the ceiling. The S-parameters are read at 2.449 GHz, the stability sweep's point nearest 2.45 GHz. Ten mismatch samples at tt keep the gain step between 10.54 and 10.79 dB and the high range's small-signal gain between 12.29 and 13.76 dB.
 
-K is least near the end of the sweep at every corner, at 9.59 GHz at tt, 9.14 and 9.12 GHz at the slow corners and 10 GHz at the fast ones. The high range's gain peaks near 2.2 GHz (about 20 dB, plot below), and K dips there to the figures of the table's second K row. The dip deepens as the paddle's return grows: at 30 pH it reads 1.99 at ff_hot and 1.36 at x_ss_cold_bcs, the least of every corner and crossing (run I's crossings). Over the range that the ports table allows, 0 to 30 pH, K stays above 1 at every corner and every crossing, and over ten mismatch samples at each fast corner it reads 1.947 to 1.993 with the package's 20 pH. Beyond that range the dip at the slow cold crossings reads 1.14 at 35 pH (scratch sweeps, design failures).
+K is least near the end of the sweep at every corner, at 9.59 GHz at tt, 9.14 and 9.12 GHz at the slow corners and 10 GHz at the fast ones. The high range's gain peaks near 2.2 GHz (about 20 dB, plot below), and K dips there to the figures of the table's second K row. The dip deepens as the paddle's return grows: at 30 pH it reads 1.99 at ff_hot and 1.36 at x_ss_cold_bcs, the least of every corner and crossing (run J's crossings). Over the range that the ports table allows, 0 to 30 pH, K stays above 1 at every corner and every crossing, and over ten mismatch samples at each fast corner it reads 1.947 to 1.994 with the package's 20 pH. Beyond that range the dip at the slow cold crossings reads 1.14 at 35 pH (scratch sweeps, design failures).
 
 The gain at -20 dBm spans 5.01 dB over the corners. Before the cell and temperature terms and the second ground port it spanned 7.84 dB (10.20 dB at ss_hot to 18.04 dB at ff_cold, `signoff run signoff/pa.toml` at commit 6f3b558). The studies note splits it by cause.
 
 ### Stress and balance at 3.6 V
 
-Extracted, run I, with the core alone from the same CI run's core sign-off.
+Extracted, run J, with the core alone from the same CI run's core sign-off.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Stack swing spread | at most 15 | 5.1 | 9.6 | 8.2 | 8.8 | 6.8 | % |
+| Stack swing spread | at most 15 | 5.1 | 9.6 | 8.3 | 8.8 | 6.8 | % |
 | Stack swing spread, core alone | at most 15 | 4.8 | 7.7 | 7.1 | 9.5 | 7.6 | % |
 | Peak VGS, VGD or VDS, any device | below 3.3 | 2.92 | 2.89 | 2.84 | 3.04 | 2.96 | V |
-| Peak drain to bulk, any device | below 12 | 4.79 | 4.78 | 4.72 | 4.83 | 4.74 | V |
+| Peak drain to bulk, any device | below 12 | 4.79 | 4.78 | 4.71 | 4.83 | 4.74 | V |
 | Peak stress at power-up (1 ns edge, drive present) | at most 3.3 | 3.22 | 3.18 | 3.19 | 3.23 | 3.24 | V |
 
-Ten mismatch samples at tt and 3.6 V keep the swing spread between 4.81 and 5.31%. The worst device at 3.6 V is a bias pMOS that feeds M1's replica (xmpc5) at tt and the fast corners, and the range pin's second inverter (xinv2) at the slow corners; every stacked device stays lower. At power-up VBAT overshoots on its bond wire. The bias block's nodes and a quarter of C2 are returned to VBAT so that they step up with it, and the terms are slowed behind the reference's start. The worst device is then the reference's start-up device (xms1, gate to drain) at every corner but ss_cold, where it is a driver mirror pMOS (xmpa6).
+Ten mismatch samples at tt and 3.6 V keep the swing spread between 4.82 and 5.27%. The worst device at 3.6 V is a bias pMOS that feeds M1's replica (xmpc5) at tt and the fast corners, and the range pin's second inverter (xinv2) at the slow corners; every stacked device stays lower. At power-up VBAT overshoots on its bond wire. The bias block's nodes and a quarter of C2 are returned to VBAT so that they step up with it, and the terms are slowed behind the reference's start. The worst device is then the reference's start-up device (xms1, gate to drain) at every corner but ss_cold, where it is a driver mirror pMOS (xmpa6).
 
 ### Model
 
-Model, fitted and run in run I at each corner. The agreement is with the transistor run of the same bench, and the sweep figures come from the same model bench runs (model sweeps note).
+Model, fitted and run in run J at each corner. The agreement is with the transistor run of the same bench, and the sweep figures come from the same model bench runs (model sweeps note).
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Output power at 0 dBm, model | at least 9 | 13.26 | 11.76 | 9.90 | 14.23 | 13.10 | dBm |
+| Output power at 0 dBm, model | at least 9 | 13.26 | 11.76 | 9.90 | 14.24 | 13.10 | dBm |
 | Model less transistors at 0 dBm | within 1 | -0.06 | -0.07 | +0.11 | -0.03 | -0.08 | dB |
 | Small-signal gain (-30 dBm), high range | | 13.3 | 10.6 | 9.9 | 15.8 | 15.3 | dB |
 | Input 1 dB compression, high range | | 1.2 | 2.5 | 1.3 | -0.7 | -2.0 | dBm |
@@ -132,11 +132,11 @@ The low range does not compress by 1 dB below +6 dBm, because its gain first ris
 | Transistors, extracted (dBm) | -7.16 | 6.08 | 11.18 | 12.76 | 13.32 | 13.68 | 13.94 | 14.14 |
 | Model (dBm) | -6.60 | 4.52 | 10.45 | 12.62 | 13.26 | 13.60 | 13.73 | 13.69 |
 
-![Output power, gain and efficiency against input power (model, run I)](plot_power.png)
+![Output power, gain and efficiency against input power (model, run J)](plot_power.png)
 
-![AM-PM against input power (model, run I)](plot_ampm.png)
+![AM-PM against input power (model, run J)](plot_ampm.png)
 
-![S-parameters and K against frequency, high range (extracted, run I)](plot_sparams.png)
+![S-parameters and K against frequency, high range (extracted, run J)](plot_sparams.png)
 
 ## Gate capacitors and stage rotation
 
@@ -155,26 +155,26 @@ Hand calculation by `design/stack_caps.py` (`make caps`) at the first cut's oper
 
 The rules follow the frequency-dependent design of stacked-MOS PAs, section III for the gate capacitors and section IV for the drain-source compensation. The low-frequency rule ignores the devices' gate capacitance at 2.45 GHz, and the published rule assumes each bulk at its source and no transconductance delay. The rule as solved for this stack uses a nodal model of one isolated device. At this operating point it has no root for C2, because M2's gm is too low to present 1/Ropt to M1 at 2.45 GHz. No external drain-source capacitor is fitted, because every added MIM turned the stage further back in simulation (the HV device's transconductance lags about 25 degrees at 2.45 GHz). The stack design note gives the derivation.
 
-Simulated on the drawn core (extracted, run I):
+Simulated on the drawn core (extracted, run J):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | Rotation of M1's swing | -48.8 | -43.6 | -49.5 | -53.0 | -54.1 | deg |
-| Rotation of M2's swing | -23.0 | -23.3 | -32.1 | -19.0 | -23.4 | deg |
+| Rotation of M2's swing | -23.0 | -23.3 | -32.0 | -19.0 | -23.4 | deg |
 | Rotation of M3's swing | -1.9 | -5.3 | 2.0 | -2.5 | 4.8 | deg |
-| Rotation across the stack (aim 30) | 73.7 | 72.2 | 79.6 | 74.6 | 72.7 | deg |
+| Rotation across the stack (aim 30) | 73.7 | 72.2 | 79.5 | 74.6 | 72.7 | deg |
 | Swing spread, 0 dBm at the corner's own supply | 8.7 | 26.5 | 17.2 | 8.8 | 6.8 | % |
-| M3's small-signal swing against the mean | -31.7 | -53.0 | -52.4 | -12.2 | -8.8 | % |
+| M3's small-signal swing against the mean | -31.7 | -53.0 | -52.5 | -12.2 | -8.8 | % |
 
-![Stage rotation (extracted, run I)](plot_rotation.png)
+![Stage rotation (extracted, run J)](plot_rotation.png)
 
 The stage rotations miss the 10 degree aim at every corner.
 
 ## Range pin
 
-The pin drives the bias mirror's nMOS legs through two inverters, so the radio's 1.2 V logic switches it directly. It trips between 0.56 and 0.70 V over corners (run of commit a6a36b9; the pin's inverters are in the bias block, which has not changed since). In the low range the bias of five of the seven driver units is grounded, so the driver current falls to 2/7 (0.2936 to 0.2952 over corners, extracted, run I) while the units keep their current density. The small-signal step is 10.33 to 10.93 dB (run I).
+The pin drives the bias mirror's nMOS legs through two inverters, so the radio's 1.2 V logic switches it directly. It trips between 0.56 and 0.70 V over corners (run of commit a6a36b9; the pin's inverters are in the bias block, which has not changed since). In the low range the bias of five of the seven driver units is grounded, so the driver current falls to 2/7 (0.2936 to 0.2952 over corners, extracted, run J) while the units keep their current density. The small-signal step is 10.33 to 10.93 dB (run J).
 
-An open pin is held low by its 550 kohm pull-down and selects the low range. A bench copy with the pin left on its pad capacitance alone draws exactly the low range's driver current to the printed precision (ratio 1.000) at every corner (row `range_open`, extracted, run I). An unknown level on the pin is not modelled: the model's outputs are then NaN.
+An open pin is held low by its 550 kohm pull-down and selects the low range. A bench copy with the pin left on its pad capacitance alone draws exactly the low range's driver current to the printed precision (ratio 1.000) at every corner (row `range_open`, extracted, run J). An unknown level on the pin is not modelled: the model's outputs are then NaN.
 
 ## Swing guard
 
@@ -185,18 +185,18 @@ The guard protects the IP's devices against a detuned antenna. It has two parts.
 
 The threshold stands for about 3.2 V of a device's VDS at 3.6 V. Replica and sensors share their threshold voltage, so it follows the swing and not the process, and at 2.7 V it falls with the cell, as the normal swing does. Its dividers and replicas draw about 50 uA from the cell at 3.6 V, reckoned from their resistances and run D's threshold currents, and glim takes nothing while the guard is idle.
 
-| Figure (run I, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure (run J, 3.6 V, 0 dBm) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Normal peak VGS, VGD or VDS at 50 ohm, 3.6 V (V) | below 3.3 | 2.92 | 2.89 | 2.84 | 3.04 | 2.96 |
 | Guard's steering at 50 ohm, 3.6 V (% of the replica) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.03 |
 | Peak of any device, 20 ns after a step to VSWR 3, 3.6 V (V) | at most 4.5 | 4.01 | 4.13 | 3.78 | 4.06 | 3.78 |
-| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.74 | 1.57 | 1.69 | 1.91 | 1.98 |
-| Guard loop's phase margin (deg) | at least 45 | 85 | 79 | 81 | 112 | 76 |
+| Guard's sensed over threshold current into VSWR 3 | at least 1 | 1.74 | 1.56 | 1.69 | 1.91 | 1.98 |
+| Guard loop's phase margin (deg) | at least 45 | 85 | 79 | 81 | 111 | 76 |
 | Guard loop's crossover (MHz) | | 1.6 | 1.6 | 1.5 | 0.8 | 3.2 |
 | Peak stress, guard tripped, 3.6 V (V) | at most 3.3 | 2.82 | 2.88 | 2.83 | 2.92 | 2.92 |
 | Driver replica's current, guard tripped (uA) | at least 10 | 23.2 | 13.1 | 29.3 | 19.6 | 41.8 |
 
-The first row is the normal peak that each threshold must stay above, and the threshold stands for about 3.2 V of a device's VDS. Into VSWR 3 at 225 degrees the sensed current is 1.57 to 1.98 times the threshold with the steering held off, and at 50 ohm the steering takes under 0.05% of the replica's current. The load step of the third row comes at 50 ns, once the stack has settled at 50 ohm, and every device stays under 4.5 V (4.13 V at ss_cold). Into that load the loop settles with det at 1.1 V or less, short of the 1.3 V at which the steering takes all of glim's three and a half units; with three units and M2's 3 um crest device it reached that full scale at ff_cold and its gain fell away (design failures).
+The first row is the normal peak that each threshold must stay above, and the threshold stands for about 3.2 V of a device's VDS. Into VSWR 3 at 225 degrees the sensed current is 1.56 to 1.98 times the threshold with the steering held off, and at 50 ohm the steering takes under 0.05% of the replica's current. The load step of the third row comes at 50 ns, once the stack has settled at 50 ohm, and every device stays under 4.5 V (4.13 V at ss_cold). Into that load the loop settles with det at 0.80 to 1.18 V, short of the 1.3 V at which the steering takes all of glim's three and a half units; with three units and M2's 3 um crest device it reached that full scale at ff_cold and its gain fell away (design failures).
 
 `make rugged` stepped the load from 50 ohm to VSWR 3 at 180 degrees at 50 ns, 0 dBm, 3.6 V, and ran 600 ns past the step on a clean clone of commit 9188c52, extracted core (the circuit of run H, before the core's supply filter, and not run again since). The greatest peak VGS, VGD or VDS of any device, in V, M2's but where named:
 
@@ -209,7 +209,7 @@ At ss_cold the loop is slowest, since the threshold current is smallest there an
 
 ## Power-up and ruggedness
 
-Power-up is simulated with the cell connected through its bond wires by a 1 ns edge at 3.6 V, with 0 dBm of drive present. The peak stress is 3.18 to 3.24 V over the corners (run I), under the 3.3 V rating. The reference starts within 0.11 us of the cell.
+Power-up is simulated with the cell connected through its bond wires by a 1 ns edge at 3.6 V, with 0 dBm of drive present. The peak stress is 3.18 to 3.24 V over the corners (run J), under the 3.3 V rating. The reference starts within 0.11 us of the cell.
 
 Ruggedness at 3.6 V was run with the guard by `make rugged` on a clean clone of commit 9188c52 (the circuit of run H, extracted core, studies note), and before the guard and the bias terms on a clean clone of commit 38a4485. The greatest peak VGS, VGD or VDS of any device, in V:
 
@@ -230,13 +230,13 @@ Every row below stands in `signoff/pending` with its best figure, but the guard'
 
 | Item | Limit | Best figure | Where |
 |---|---|---|---|
-| Small-signal gain window, lower bound | at least 12.6 dB | 9.99 dB | ss_hot, extracted, run I |
-| Output at 0 dBm, ceiling | at most 13 dBm | 14.27 dBm | ff_cold, extracted, run I; also tt and ff_hot |
+| Small-signal gain window, lower bound | at least 12.6 dB | 9.99 dB | ss_hot, extracted, run J |
+| Output at 0 dBm, ceiling | at most 13 dBm | 14.27 dBm | ff_cold, extracted, run J; also tt and ff_hot |
 | Peak stress into a VSWR of 3 at 3.6 V, 600 ns after a step | 3.3 V rating | 3.39 V at ss_cold, 3.44 V at x_ss_cold_bcs (3.51 V after the range switch at ss_cold) | make rugged on 9188c52, extracted |
 | Overdrive of +6 dBm at 3.6 V, settled | 3.3 V rating | 3.58 V on the driver's cascode at x_ss_hot_bcs, 3.53 V on M1 at ff_cold, over 3.3 V at five of nine corners | make rugged on 9188c52, extracted |
-| Guard's cost at 50 ohm | 0.2 dB | 0.62 dB (high), 1.51 dB (low) at ss_hot | run I against run A, extracted |
+| Guard's cost at 50 ohm | 0.2 dB | 0.62 dB (high), 1.51 dB (low) at ss_hot | run J against run A, extracted |
 | Crossings | the rows | range step, gain window, ceiling, one loop margin and the tripped replica's current missed | make crossings on ebf791d, extracted (studies) |
-| Crest fault of the core | caught | no longer caught, the clamps absorb it (13.75% at ff_cold) | run I's core sign-off |
+| Crest fault of the core | caught | no longer caught, the clamps absorb it (13.75% at ff_cold) | run J's core sign-off |
 | LVS of the core in signoff | match | signoff's reader refuses the isolbox | the kit's LVS matches every device but the isolboxes' n-region terminals |
 | Driver's layout and its configuration | | not drawn | the locked row of the drawn driver waits for it |
 

@@ -461,4 +461,4 @@ The lower plates of xc2 and xc2b (Metal5, 0.6 um beyond each MIM) were drawn 0.4
 
 ## Planted layout faults lost the kit's temporary PCell files
 
-In CI run J (a clean clone of b4e6413) the core's configuration ended in SIGNOFF FAIL, with its row met, because the run without a fault and two planted layout faults could not build: KLayout stopped in the kit's PCell library with `/tmp/ntap1_code_pre.py` missing. When KLayout loads the library, it writes each preprocessed module to a fixed name in the temporary folder and deletes it once loaded, and the three `make layout` runs started together. Six drawing runs started at once with the shared folder lost one, and sixteen with a folder each lost none. Mended: every make sets `TMPDIR` to a folder of its own under `build/`, and `make signoff` gives each signoff run a further one.
+In CI run J (a clean clone of b4e6413) the core's configuration ended in SIGNOFF FAIL, with its row met, because its build without a fault stopped, so neither planted layout fault could be judged. KLayout stopped in the kit's PCell library with `/tmp/ntap1_code_pre.py` missing. When KLayout loads the library, it writes each preprocessed module to a fixed name in the temporary folder and deletes it once loaded, and the three `make layout` runs started together. Six drawing runs started at once with the shared folder lost one, and sixteen with a folder each lost none. Mended: every make sets `TMPDIR` to a folder of its own under `build/`, and `make signoff` gives each signoff run a further one. In CI run K, on a clean clone of 9448498, both planted layout faults were caught and every figure read as in run J.

@@ -34,12 +34,12 @@ Each step is read over its last 8 periods, and the two halves of that window mus
 
 ## Accuracy
 
-The residual of every stage at 0 dBm is under 0.31 dB (run I of the datasheet; stage 1 at ff_cold is the largest, 0.305 dB). Away from 0 dBm the fit is poorer, because over 35 dB of drive the driver first expands by about 2.6 dB and then compresses, and stage 1 compresses slowly. `make sweep-check` runs the high bench at a few input powers at tt and compares them with the model's curve from `make sweeps`.
+The residual of every stage at 0 dBm is under 0.31 dB (run J of the datasheet; stage 1 at ff_cold is the largest, 0.305 dB). Away from 0 dBm the fit is poorer, because over 35 dB of drive the driver first expands by about 2.6 dB and then compresses, and stage 1 compresses slowly. `make sweep-check` runs the high bench at a few input powers at tt and compares them with the model's curve from `make sweeps`.
 
-The model's AM-PM of 16 to 40 degrees up to compression (run I) is not a fitting artefact. In the fits made before the bias terms, at tt the driver's own phase moved from 101.6 degrees at -30 dBm to 122 degrees at -7 dBm and back to 110 degrees at 0 dBm, as the growing input capacitance of M1 tunes the interstage.
+The model's AM-PM of 16 to 40 degrees up to compression (run J) is not a fitting artefact. In the fits made before the bias terms, at tt the driver's own phase moved from 101.6 degrees at -30 dBm to 122 degrees at -7 dBm and back to 110 degrees at 0 dBm, as the growing input capacitance of M1 tunes the interstage.
 
-The model describes the amplifier into 50 ohm at the locked corners, where the swing guard is idle: its steering takes under 1% of the driver's replica current there (row `guard_idle`), so the model has no guard. Each step's window must settle within 0.1 dB (row `settled_model`). Run I gives 0.055 to 0.075 dB, over the project's aim of 0.07 dB at three corners, because the low range's g1 still drifts after each upper step with the second ground port (design failures).
+The model describes the amplifier into 50 ohm at the locked corners, where the swing guard is idle: its steering takes under 1% of the driver's replica current there (row `guard_idle`), so the model has no guard. Each step's window must settle within 0.1 dB (row `settled_model`). Run J gives 0.055 to 0.075 dB, over the project's aim of 0.07 dB at three corners, because the low range's g1 still drifts after each upper step with the second ground port (design failures).
 
 ## Runs
 
-The model sweeps table was written by `model/report.py` from the model bench runs of the datasheet's run I (CI on a clean clone of commit ebf791d), the same bench that `make sweeps` runs. At tt the high bench at eight input powers (the bench of `make sweep-check` on a clean clone of the same commit, against run I's tt sweep) reads 1.56 dB above the model at -10 dBm and 0.57 dB below it at -20 dBm, within 0.21 dB from -2 to +4 dBm, and 0.45 dB above it at +6 dBm. The datasheet gives the points.
+The model sweeps table was written by `model/report.py` from the model bench runs of the datasheet's run J (CI on a clean clone of commit b4e6413), the same bench that `make sweeps` runs. At tt the high bench at eight input powers (the bench of `make sweep-check` on a clean clone of commit ebf791d, against the tt sweep of the datasheet's run I, which reads as run J's to the table's precision) reads 1.56 dB above the model at -10 dBm and 0.57 dB below it at -20 dBm, within 0.21 dB from -2 to +4 dBm, and 0.45 dB above it at +6 dBm. The datasheet gives the points.
