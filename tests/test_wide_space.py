@@ -30,8 +30,11 @@ def run(path, capsys, *extra):
 
 
 def plates(gap, width=12.0, run_length=40.0):
-    """Two plates one above the other, each width high, gap apart, facing over run_length."""
-    return [(0, 0, run_length, width), (0, width + gap, run_length, 2 * width + gap)]
+    """Two plates one above the other, each width high and at least 20 um long, gap apart, the upper one
+    shifted right so that they face each other over run_length."""
+    length = max(20.0, run_length)
+    shift = length - run_length
+    return [(0, 0, length, width), (shift, width + gap, shift + length, 2 * width + gap)]
 
 
 # KNOWN ANSWERS
@@ -74,25 +77,11 @@ def test_narrow_strip_above_or_below_a_wide_plate(tmp_path, capsys, strip):
 
 # WIDTH AND RUN THRESHOLDS
 
-def test_lines_under_the_width_are_not_wide(tmp_path, capsys):
-    code, out = run(gds(tmp_path / "a.gds", plates(0.4, width=9.0)), capsys)
-    assert code == 0, out.out
-
-
-def test_lines_just_over_the_width_are_wide(tmp_path, capsys):
-    code, out = run(gds(tmp_path / "a.gds", plates(0.4, width=11.0)), capsys)
-    assert code == 1
-    assert "M5.f" in out.out
-
-
-def test_short_run_is_not_checked(tmp_path, capsys):
-    code, out = run(gds(tmp_path / "a.gds", plates(0.4, run_length=9.0)), capsys)
-    assert code == 0, out.out
-
-
-def test_run_just_over_the_rule(tmp_path, capsys):
-    code, out = run(gds(tmp_path / "a.gds", plates(0.4, run_length=11.0)), capsys)
-    assert code == 1
+@pytest.mark.parametrize("width, run_length, misses", [(9.0, 40.0, 0), (11.0, 40.0, 1), (12.0, 9.0, 0), (12.0, 11.0, 1)])
+def test_width_and_run_thresholds(tmp_path, capsys, width, run_length, misses):
+    code, out = run(gds(tmp_path / "a.gds", plates(0.4, width=width, run_length=run_length)), capsys)
+    assert code == misses, out.out
+    assert out.out.count("M5.f: 0.400 um") == misses
 
 
 def test_narrower_rule_for_half_micron_lines(tmp_path, capsys):
